@@ -1,0 +1,167 @@
+# uxel::check - input checks of the layout procedures, in plain Tcl (no Magic),
+# so that tclsh and tcltest run them. Each failure stops the build with an error
+# that names the value. Numbers come from tech/uxel_template.tcl.
+
+namespace eval uxel {
+    namespace export fail on_grid check_kit check_device check_width \
+        check_coord check_edges check_tgo activ_rect
+}
+
+proc uxel::fail {msg} {
+    return -code error -errorcode {UXEL INPUT} "uxel: $msg"
+}
+
+# True if v (um) lies on the template grid.
+proc uxel::on_grid {v} {
+    if {![string is double -strict $v]} { return 0 }
+    set n [expr {$v / $uxel::t::grid}]
+    return [expr {abs($n - round($n)) < 1e-6}]
+}
+
+proc uxel::check_number {what v} {
+    if {![string is double -strict $v]} {
+        uxel::fail "$what '$v' is not a number"
+    }
+}
+
+proc uxel::check_coord {what v} {
+    uxel::check_number $what $v
+    if {![uxel::on_grid $v]} {
+        uxel::fail "$what $v um is off the $uxel::t::grid um grid"
+    }
+}
+
+# The kit that Magic loaded (tech name) must be the template's.
+proc uxel::check_kit {kit} {
+    if {$kit ne $uxel::t::kit} {
+        uxel::fail "kit '$kit' is not $uxel::t::kit; the template is for $uxel::t::kit only"
+    }
+}
+
+# A cell width must be a whole number of uxel_dh sites.
+proc uxel::check_width {w} {
+    uxel::check_number "cell width" $w
+    set n [expr {$w / $uxel::t::site_w}]
+    if {$w <= 0 || abs($n - round($n)) > 1e-6} {
+        uxel::fail "cell width $w um is no multiple of the $uxel::t::site_w um site"
+    }
+}
+
+# Device kind, L, W, fingers. hv PMOS may take 0.40 um only with a reason.
+proc uxel::check_device {type w l nf {reason ""}} {
+    if {$type ni $uxel::t::devices} {
+        uxel::fail "unknown device '$type'; known: $uxel::t::devices"
+    }
+    uxel::check_coord "W of $type" $w
+    uxel::check_coord "L of $type" $l
+    if {![string is integer -strict $nf] || $nf < 1} {
+        uxel::fail "fingers '$nf' of $type is not a whole number >= 1"
+    }
+    if {$w < $uxel::t::wmin - 1e-9} {
+        uxel::fail "W $w um of $type is under the kit's minimum $uxel::t::wmin um"
+    }
+    set lmin [dict get $uxel::t::lmin [expr {[string match sg13_lv_* $type] ? "lv" : "hv"}]]
+    if {$type eq "sg13_hv_pmos" && $reason ne ""} {
+        set lmin [dict get $uxel::t::lmin hvp]
+    }
+    if {$l < $lmin - 1e-9} {
+        uxel::fail "L $l um of $type is under its minimum $lmin um"
+    }
+}
+
+# Activ of a device drawn by the kit's generator, channel centre (x, y):
+# each finger L, S/D 0.34 at the ends (Cnt.f 0.11 + Cnt.a 0.16 + Cnt.c 0.07)
+# and 0.38 between fingers (0.11 + 0.16 + 0.11). Returns {x1 y1 x2 y2}.
+proc uxel::activ_rect {w l nf x y} {
+    set aw [expr {$nf * $l + ($nf - 1) * 0.38 + 2 * 0.34}]
+    return [list [expr {$x - $aw / 2.0}] [expr {$y - $w / 2.0}] \
+                 [expr {$x + $aw / 2.0}] [expr {$y + $w / 2.0}]]
+}
+
+# Keep-outs at the side edges (R8). edges: dict {left K|H right K|H};
+# cw: cell width; kind: nact_lv nact_hv pact island tgo; r: rectangle.
+proc uxel::check_edges {kind r cw edges} {
+    lassign $r x1 y1 x2 y2
+    foreach side {left right} {
+        set e [dict get $edges $side]
+        set d [expr {$side eq "left" ? $x1 : $cw - $x2}]
+        switch -- $kind {
+            island {
+                if {$d < $uxel::t::island_edge - 1e-9} {
+                    uxel::fail "VDDH NWell island is $d um from the $side edge; the template needs $uxel::t::island_edge um (NW.b1 + 0.24)"
+                }
+                lassign $uxel::t::island_y ylo yhi
+                if {$y1 < $ylo - 1e-9 || $y2 > $yhi + 1e-9} {
+                    uxel::fail "VDDH NWell island y $y1..$y2 um leaves $ylo..$yhi um (NW.f to the rail ties)"
+                }
+            }
+            tgo {
+                if {$d < $uxel::t::tgo_edge - 1e-9} {
+                    uxel::fail "ThickGateOx is $d um from the $side edge; the template needs $uxel::t::tgo_edge um (TGO.e)"
+                }
+            }
+            pact {
+                if {$d < $uxel::t::pact_edge - 1e-9} {
+                    uxel::fail "P+ device Activ is $d um from the $side edge; the template needs $uxel::t::pact_edge um (pSD.b notch)"
+                }
+            }
+            nact_lv - nact_hv {
+                if {$e ne "H"} continue
+                lassign [expr {$kind eq "nact_lv" ? $uxel::t::nplus_edge_lv : $uxel::t::nplus_edge_hv}] dmin ylo yhi
+                if {$y2 > $ylo && $y1 < $yhi && $d < $dmin - 1e-9} {
+                    uxel::fail "N+ Activ ($kind) at y $y1..$y2 um is $d um from the $side H edge; the template needs $dmin um for y $ylo..$yhi (R8)"
+                }
+            }
+            default { uxel::fail "unknown keep-out kind '$kind'" }
+        }
+    }
+}
+
+# Distance between two rectangles (0 when they touch or overlap).
+proc uxel::rect_gap {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    set dx [expr {max(0.0, max($bx1 - $ax2, $ax1 - $bx2))}]
+    set dy [expr {max(0.0, max($by1 - $ay2, $ay1 - $by2))}]
+    return [expr {hypot($dx, $dy)}]
+}
+
+proc uxel::bloat {r d} {
+    lassign $r x1 y1 x2 y2
+    return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
+}
+
+# ThickGateOx as Magic grows it (R5): each hv Activ + 0.27; two such shapes less
+# than 0.86 apart are bridged, modelled here by their common bounding box (which
+# covers at least what the bridge covers). Every lv Activ must stay >= 0.27 from it.
+# hv, lv: lists of {name rect}. Returns the grown shapes.
+proc uxel::check_tgo {hv lv} {
+    set g $uxel::t::tgo_grow
+    set shapes {}
+    foreach item $hv { lappend shapes [uxel::bloat [lindex $item 1] $g] }
+    set grown $shapes
+    set n [llength $shapes]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set a [lindex $shapes $i]
+            set b [lindex $shapes $j]
+            set gap [uxel::rect_gap $a $b]
+            if {$gap > 0 && $gap < $uxel::t::tgo_bridge - 1e-9} {
+                lassign $a ax1 ay1 ax2 ay2
+                lassign $b bx1 by1 bx2 by2
+                lappend grown [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                                    [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
+            }
+        }
+    }
+    foreach item $lv {
+        lassign $item name r
+        foreach s $grown {
+            set d [uxel::rect_gap $r $s]
+            if {$d < $uxel::t::tgo_lv_space - 1e-9} {
+                uxel::fail "lv Activ of $name is [format %.3f $d] um from ThickGateOx as Magic grows it; it needs $uxel::t::tgo_lv_space um (TGO.b, R5)"
+            }
+        }
+    }
+    return $grown
+}

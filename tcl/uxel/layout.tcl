@@ -1,0 +1,250 @@
+# uxel layout procedures, run inside Magic with the kit's magicrc.
+# All coordinates and sizes in um. Devices come only from the kit's generators
+# through magic::gencell sg13g2::...; the procedures add rails, ties, contacts,
+# wires, the VDDH stripe and pin labels, with numbers from tech/uxel_template.tcl.
+
+namespace eval uxel {
+    variable cell ""        ;# cell being built
+    variable cw 0           ;# its width
+    variable edges {}       ;# {left K|H right K|H}
+    variable devs           ;# name -> dict (type w l nf x y activ ports)
+    array set devs {}
+    variable hvact {}       ;# {name rect} of hv Activ, for the R5 check
+    variable lvact {}       ;# {name rect} of lv Activ
+}
+
+proc uxel::um {v} { return [format %.4fum $v] }
+
+# Paint a rectangle of a Magic layer (um).
+proc uxel::rect {layer x1 y1 x2 y2} {
+    foreach {what v} [list x1 $x1 y1 $y1 x2 $x2 y2 $y2] { uxel::check_coord "$layer $what" $v }
+    if {$x2 <= $x1 || $y2 <= $y1} {
+        uxel::fail "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    box values [uxel::um $x1] [uxel::um $y1] [uxel::um $x2] [uxel::um $y2]
+    magic::paint $layer
+}
+
+# Start a cell: width (a multiple of the site), side edges K or H.
+proc uxel::cell_begin {name width left right} {
+    variable cell; variable cw; variable edges; variable devs
+    variable hvact; variable lvact
+    uxel::check_kit [tech name]
+    uxel::check_width $width
+    foreach e [list $left $right] {
+        if {$e ni {K H}} { uxel::fail "side edge '$e' is neither K nor H" }
+    }
+    set cell $name
+    set cw $width
+    set edges [dict create left $left right $right]
+    array unset devs
+    array set devs {}
+    set hvact {}
+    set lvact {}
+    random seed 1
+    load $name -silent
+    box values 0 0 0 0
+    # Rails, Metal1, full width (template: rail_w, rail_y).
+    set hw [expr {$uxel::t::rail_w / 2.0}]
+    foreach {net y} $uxel::t::rail_y {
+        uxel::rect metal1 0 [expr {$y - $hw}] $width [expr {$y + $hw}]
+    }
+}
+
+# VDD NWell band from x1 to x2 (a K edge carries it 0.24 past the edge).
+proc uxel::vdd_band {x1 x2} {
+    lassign $uxel::t::nw_band y1 y2
+    uxel::rect nwell $x1 $y1 $x2 $y2
+}
+
+# Substrate ties under the VSS rails and an N+ tie under the VDD rail, in the x
+# ranges given (lists of {x1 x2 lv|hv}); contacts every 0.48 um.
+proc uxel::rail_tie {rail ranges} {
+    set h [expr {$uxel::t::tie_h / 2.0}]
+    set c [expr {$uxel::t::cont / 2.0}]
+    foreach {net y} $uxel::t::rail_y {
+        if {$net ne $rail} continue
+        foreach r $ranges {
+            lassign $r x1 x2 kind
+            if {$rail eq "VDD"} {
+                set d [expr {$kind eq "hv" ? "hvnsd" : "nsd"}]
+                set k [expr {$kind eq "hv" ? "hvnsc" : "nsc"}]
+            } else {
+                set d [expr {$kind eq "hv" ? "hvpsd" : "psd"}]
+                set k [expr {$kind eq "hv" ? "hvpsc" : "psc"}]
+            }
+            uxel::rect $d $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+            # One Cont per site at the kit's places (x = 0.16 + 0.48 k), so the
+            # Cont of abutted cells, kit or uxel, in any flip, fall on each other.
+            for {set cx 0.16} {$cx + $uxel::t::cont <= $x2 - 0.07 + 1e-9} {set cx [expr {$cx + $uxel::t::cont_pitch}]} {
+                if {$cx < $x1 + 0.07 - 1e-9} continue
+                uxel::rect $k $cx [expr {$y - $c}] [expr {$cx + $uxel::t::cont}] [expr {$y + $c}]
+            }
+        }
+    }
+}
+
+# Place a device through the kit's generator with its channel centred at (x, y).
+# Options: -nf N, -gate top|bottom|both, -reason TEXT (hv PMOS L < 0.45).
+# Records Activ and the generator's port positions (D, S, G, ... in cell um).
+proc uxel::dev {name type w l x y args} {
+    variable devs; variable cell; variable cw; variable edges
+    variable hvact; variable lvact
+    set opt [dict merge {-nf 1 -gate top -reason ""} $args]
+    set nf [dict get $opt -nf]
+    uxel::check_device $type $w $l $nf [dict get $opt -reason]
+    uxel::check_coord "x of $name" $x
+    uxel::check_coord "y of $name" $y
+    if {[info exists devs($name)]} { uxel::fail "device name $name used twice" }
+    switch -- [dict get $opt -gate] {
+        top { set topc 1; set botc 0 }
+        bottom { set topc 0; set botc 1 }
+        both { set topc 1; set botc 1 }
+        default { uxel::fail "gate contact '[dict get $opt -gate]' is not top, bottom or both" }
+    }
+    set act [uxel::activ_rect $w $l $nf $x $y]
+    set hv [string match sg13_hv_* $type]
+    set nch [string match *nmos $type]
+    if {$nch} {
+        uxel::check_edges [expr {$hv ? "nact_hv" : "nact_lv"}] $act $cw $edges
+    } else {
+        uxel::check_edges pact $act $cw $edges
+    }
+    if {$hv} { lappend hvact [list $name $act] } else { lappend lvact [list $name $act] }
+
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0 \
+        topc $topc botc $botc viasrc 0 viadrn 0 viagate 0 conn_gates 0
+    set def [instance list celldef $name]
+    if {$def eq ""} { uxel::fail "the kit's generator made no $type for $name" }
+    # Read the generator's port labels in the device's own coordinates.
+    load $def -silent
+    select top cell
+    lassign [box values] dx1 dy1 dx2 dy2
+    set ports {}
+    set i [port first]
+    while {$i >= 0} {
+        set pn [port $i name]
+        findlabel $pn
+        lassign [box values] lx1 ly1
+        dict set ports $pn [list $lx1 $ly1]
+        set i [port $i next]
+    }
+    load $cell -silent
+    # Channel centre in device coordinates: the diffusion labels' mean x, their y.
+    set xs {}; set ys {}
+    dict for {pn p} $ports {
+        if {[string match {[DS]*} $pn]} { lappend xs [lindex $p 0]; lappend ys [lindex $p 1] }
+    }
+    set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
+    set cy [lindex $ys 0]
+    # The instance lies with its lower left at (0, 0): move it so (cx, cy) is at (x, y).
+    set tx [expr {$x - ($cx - $dx1)}]
+    set ty [expr {$y - ($cy - $dy1)}]
+    select cell $name
+    move to [uxel::um $tx] [uxel::um $ty]
+    select clear
+    set cellports {}
+    dict for {pn p} $ports {
+        dict set cellports $pn [list [expr {[lindex $p 0] - $cx + $x}] [expr {[lindex $p 1] - $cy + $y}]]
+    }
+    set devs($name) [dict create type $type w $w l $l nf $nf x $x y $y activ $act ports $cellports]
+    return $devs($name)
+}
+
+# Position {x y} of a device port (D, S, G, D0, S1, G0 ...).
+proc uxel::at {name port} {
+    variable devs
+    if {![info exists devs($name)]} { uxel::fail "no device $name" }
+    set p [dict get $devs($name) ports]
+    if {![dict exists $p $port]} { uxel::fail "device $name has no port $port (has [dict keys $p])" }
+    return [dict get $p $port]
+}
+
+# A Metal1 (or other layer) wire of width w between two points, as a rectangle
+# spanning both (for horizontal or vertical runs).
+proc uxel::wire {layer w x1 y1 x2 y2} {
+    set h [expr {$w / 2.0}]
+    uxel::rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
+        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
+}
+
+# Via stack from Metal1 up to a layer (metal2 or metal3), centred at (x, y).
+proc uxel::via_up {x y top} {
+    # Via1 and Via2 0.19 square (V1.a, V2.a) with Metal enclosure 0.05 on one axis.
+    set v 0.095
+    set m 0.145
+    uxel::rect metal1 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    uxel::rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+    uxel::rect metal2 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    if {$top eq "metal3"} {
+        uxel::rect via2 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
+        uxel::rect metal3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    }
+}
+
+# The VDDH stripe: Metal3, full width, at the template's height.
+proc uxel::vddh_stripe {} {
+    variable cw
+    set h [expr {$uxel::t::vddh_w / 2.0}]
+    uxel::rect metal3 0 [expr {$uxel::t::vddh_y - $h}] $cw [expr {$uxel::t::vddh_y + $h}]
+}
+
+# A pin: label on a layer over a rectangle, made a port with use and direction.
+proc uxel::pin {name layer x1 y1 x2 y2 dir use} {
+    box values [uxel::um $x1] [uxel::um $y1] [uxel::um $x2] [uxel::um $y2]
+    label $name c $layer
+    select area label
+    port make
+    port use $use
+    port class $dir
+    select clear
+}
+
+# Pins on the rails: VSS on both outer rails, VDD on the middle one.
+proc uxel::rail_pins {} {
+    variable cw
+    set hw [expr {$uxel::t::rail_w / 2.0}]
+    foreach {net y} $uxel::t::rail_y {
+        uxel::pin $net metal1 0 [expr {$y - $hw}] $cw [expr {$y + $hw}] inout \
+            [expr {$net eq "VDD" ? "power" : "ground"}]
+    }
+}
+
+# Check the ThickGateOx rule of R5 over all devices placed so far.
+proc uxel::check_devices {} {
+    variable hvact; variable lvact
+    uxel::check_tgo $hvact $lvact
+}
+
+# Finish: abutment box, LEF properties, ports in order; write .mag and GDS.
+proc uxel::cell_end {outdir porder} {
+    variable cell; variable cw
+    uxel::check_devices
+    box values 0 0 [uxel::um $cw] [uxel::um $uxel::t::site_h]
+    # With units microns, Magic reads the property in um.
+    property FIXED_BBOX [list 0 0 $cw $uxel::t::site_h]
+    property LEFclass CORE
+    property LEFsite $uxel::t::site_name
+    property LEFsymmetry "X Y"
+    set i 1
+    foreach p $porder {
+        if {[catch {port $p index $i} e]} { uxel::fail "port $p has no label in $cell: $e" }
+        incr i
+    }
+    file mkdir $outdir/mag $outdir/gds
+    cd $outdir/mag
+    writeall force
+    gds write $outdir/gds/$cell.gds
+    file mkdir $outdir/lef
+    lef write $outdir/lef/$cell.lef
+}
+
+# Run a generator body; any error ends Magic with exit status 1 and the message.
+proc uxel::run {body} {
+    if {[catch {uplevel #0 $body} e]} {
+        puts stderr "ERROR: $e\n$::errorInfo"
+        exit 1
+    }
+    quit -noprompt
+}
