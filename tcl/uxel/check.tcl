@@ -18,6 +18,13 @@ proc uxel::on_grid {v} {
     return [expr {abs($n - round($n)) < 1e-6}]
 }
 
+# A length for a message: at most 4 decimals, no trailing zeros.
+proc uxel::fmt {v} {
+    set s [format %.4f $v]
+    set s [string trimright [string trimright $s 0] .]
+    return [expr {$s eq "-0" ? "0" : $s}]
+}
+
 proc uxel::check_number {what v} {
     if {![string is double -strict $v]} {
         uxel::fail "$what '$v' is not a number"
@@ -88,7 +95,7 @@ proc uxel::check_edges {kind r cw edges} {
         switch -- $kind {
             island {
                 if {$d < $uxel::t::island_edge - 1e-9} {
-                    uxel::fail "VDDH NWell island is $d um from the $side edge; the template needs $uxel::t::island_edge um (NW.b1 + 0.24)"
+                    uxel::fail "VDDH NWell island is [uxel::fmt $d] um from the $side edge; the template needs $uxel::t::island_edge um (NW.b1 + 0.24)"
                 }
                 lassign $uxel::t::island_y ylo yhi
                 if {$y1 < $ylo - 1e-9 || $y2 > $yhi + 1e-9} {
@@ -97,19 +104,19 @@ proc uxel::check_edges {kind r cw edges} {
             }
             tgo {
                 if {$d < $uxel::t::tgo_edge - 1e-9} {
-                    uxel::fail "ThickGateOx is $d um from the $side edge; the template needs $uxel::t::tgo_edge um (TGO.e)"
+                    uxel::fail "ThickGateOx is [uxel::fmt $d] um from the $side edge; the template needs $uxel::t::tgo_edge um (TGO.e)"
                 }
             }
             pact {
                 if {$d < $uxel::t::pact_edge - 1e-9} {
-                    uxel::fail "P+ device Activ is $d um from the $side edge; the template needs $uxel::t::pact_edge um (pSD.b notch)"
+                    uxel::fail "P+ device Activ is [uxel::fmt $d] um from the $side edge; the template needs $uxel::t::pact_edge um (pSD.b notch)"
                 }
             }
             nact_lv - nact_hv {
                 if {$e ne "H"} continue
                 lassign [expr {$kind eq "nact_lv" ? $uxel::t::nplus_edge_lv : $uxel::t::nplus_edge_hv}] dmin ylo yhi
                 if {$y2 > $ylo && $y1 < $yhi && $d < $dmin - 1e-9} {
-                    uxel::fail "N+ Activ ($kind) at y $y1..$y2 um is $d um from the $side H edge; the template needs $dmin um for y $ylo..$yhi (R8)"
+                    uxel::fail "N+ Activ ($kind) at y $y1..$y2 um is [uxel::fmt $d] um from the $side H edge; the template needs $dmin um for y $ylo..$yhi (R8)"
                 }
             }
             default { uxel::fail "unknown keep-out kind '$kind'" }
@@ -159,7 +166,7 @@ proc uxel::check_tgo {hv lv} {
         foreach s $grown {
             set d [uxel::rect_gap $r $s]
             if {$d < $uxel::t::tgo_lv_space - 1e-9} {
-                uxel::fail "lv Activ of $name is [format %.3f $d] um from ThickGateOx as Magic grows it; it needs $uxel::t::tgo_lv_space um (TGO.b, R5)"
+                uxel::fail "lv Activ of $name is [uxel::fmt $d] um from ThickGateOx as Magic grows it; it needs $uxel::t::tgo_lv_space um (TGO.b, R5)"
             }
         }
     }

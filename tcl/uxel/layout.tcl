@@ -90,7 +90,9 @@ proc uxel::rail_tie {rail ranges} {
 proc uxel::dev {name type w l x y args} {
     variable devs; variable cell; variable cw; variable edges
     variable hvact; variable lvact
-    set opt [dict merge {-nf 1 -gate top -reason ""} $args]
+    set opt [dict merge {-nf 1 -gate top -reason "" -rot 0} $args]
+    set rot [dict get $opt -rot]
+    if {$rot ni {0 90}} { uxel::fail "rotation '$rot' of $name is not 0 or 90" }
     set nf [dict get $opt -nf]
     uxel::check_device $type $w $l $nf [dict get $opt -reason]
     uxel::check_coord "x of $name" $x
@@ -103,6 +105,12 @@ proc uxel::dev {name type w l x y args} {
         default { uxel::fail "gate contact '[dict get $opt -gate]' is not top, bottom or both" }
     }
     set act [uxel::activ_rect $w $l $nf $x $y]
+    if {$rot == 90} {
+        lassign $act ax1 ay1 ax2 ay2
+        set hx [expr {($ay2 - $ay1) / 2.0}]
+        set hy [expr {($ax2 - $ax1) / 2.0}]
+        set act [list [expr {$x - $hx}] [expr {$y - $hy}] [expr {$x + $hx}] [expr {$y + $hy}]]
+    }
     set hv [string match sg13_hv_* $type]
     set nch [string match *nmos $type]
     if {$nch} {
@@ -131,24 +139,35 @@ proc uxel::dev {name type w l x y args} {
         set i [port $i next]
     }
     load $cell -silent
-    # Channel centre in device coordinates: the diffusion labels' mean x, their y.
-    set xs {}; set ys {}
+    # Channel centre in device coordinates: x midway across the device (the
+    # generator draws it symmetric in x), y that of the diffusion labels.
+    set cx [expr {($dx1 + $dx2) / 2.0}]
+    set cy ""
     dict for {pn p} $ports {
-        if {[string match {[DS]*} $pn]} { lappend xs [lindex $p 0]; lappend ys [lindex $p 1] }
+        if {[string match {[DS]*} $pn]} { set cy [lindex $p 1]; break }
     }
-    set cx [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-    set cy [lindex $ys 0]
+    if {$cy eq ""} { uxel::fail "the generator's $type for $name has no D or S label" }
     # The instance lies with its lower left at (0, 0): move it so (cx, cy) is at (x, y).
-    set tx [expr {$x - ($cx - $dx1)}]
-    set ty [expr {$y - ($cy - $dy1)}]
+    # Turned by 90 degrees (counterclockwise), a device point (u, v) goes to (-v, u).
     select cell $name
+    if {$rot == 90} {
+        rotate 90
+        set tx [expr {$x - $dy2 + $cy}]
+        set ty [expr {$y - $cx + $dx1}]
+    } else {
+        set tx [expr {$x - ($cx - $dx1)}]
+        set ty [expr {$y - ($cy - $dy1)}]
+    }
     move to [uxel::um $tx] [uxel::um $ty]
     select clear
     set cellports {}
     dict for {pn p} $ports {
-        dict set cellports $pn [list [expr {[lindex $p 0] - $cx + $x}] [expr {[lindex $p 1] - $cy + $y}]]
+        set u [expr {[lindex $p 0] - $cx}]
+        set v [expr {[lindex $p 1] - $cy}]
+        if {$rot == 90} { lassign [list [expr {-$v}] $u] u v }
+        dict set cellports $pn [list [expr {$x + $u}] [expr {$y + $v}]]
     }
-    set devs($name) [dict create type $type w $w l $l nf $nf x $x y $y activ $act ports $cellports]
+    set devs($name) [dict create type $type w $w l $l nf $nf x $x y $y rot $rot activ $act ports $cellports]
     return $devs($name)
 }
 
@@ -236,8 +255,11 @@ proc uxel::cell_end {outdir porder} {
     cd $outdir/mag
     writeall force
     gds write $outdir/gds/$cell.gds
+    # Zero dates in the GDS headers, so a rebuild gives the same bytes.
+    uxel::gds_nodate $outdir/gds/$cell.gds
+    # Magic's LEF; the Makefile adds the header line and writes $outdir/lef/$cell.lef.
     file mkdir $outdir/lef
-    lef write $outdir/lef/$cell.lef
+    lef write $outdir/lef/$cell.lef.magic
 }
 
 # Run a generator body; any error ends Magic with exit status 1 and the message.
@@ -247,4 +269,36 @@ proc uxel::run {body} {
         exit 1
     }
     quit -noprompt
+}
+
+# Centre {x y} of diffusion column k (0 .. nf) of a device: even k are the
+# generator's D, odd k its S. Gate k (0 .. nf-1) contact, side top or bottom
+# (in the device's own frame, before any turn).
+proc uxel::sd {name k} {
+    variable devs
+    set d $devs($name)
+    dict with d {}
+    if {$k < 0 || $k > $nf} { uxel::fail "$name has no diffusion $k (0..$nf)" }
+    set span [expr {$nf * $l + ($nf - 1) * 0.38}]
+    set u [expr {-$span / 2.0 - 0.19 + $k * ($l + 0.38)}]
+    return [uxel::dev_point $name $u 0]
+}
+
+proc uxel::gate {name k {side top}} {
+    variable devs
+    set d $devs($name)
+    dict with d {}
+    if {$k < 0 || $k >= $nf} { uxel::fail "$name has no gate $k (0..[expr {$nf - 1}])" }
+    set span [expr {$nf * $l + ($nf - 1) * 0.38}]
+    set u [expr {-$span / 2.0 + $l / 2.0 + $k * ($l + 0.38)}]
+    set v [expr {($w / 2.0 + 0.22) * ($side eq "top" ? 1 : -1)}]
+    return [uxel::dev_point $name $u $v]
+}
+
+# A point (u, v) in a device's own frame, in cell coordinates.
+proc uxel::dev_point {name u v} {
+    variable devs
+    set d $devs($name)
+    if {[dict get $d rot] == 90} { lassign [list [expr {-$v}] $u] u v }
+    return [list [expr {[dict get $d x] + $u}] [expr {[dict get $d y] + $v}]]
 }
