@@ -99,10 +99,11 @@ proc uxel::dev {name type w l x y args} {
     uxel::check_coord "y of $name" $y
     if {[info exists devs($name)]} { uxel::fail "device name $name used twice" }
     switch -- [dict get $opt -gate] {
+        none { set topc 0; set botc 0 }
         top { set topc 1; set botc 0 }
         bottom { set topc 0; set botc 1 }
         both { set topc 1; set botc 1 }
-        default { uxel::fail "gate contact '[dict get $opt -gate]' is not top, bottom or both" }
+        default { uxel::fail "gate contact '[dict get $opt -gate]' is not none, top, bottom or both" }
     }
     set act [uxel::activ_rect $w $l $nf $x $y]
     if {$rot == 90} {
@@ -148,10 +149,11 @@ proc uxel::dev {name type w l x y args} {
     }
     if {$cy eq ""} { uxel::fail "the generator's $type for $name has no D or S label" }
     # The instance lies with its lower left at (0, 0): move it so (cx, cy) is at (x, y).
-    # Turned by 90 degrees (counterclockwise), a device point (u, v) goes to (-v, u).
+    # Turned by 90 degrees counterclockwise (Magic's rotate turns clockwise, so 270),
+    # a device point (u, v) goes to (-v, u).
     select cell $name
     if {$rot == 90} {
-        rotate 90
+        rotate 270
         set tx [expr {$x - $dy2 + $cy}]
         set ty [expr {$y - $cx + $dx1}]
     } else {
@@ -188,17 +190,22 @@ proc uxel::wire {layer w x1 y1 x2 y2} {
         [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
 }
 
-# Via stack from Metal1 up to a layer (metal2 or metal3), centred at (x, y).
+# A via from Metal1 to Metal2 (via1) or Metal2 to Metal3 (via2), centred at (x, y).
+# Magic draws a via as its 0.29 um square area: the 0.19 um cut (V1.a, V2.a) and
+# 0.05 um of both metals around it.
+proc uxel::via {kind x y} {
+    if {$kind ni {via1 via2}} { uxel::fail "via kind '$kind' is not via1 or via2" }
+    set h 0.145
+    uxel::rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Via stack from Metal1 up to metal2 or metal3, centred at (x, y).
 proc uxel::via_up {x y top} {
-    # Via1 and Via2 0.19 square (V1.a, V2.a) with Metal enclosure 0.05 on one axis.
-    set v 0.095
-    set m 0.145
-    uxel::rect metal1 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
-    uxel::rect via1 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
-    uxel::rect metal2 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+    uxel::via via1 $x $y
     if {$top eq "metal3"} {
-        uxel::rect via2 [expr {$x - $v}] [expr {$y - $v}] [expr {$x + $v}] [expr {$y + $v}]
-        uxel::rect metal3 [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+        uxel::via via2 $x $y
+        # The Metal2 between the vias is drawn 0.29 x 0.50 (M2.d, 0.144 um2).
+        uxel::rect metal2 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
     }
 }
 
@@ -211,6 +218,7 @@ proc uxel::vddh_stripe {} {
 
 # A pin: label on a layer over a rectangle, made a port with use and direction.
 proc uxel::pin {name layer x1 y1 x2 y2 dir use} {
+    uxel::rect $layer $x1 $y1 $x2 $y2
     box values [uxel::um $x1] [uxel::um $y1] [uxel::um $x2] [uxel::um $y2]
     label $name c $layer
     select area label
@@ -301,4 +309,18 @@ proc uxel::dev_point {name u v} {
     set d $devs($name)
     if {[dict get $d rot] == 90} { lassign [list [expr {-$v}] $u] u v }
     return [list [expr {[dict get $d x] + $u}] [expr {[dict get $d y] + $v}]]
+}
+
+# Print each device's Activ, diffusion and gate places to the log (for the designer).
+proc uxel::report {} {
+    variable devs
+    foreach n [lsort [array names devs]] {
+        set d $devs($n)
+        set line "DEV $n [dict get $d type] w=[dict get $d w] nf=[dict get $d nf] activ=[lmap v [dict get $d activ] {uxel::fmt $v}]"
+        for {set k 0} {$k <= [dict get $d nf]} {incr k} { append line " sd$k=[lmap v [uxel::sd $n $k] {uxel::fmt $v}]" }
+        for {set k 0} {$k < [dict get $d nf]} {incr k} {
+            append line " g$k=[lmap v [uxel::gate $n $k top] {uxel::fmt $v}]/[lmap v [uxel::gate $n $k bottom] {uxel::fmt $v}]"
+        }
+        puts $line
+    }
 }

@@ -1,0 +1,57 @@
+# uxel
+
+uxel is a small cell library of 1.2 V to 3.3 V level shifters and isolation cells
+for the IHP SG13G2 open process kit. It serves test-structure designers who tape out
+on SG13G2 shuttles: the cells sit in kit rows beside kit flip-flops, cross between
+the core supply VDD (1.2 V) and VDDH (3.3 V), and are padded out as structures that
+measure how fast they toggle.
+
+Every layout is generated: Tcl procedures (namespace `uxel::`, in um) drive Magic
+8.3's device generators for `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and
+`sg13_hv_pmos` with the kit's Magic tech file, and add rails, ties, wires and pins
+from one row template (`tech/uxel_template.tcl`). No kit cell is copied.
+The plan is in the project's shared architecture page; the review table is
+`docs/review.md`; open items are in `signoff/pending`.
+
+## Cells
+
+| cell | function | supplies | edges |
+|---|---|---|---|
+| uxel_lsup_x1 | OUT = IN, IN on VDD, OUT on VDDH | VDD, VDDH, VSS | K (left), H (right) |
+| uxel_tapdh | substrate and NWell ties, double height | VDD, VSS | K, K |
+| uxel_filldh | fill, double height | VDD, VSS | K, K |
+
+Site `uxel_dh` (tech/uxel_dh.lef): 0.48 x 7.56 um, two kit rows, SYMMETRY X Y.
+Rails: VSS at y = 0 and 7.56 um, VDD at 3.78 um (Metal1, 0.44 um); VDDH is a Metal3
+stripe at y = 5.04 um.
+
+## Install
+
+The machine needs Magic 8.3, xschem, netgen, KLayout, ngspice and tclsh with tcltest,
+the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the `signoff` command.
+`signoff` is a tool this project needs: it is the project's sign-off, and only its
+last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failure is a
+row of `signoff/pending`). `.ci/run` installs what it can and names any missing tool.
+
+## Build and test: two commands
+
+    make          # builds every cell and view: layouts, GDS, LEF (make cells) and CDL (make cdl)
+    make check    # the tcltest suites, then `signoff run signoff/uxel.toml` whole, then signoff/pending
+
+Other targets: `make cells` (layouts and LEF only), `make cdl` (xschem netlists),
+`make views` (copies the rebuilt CDL and LEF over the committed ones in cdl/ and lef/),
+`make test` (tcltest only). Built files go to build/.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| tech/uxel_template.tcl | the row template: every shared number, with the kit rule it answers |
+| tech/uxel_dh.lef | the site |
+| tcl/uxel/ | package uxel: checks (plain Tcl), layout procedures (Magic), GDS date zeroing |
+| cells/CELL/ | CELL.tcl (layout generator), CELL.sch and CELL.sym (xschem, drawn by hand) |
+| cdl/, lef/ | generated from the schematic and the layout; committed; rebuilt and compared by signoff |
+| verilog/ | functional models |
+| signoff/ | uxel.toml (the configuration), uxel.limits.toml (locked), pending |
+| tests/ | tcltest suites; tests/cases own inputs, tests/fixtures inputs taken from elsewhere, tests/faults deliberate test bugs |
+| docs/ | review table and reports |
