@@ -1,6 +1,8 @@
 # Runs every tests/*.test in one process; exits 1 if any case failed.
 package require tcltest 2
-tcltest::configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 {*}$argv
+set here [file dirname [file normalize [info script]]]
+file mkdir [file join $here .. build tests tmp]
+tcltest::configure -testdir $here -tmpdir [file join $here .. build tests tmp] -singleproc 1 {*}$argv
 set ::uxel_failed 0
 proc tcltest::cleanupTestsHook {} {
     variable numTests
