@@ -47,4 +47,13 @@ test magic-7 {a valid cell builds, and the computed places are the generator's} 
     }
     list $status $n $bad [file exists [file join $out gds t_good.gds]]
 } {0 6 {} 1}
+test magic-8 {a rebuild gives the same GDS bytes (fixed seed, zeroed dates)} {
+    set gds [file join $out gds t_good.gds]
+    magic_case magic_good
+    set f [open $gds rb]; set a [read $f]; close $f
+    after 1100
+    magic_case magic_good
+    set f [open $gds rb]; set b [read $f]; close $f
+    list [expr {[string length $a] > 1000}] [string equal $a $b]
+} {1 1}
 cleanupTests

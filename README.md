@@ -55,3 +55,19 @@ Other targets: `make cells` (layouts and LEF only), `make cdl` (xschem netlists)
 | signoff/ | uxel.toml (the configuration), uxel.limits.toml (locked), pending |
 | tests/ | tcltest suites; tests/cases own inputs, tests/fixtures inputs taken from elsewhere, tests/faults deliberate test bugs |
 | docs/ | review table and reports |
+
+## Sign-off and faults
+
+`signoff/uxel.toml` includes the locked `signoff/uxel.limits.toml` (kind cells, kit
+ihp-sg13g2, the corners typ_1p20V_3p30V_25C and slow_1p08V_3p00V_125C with VDDH 3.30 V
+and 3.00 V). It names the cells, VDDH's bias, the levels of IN and OUT, kit neighbours
+for the abutment check, an area goal for uxel_lsup_x1, the committed views that must
+equal the rebuilt ones, and the faults that must be caught:
+
+| fault | how it is planted | must fail |
+|---|---|---|
+| cut_latch_node | tests/faults/cut_latch_node.patch: no Via1 on MNA's drains, so latch node A is cut from them | lvs, logic |
+| tgo_cut | tests/faults/tgo_cut.py: a KLayout step cuts ThickGateOx over MON's gate in the built GDS | lvs, drc |
+| vddh_short | tests/faults/vddh_short.patch: a Via1-Via2 stack from the VDDH stripe to the VDD rail | lvs |
+
+What is not built or not met yet is in `signoff/pending`, a row each with its reason.
