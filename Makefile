@@ -12,7 +12,7 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS := uxel_lsup_x1 uxel_tapdh uxel_filldh
+CELLS := uxel_lsup_x1 uxel_lsdn_x1 uxel_isoand_x1 uxel_tapdh uxel_filldh
 B := build
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc

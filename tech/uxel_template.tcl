@@ -59,6 +59,17 @@ namespace eval uxel::t {
     # (ihp-sg13g2-cifout.tech, layer PSD), so device P+ Activ keeps this far
     # from a side edge to leave pSD 0.38 back.
     variable pact_edge 0.56
+    # A PMOS gate grows pSD by 0.30 (lv) or 0.40 (hv) in Magic, so where a gate
+    # reaches the end of its Activ (a turned device) the gate keeps 0.68 or 0.78.
+    variable pgate_edge {lv 0.68 hv 0.78}
+
+    # Shapes near a side edge keep half the same-layer space, so that any neighbour
+    # that does the same (uxel cells in every flip) abuts cleanly: Metal1 M1.b 0.18,
+    # Metal2 and Metal3 M2.b / M3.b 0.21, GatPoly Gat.b 0.18, Activ Act.b 0.21; a via
+    # keeps its Metal2 pad's 0.105. Rails, the rail ties and the VDDH stripe are
+    # drawn across the edge on purpose and are exempt.
+    variable edge_keep {metal1 0.09 metal2 0.105 metal3 0.105 poly 0.09 via1 0.105
+        via2 0.105 ndiff 0.105 pdiff 0.105 psd 0.105 nsd 0.105 hvnsd 0.105 hvpsd 0.105}
 
     # ThickGateOx: >= 0.43 from each side edge (two cells then hold TGO.e 0.86);
     # Magic grows it as hv Activ + 0.27 (TGO.a), gaps under 0.86 bridged (TGO.e),

@@ -59,6 +59,20 @@ test edge-10 {N+ by a K edge has no keep-out} { uxel::check_edges nact_hv {0.1 2
 test edge-11 {P+ device Activ 0.555 from an edge} { fails {uxel::check_edges pact {0.555 2.0 1.5 3.0} 8.64 $KH} "*P+ device Activ is 0.555 um*" } ok
 test edge-12 {unknown keep-out kind} { fails {uxel::check_edges nwell {0 0 1 1} 8.64 $KH} "*unknown keep-out kind 'nwell'*" } ok
 
+# PMOS gates near a side edge: pSD grows 0.30 (lv) or 0.40 (hv) around a gate.
+test pgate-1 {lv PMOS gate 0.68 from the K edge} { uxel::check_edges pgate_lv {0.68 2.1 1.48 2.23} 2.40 {left K right K} } {}
+test pgate-2 {lv PMOS gate 0.675 from the K edge} { fails {uxel::check_edges pgate_lv {0.675 2.1 1.48 2.23} 2.40 {left K right K}} "*PMOS gate (pgate_lv) is 0.675 um from the left edge*0.68*" } ok
+test pgate-3 {hv PMOS gate 0.775 from the right edge} { fails {uxel::check_edges pgate_hv {1.0 2.1 1.625 2.55} 2.40 {left K right K}} "*pgate_hv) is 0.775 um from the right edge*0.78*" } ok
+test channel-1 {channel of a turned two-finger lv device} { uxel::channel_rect 0.8 0.13 2 1.2 2.76 90 } {0.8 2.44 1.6 3.08}
+test channel-2 {channel of an upright hv device} { uxel::channel_rect 1.0 0.45 1 2.0 1.5 0 } {1.775 1.0 2.225 2.0}
+
+# Shapes near the side edges (edge_keep).
+test keep-1 {Metal1 0.09 from the left edge} { uxel::check_rect_edges metal1 {0.09 1.0 0.5 1.2} 2.40 } {}
+test keep-2 {Metal1 0.085 from the left edge} { fails {uxel::check_rect_edges metal1 {0.085 1.0 0.5 1.2} 2.40} "*metal1 at x 0.085..0.5 um is 0.085 um from the left edge; the template keeps 0.09*" } ok
+test keep-3 {Metal2 0.10 from the right edge} { fails {uxel::check_rect_edges metal2 {1.0 1.0 2.30 1.2} 2.40} "*0.1 um from the right edge*0.105*" } ok
+test keep-4 {a via area 0.105 from the right edge} { uxel::check_rect_edges via1 {2.005 1.0 2.295 1.29} 2.40 } {}
+test keep-5 {NWell has no keep-out (the band crosses the edge)} { uxel::check_rect_edges nwell {-0.24 1.75 2.64 5.81} 2.40 } {}
+
 # ThickGateOx as Magic grows it (R5).
 set hv1 {N1 {3.0 0.4 4.0 1.1}}
 test tgo-1 {lv Activ 0.54 from hv Activ} { llength [uxel::check_tgo [list $hv1] {{MN0 {1.0 0.4 2.46 1.1}}}] } 1

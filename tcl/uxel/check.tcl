@@ -112,6 +112,12 @@ proc uxel::check_edges {kind r cw edges} {
                     uxel::fail "P+ device Activ is [uxel::fmt $d] um from the $side edge; the template needs $uxel::t::pact_edge um (pSD.b notch)"
                 }
             }
+            pgate_lv - pgate_hv {
+                set need [dict get $uxel::t::pgate_edge [string range $kind end-1 end]]
+                if {$d < $need - 1e-9} {
+                    uxel::fail "PMOS gate ($kind) is [uxel::fmt $d] um from the $side edge; the template needs $need um (pSD grown around the gate, pSD.b notch)"
+                }
+            }
             nact_lv - nact_hv {
                 if {$e ne "H"} continue
                 lassign [expr {$kind eq "nact_lv" ? $uxel::t::nplus_edge_lv : $uxel::t::nplus_edge_hv}] dmin ylo yhi
@@ -171,4 +177,26 @@ proc uxel::check_tgo {hv lv} {
         }
     }
     return $grown
+}
+
+# A shape of a layer that the template keeps off the side edges (edge_keep).
+proc uxel::check_rect_edges {layer r cw} {
+    if {![dict exists $uxel::t::edge_keep $layer]} return
+    set keep [dict get $uxel::t::edge_keep $layer]
+    lassign $r x1 y1 x2 y2
+    foreach {side d} [list left $x1 right [expr {$cw - $x2}]] {
+        if {$d < $keep - 1e-9} {
+            uxel::fail "$layer at x [uxel::fmt $x1]..[uxel::fmt $x2] um is [uxel::fmt $d] um from the $side edge; the template keeps $keep um"
+        }
+    }
+}
+
+# The channel of a device: the span of its gates across the Activ (u in the device's
+# own frame), turned with it. Returns {x1 y1 x2 y2}.
+proc uxel::channel_rect {w l nf x y rot} {
+    set span [expr {$nf * $l + ($nf - 1) * 0.38}]
+    if {$rot == 90} {
+        return [list [expr {$x - $w / 2.0}] [expr {$y - $span / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $span / 2.0}]]
+    }
+    return [list [expr {$x - $span / 2.0}] [expr {$y - $w / 2.0}] [expr {$x + $span / 2.0}] [expr {$y + $w / 2.0}]]
 }

@@ -17,6 +17,14 @@ proc uxel::um {v} { return [format %.4fum $v] }
 
 # Paint a rectangle of a Magic layer (um).
 proc uxel::rect {layer x1 y1 x2 y2} {
+    variable cw
+    uxel::check_rect_edges $layer [list $x1 $y1 $x2 $y2] $cw
+    uxel::rect_across $layer $x1 $y1 $x2 $y2
+}
+
+# The same for shapes drawn across the side edges on purpose (rails, rail ties, the
+# VDDH stripe, the NWell band): no edge keep-out.
+proc uxel::rect_across {layer x1 y1 x2 y2} {
     foreach {what v} [list x1 $x1 y1 $y1 x2 $x2 y2 $y2] { uxel::check_coord "$layer $what" $v }
     if {$x2 <= $x1 || $y2 <= $y1} {
         uxel::fail "empty $layer rectangle $x1 $y1 $x2 $y2"
@@ -47,14 +55,14 @@ proc uxel::cell_begin {name width left right} {
     # Rails, Metal1, full width (template: rail_w, rail_y).
     set hw [expr {$uxel::t::rail_w / 2.0}]
     foreach {net y} $uxel::t::rail_y {
-        uxel::rect metal1 0 [expr {$y - $hw}] $width [expr {$y + $hw}]
+        uxel::rect_across metal1 0 [expr {$y - $hw}] $width [expr {$y + $hw}]
     }
 }
 
 # VDD NWell band from x1 to x2 (a K edge carries it 0.24 past the edge).
 proc uxel::vdd_band {x1 x2} {
     lassign $uxel::t::nw_band y1 y2
-    uxel::rect nwell $x1 $y1 $x2 $y2
+    uxel::rect_across nwell $x1 $y1 $x2 $y2
 }
 
 # Substrate ties under the VSS rails and an N+ tie under the VDD rail, in the x
@@ -73,12 +81,12 @@ proc uxel::rail_tie {rail ranges} {
                 set d [expr {$kind eq "hv" ? "hvpsd" : "psd"}]
                 set k [expr {$kind eq "hv" ? "hvpsc" : "psc"}]
             }
-            uxel::rect $d $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
+            uxel::rect_across $d $x1 [expr {$y - $h}] $x2 [expr {$y + $h}]
             # One Cont per site at the kit's places (x = 0.16 + 0.48 k), so the
             # Cont of abutted cells, kit or uxel, in any flip, fall on each other.
             for {set cx 0.16} {$cx + $uxel::t::cont <= $x2 - 0.07 + 1e-9} {set cx [expr {$cx + $uxel::t::cont_pitch}]} {
                 if {$cx < $x1 + 0.07 - 1e-9} continue
-                uxel::rect $k $cx [expr {$y - $c}] [expr {$cx + $uxel::t::cont}] [expr {$y + $c}]
+                uxel::rect_across $k $cx [expr {$y - $c}] [expr {$cx + $uxel::t::cont}] [expr {$y + $c}]
             }
         }
     }
@@ -118,6 +126,8 @@ proc uxel::dev {name type w l x y args} {
         uxel::check_edges [expr {$hv ? "nact_hv" : "nact_lv"}] $act $cw $edges
     } else {
         uxel::check_edges pact $act $cw $edges
+        uxel::check_edges [expr {$hv ? "pgate_hv" : "pgate_lv"}] \
+            [uxel::channel_rect $w $l $nf $x $y $rot] $cw $edges
     }
     if {$hv} { lappend hvact [list $name $act] } else { lappend lvact [list $name $act] }
 
@@ -213,12 +223,12 @@ proc uxel::via_up {x y top} {
 proc uxel::vddh_stripe {} {
     variable cw
     set h [expr {$uxel::t::vddh_w / 2.0}]
-    uxel::rect metal3 0 [expr {$uxel::t::vddh_y - $h}] $cw [expr {$uxel::t::vddh_y + $h}]
+    uxel::rect_across metal3 0 [expr {$uxel::t::vddh_y - $h}] $cw [expr {$uxel::t::vddh_y + $h}]
 }
 
 # A pin: label on a layer over a rectangle, made a port with use and direction.
-proc uxel::pin {name layer x1 y1 x2 y2 dir use} {
-    uxel::rect $layer $x1 $y1 $x2 $y2
+proc uxel::pin {name layer x1 y1 x2 y2 dir use {across 0}} {
+    if {$across} { uxel::rect_across $layer $x1 $y1 $x2 $y2 } else { uxel::rect $layer $x1 $y1 $x2 $y2 }
     box values [uxel::um $x1] [uxel::um $y1] [uxel::um $x2] [uxel::um $y2]
     label $name c $layer
     select area label
@@ -234,7 +244,7 @@ proc uxel::rail_pins {} {
     set hw [expr {$uxel::t::rail_w / 2.0}]
     foreach {net y} $uxel::t::rail_y {
         uxel::pin $net metal1 0 [expr {$y - $hw}] $cw [expr {$y + $hw}] inout \
-            [expr {$net eq "VDD" ? "power" : "ground"}]
+            [expr {$net eq "VDD" ? "power" : "ground"}] 1
     }
 }
 
@@ -322,5 +332,18 @@ proc uxel::report {} {
             append line " g$k=[lmap v [uxel::gate $n $k top] {uxel::fmt $v}]/[lmap v [uxel::gate $n $k bottom] {uxel::fmt $v}]"
         }
         puts $line
+    }
+}
+
+# A GatPoly contact of its own at (x, y): GatPoly 0.30 um square (Cnt.d 0.07 around
+# the 0.16 um Cont), Metal1 0.26 um along dir (h or v) and 0.16 um across it (M1.c1
+# 0.05 at the two ends only), so that two of them sit 0.51 um apart.
+proc uxel::polycont {x y {dir h}} {
+    uxel::rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    uxel::rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
+    if {$dir eq "h"} {
+        uxel::rect metal1 [expr {$x - 0.13}] [expr {$y - 0.08}] [expr {$x + 0.13}] [expr {$y + 0.08}]
+    } else {
+        uxel::rect metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
     }
 }
