@@ -63,8 +63,8 @@ test edge-12 {unknown keep-out kind} { fails {uxel::check_edges nwell {0 0 1 1} 
 test pgate-1 {lv PMOS gate 0.68 from the K edge} { uxel::check_edges pgate_lv {0.68 2.1 1.48 2.23} 2.40 {left K right K} } {}
 test pgate-2 {lv PMOS gate 0.675 from the K edge} { fails {uxel::check_edges pgate_lv {0.675 2.1 1.48 2.23} 2.40 {left K right K}} "*PMOS gate (pgate_lv) is 0.675 um from the left edge*0.68*" } ok
 test pgate-3 {hv PMOS gate 0.775 from the right edge} { fails {uxel::check_edges pgate_hv {1.0 2.1 1.625 2.55} 2.40 {left K right K}} "*pgate_hv) is 0.775 um from the right edge*0.78*" } ok
-test channel-1 {channel of a turned two-finger lv device} { uxel::channel_rect 0.8 0.13 2 1.2 2.76 90 } {0.8 2.44 1.6 3.08}
-test channel-2 {channel of an upright hv device} { uxel::channel_rect 1.0 0.45 1 2.0 1.5 0 } {1.775 1.0 2.225 2.0}
+test channel-1 {channel of a turned two-finger lv device} { lmap v [uxel::channel_rect 0.8 0.13 2 1.2 2.76 90] {uxel::fmt $v} } {0.8 2.44 1.6 3.08}
+test channel-2 {channel of an upright hv device} { lmap v [uxel::channel_rect 1.0 0.45 1 2.0 1.5 0] {uxel::fmt $v} } {1.775 1 2.225 2}
 
 # Shapes near the side edges (edge_keep).
 test keep-1 {Metal1 0.09 from the left edge} { uxel::check_rect_edges metal1 {0.09 1.0 0.5 1.2} 2.40 } {}
