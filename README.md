@@ -18,6 +18,8 @@ The plan is in the project's shared architecture page; the review table is
 | cell | function | supplies | edges |
 |---|---|---|---|
 | uxel_lsup_x1 | OUT = IN, IN on VDD, OUT on VDDH | VDD, VDDH, VSS | K (left), H (right) |
+| uxel_lsdn_x1 | OUT = IN, IN from 0 to VDDH, OUT on VDD | VDD, VSS | K, K |
+| uxel_isoand_x1 | Y = A & !ISO (ISO = 1 clamps Y to 0), on VDD | VDD, VSS | K, K |
 | uxel_tapdh | substrate and NWell ties, double height | VDD, VSS | K, K |
 | uxel_filldh | fill, double height | VDD, VSS | K, K |
 
@@ -69,5 +71,6 @@ equal the rebuilt ones, and the faults that must be caught:
 | cut_latch_node | tests/faults/cut_latch_node.patch: no Via1 on MNA's drains, so latch node A is cut from them | lvs, logic |
 | tgo_cut | tests/faults/tgo_cut.py: a KLayout step cuts ThickGateOx over MON's gate in the built GDS | lvs, drc |
 | vddh_short | tests/faults/vddh_short.patch: a Via1-Via2 stack from the VDDH stripe to the VDD rail | lvs |
+| isoand_a_iso_swap | tests/faults/isoand_a_iso_swap.patch: the A and ISO labels stay; the nets under them are swapped | lvs |
 
 What is not built or not met yet is in `signoff/pending`, a row each with its reason.

@@ -12,7 +12,7 @@ rows are also rows of signoff/pending.
 | R4 | xschem's absolute sch_path line makes the committed CDL differ from the rebuilt one | one Makefile rule (build/cdl/%.cdl) strips it for both; signoff's rebuilt check compares cdl/*.cdl and lef/*.lef with the rebuilt ones | done (rebuilt passes); specify values from the committed Liberty: open (plan:view:verilog_specify) |
 | R5 | a thin device drawn in Magic regrows ThickGateOx; an lv device in a bridged gap turns hv | fault tgo_cut (tests/faults/tgo_cut.py cuts 44/0 over MON's gate on the built GDS) is caught by lvs and by drc; uxel::check_tgo refuses lv Activ nearer than 0.27 um to ThickGateOx as grown (tests/check.test tgo-1 to tgo-5, tests/magic.test magic-6) | done |
 | R6 | cutting a gate wire floats a gate; the cut must be at an hv NMOS drain | fault cut_latch_node (tests/faults/cut_latch_node.patch removes the Via1 on MNA's drains) is caught by lvs and by logic | done |
-| R7 | swapping labels with their wires changes no connectivity | the IN/EN and A/ISO faults swap the nets under fixed labels | open (plan:fault:lsupen_in_en_swap, plan:fault:isoand_a_iso_swap) |
+| R7 | swapping labels with their wires changes no connectivity | fault isoand_a_iso_swap (tests/faults/isoand_a_iso_swap.patch) keeps the A and ISO labels and swaps the nets under them; lvs catches it as devices wired differently. The IN/EN swap waits for uxel_lsupen_x1 | A/ISO: done; IN/EN: open (plan:fault:lsupen_in_en_swap) |
 | R8 | H-edge keep-outs held only inside the NWell band | tech/uxel_template.tcl (island 2.04 um from an H edge at every height; N+ keep-outs for y 1.13 to 6.43 and 1.43 to 6.13); uxel::check_edges (tests/check.test edge-1 to edge-12, tests/magic.test magic-5); library.abuts names sg13g2_inv_1, sg13g2_dfrbpq_1 and sg13g2_fill_1, and signoff's abutment check passes | done for the drawn cells; the block: open (uxel:routed) |
 | R9 | toggle-rate bisection on a failing .meas | MAX/MIN over cycles, three outcomes a probe, both ends first | open (plan:study:toggle_rate) |
 | R10 | model agreement against the characterisation points is 100 % by construction | settled values at every vector, SDF edge times at off-grid midpoints | open (plan:study:model_agreement) |
