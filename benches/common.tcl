@@ -113,17 +113,19 @@ proc uxel::bench::set_netlist {name path} {
     dict set netlist_override $name $path
 }
 
-# One instance line of a cell, nets given as a dict (IN OUT VDD VDDH VSS TIEHI TIELO).
+# One instance line of a cell, nets given as a dict (IN OUT VDD VDDH VSS TIEHI
+# TIELO). Each word %KEY of the template takes the net KEY; a KEY not given fails.
 proc uxel::bench::instance {inst_name cellname nets} {
-    set line [dict get [cell $cellname] inst]
-    # One string map, longer names first (%VDDH before %VDD).
-    set map {}
-    foreach key {VDDH VDD VSS IN OUT TIEHI TIELO} {
-        if {[dict exists $nets $key]} { lappend map %$key [dict get $nets $key] }
+    set words {}
+    foreach w [dict get [cell $cellname] inst] {
+        if {[string index $w 0] eq "%"} {
+            set key [string range $w 1 end]
+            if {![dict exists $nets $key]} { error "instance of $cellname: net left open: $w" }
+            set w [dict get $nets $key]
+        }
+        lappend words $w
     }
-    set line [string map $map $line]
-    if {[string first % $line] >= 0} { error "instance of $cellname: net left open in '$line'" }
-    return "$inst_name $line"
+    return "$inst_name [join $words { }]"
 }
 
 # Numbers as ngspice prints them, and nothing else (no nan, inf, units or commas).
@@ -209,13 +211,12 @@ proc uxel::bench::run_ngspice {dir name deck} {
     write_file [file join $dir $name.cir] $deck
     set log [file join $dir $name.log]
     file delete -force $log
-    set ::env(PDK_ROOT) [pdk_root]
-    set ::env(PDK) ihp-sg13g2
-    set ::env(OMP_NUM_THREADS) 1
+    # The kit is fixed (the environment may name another one); one thread.
+    set env [list env PDK_ROOT=[pdk_root] PDK=ihp-sg13g2 OMP_NUM_THREADS=1]
     set here [pwd]
     cd $dir
     try {
-        set rc [catch {exec ngspice -b $name.cir >& $name.log < /dev/null} msg opts]
+        set rc [catch {exec {*}$env ngspice -b $name.cir >& $name.log < /dev/null} msg opts]
     } finally {
         cd $here
     }

@@ -40,9 +40,17 @@ proc uxel::report::fig {cmp cellname key scale fmt} {
 
 proc uxel::report::toggle_fig {tg key} {
     if {[dict get $tg status] ne "ok" || ![dict exists $tg $key]} { return error }
-    set v [dict get $tg $key]
-    if {$key eq "next"} { return [format %.1f [expr {$v / 1e6}]] }
-    return [format %.1f [expr {$v / 1e6}]]
+    return [format %.1f [expr {[dict get $tg $key] / 1e6}]]
+}
+
+# The hand estimate of the toggle rate (uxel::toggle::estimate) from a cell's
+# comparison figures, in MHz, or "error".
+proc uxel::report::estimate_fig {cmp cellname} {
+    if {![dict exists $cmp cells $cellname status] || [dict get $cmp cells $cellname status] ne "ok"} {
+        return error
+    }
+    if {[catch {uxel::toggle::estimate [dict get $cmp cells $cellname figures]} f]} { return error }
+    return [format %.1f [expr {$f / 1e6}]]
 }
 
 proc uxel::report::row {label values} {
@@ -87,8 +95,12 @@ proc uxel::report::build {benchdir command} {
     set nl {}
     dict for {n s} $sources {
         lassign $s src mtime
-        set rel [string map [list "$uxel::bench::root/" ""] $src]
-        lappend nl "$n: $rel ($mtime)"
+        if {[dict get [uxel::bench::cell $n] kit]} {
+            lappend nl "$n: $src (kit)"
+        } else {
+            set rel [string map [list "$uxel::bench::root/" ""] $src]
+            lappend nl "$n: $rel (written $mtime)"
+        }
     }
     lappend L "Netlists: [join $nl {; }]." ""
     set hdr "| figure |"
@@ -110,7 +122,7 @@ proc uxel::report::build {benchdir command} {
         foreach ck $corner_keys {
             set a [fig [dict get $cmp $ck] uxel_lsup_x1 $key $scale $fmt]
             set b [fig [dict get $cmp $ck] sg13g2_LevelUp $key $scale $fmt]
-            lappend vals $a $b [expr {$key eq "leak_energy" ? "-" : [ratio $a $b]}]
+            lappend vals $a $b [if {$key eq "leak_energy"} { string cat - } else { ratio $a $b }]
         }
         lappend L [row $label $vals]
     }
@@ -122,10 +134,17 @@ proc uxel::report::build {benchdir command} {
         foreach ck $corner_keys {
             set a [toggle_fig [dict get $tg $ck uxel_lsup_x1] $key]
             set b [toggle_fig [dict get $tg $ck sg13g2_LevelUp] $key]
-            lappend vals $a $b [expr {$key eq "rate" ? [ratio $a $b] : "-"}]
+            lappend vals $a $b [if {$key eq "rate"} { ratio $a $b } else { string cat - }]
         }
         lappend L [row $label $vals]
     }
+    set vals {}
+    foreach ck $corner_keys {
+        set a [estimate_fig [dict get $cmp $ck] uxel_lsup_x1]
+        set b [estimate_fig [dict get $cmp $ck] sg13g2_LevelUp]
+        lappend vals $a $b [ratio $a $b]
+    }
+    lappend L [row "hand estimate of the toggle rate from delay and slew (MHz)" $vals]
     set hdr "| figure |"
     foreach ck $corner_keys {
         append hdr " $ck uxel_isoand_x1 | $ck sg13g2_and2_1 | uxel / kit |"
@@ -153,6 +172,7 @@ proc uxel::report::build {benchdir command} {
     lappend L \
         "- Comparison (benches/compare.tcl): one ngspice run a corner with all four cells, each with its own input, a straight ramp from 0 V to its own input rail with a 20-80 % slew of 0.100 ns, period 10 ns, and a 10 fF load. Delays and slews on cycle 2 of 4; delays from IN at VDD/2 to OUT at half its own rail (VDDH/2 for the up-shifters, VDD/2 for the AND cells)." \
         "- VDDH energy per cycle: each up-shifter has its own VDDH source; the integral of its current over cycles 2 to 4 (whole cycles, settled to settled), times VDDH, divided by 3. Leakage is not taken out: the figure holds the VDDH leakage over one 10 ns cycle, listed in the next row (mean VDDH current late in the high and the low half-cycle, times VDDH, times 10 ns)." \
+        "- Hand estimate (uxel::toggle::estimate): the rate at which a half period equals, for the slower edge, the delay plus half the output's 10-90 % transition (t1090 = t2080 / 0.6 * 0.8), i.e. the input turns just when OUT has passed 90 % or 10 %. tests/toggle.test holds the measured rate of uxel_lsup_x1 at typical to 0.6x to 1.6x of it (a listed miss: see tests/cases/toggle_listed_misses.txt)." \
         "- Toggle rate (benches/toggle.tcl, design review R9): the highest square-wave rate at which OUT swings from <= 10 % to >= 90 % of VDDH in every cycle 4 to $uxel::toggle::ncycles (MAX and MIN .meas a cycle), with exactly one rise and one fall through VDDH/2 in each input cycle (counted from the wrdata waveform). Load 10 fF: there is no Liberty yet, so 10 fF stands in for its mid load. Bisection from [format %.0f [expr {$uxel::toggle::lo_default / 1e6}]] MHz (must be reached) to [format %.0f [expr {$uxel::toggle::hi_default / 1e6}]] MHz (must not be reached), $uxel::toggle::nbisect_default probes after the two ends; resolution [format %.2f [expr {($uxel::toggle::hi_default - $uxel::toggle::lo_default) / 2.0**$uxel::toggle::nbisect_default / 1e6}]] MHz."
     lappend L "" "## Failures" ""
     if {[llength $failures] == 0} {

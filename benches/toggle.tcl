@@ -184,7 +184,7 @@ proc uxel::toggle::judge {log dat vddh period ncycles} {
     }
     set lo_lim [expr {0.1 * $vddh}]
     set hi_lim [expr {0.9 * $vddh}]
-    set reasons {}
+    set swing {}
     set wmax {}
     set wmin {}
     for {set k $first_cycle} {$k <= $ncycles} {incr k} {
@@ -192,8 +192,8 @@ proc uxel::toggle::judge {log dat vddh period ncycles} {
         set mn [dict get $m [format min_c%02d $k]]
         if {$wmax eq "" || $mx < [lindex $wmax 0]} { set wmax [list $mx $k] }
         if {$wmin eq "" || $mn > [lindex $wmin 0]} { set wmin [list $mn $k] }
-        if {$mx < $hi_lim} { lappend reasons [format "cycle %d: MAX %.4f V < %.4f V" $k $mx $hi_lim] }
-        if {$mn > $lo_lim} { lappend reasons [format "cycle %d: MIN %.4f V > %.4f V" $k $mn $lo_lim] }
+        if {$mx < $hi_lim} { lappend swing [format "cycle %d: MAX %.4f V < %.4f V" $k $mx $hi_lim] }
+        if {$mn > $lo_lim} { lappend swing [format "cycle %d: MIN %.4f V > %.4f V" $k $mn $lo_lim] }
     }
     # Crossings through 50 %, counted in windows one input cycle long.
     set th [expr {0.5 * $vddh}]
@@ -202,6 +202,7 @@ proc uxel::toggle::judge {log dat vddh period ncycles} {
         if {[lindex $x 0] >= $tstart && [lindex $x 0] < $tend} { lappend xs $x }
     }
     set off [window_offset [lmap x $xs {lindex $x 0}] $T]
+    set count {}
     for {set k $first_cycle} {$k <= $ncycles} {incr k} {
         set a [expr {($k - 1) * $T + $off}]
         set b [expr {$k * $T + $off}]
@@ -212,11 +213,13 @@ proc uxel::toggle::judge {log dat vddh period ncycles} {
             if {$tc >= $a && $tc < $b} { if {$dir eq "rise"} { incr nr } else { incr nf } }
         }
         if {$nr != 1 || $nf != 1} {
-            lappend reasons [format "cycle %d: %d rise(s) and %d fall(s) through %.3f V" $k $nr $nf $th]
+            lappend count [format "cycle %d: %d rise(s) and %d fall(s) through %.3f V" $k $nr $nf $th]
         }
     }
+    # The reason: the first three failing cycles of each rule.
+    set reasons [concat [lrange $swing 0 2] [lrange $count 0 2]]
     set outcome [expr {[llength $reasons] == 0 ? "reached" : "not_reached"}]
-    return [dict create outcome $outcome reason [join [lrange $reasons 0 3] "; "] \
+    return [dict create outcome $outcome reason [join $reasons "; "] \
         worst_max [lindex $wmax 0] worst_max_cycle [lindex $wmax 1] \
         worst_min [lindex $wmin 0] worst_min_cycle [lindex $wmin 1] \
         crossings [llength $xs]]

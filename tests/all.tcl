@@ -1,8 +1,13 @@
-# Runs every tests/*.test in one process; exits 1 if any case failed.
+# Runs every tests/*.test in one process; exits 1 if any case failed or any test
+# file could not be read to its end ("Test file error").
 package require tcltest 2
 set here [file dirname [file normalize [info script]]]
-file mkdir [file join $here .. build tests tmp]
-tcltest::configure -testdir $here -tmpdir [file join $here .. build tests tmp] -singleproc 1 {*}$argv
+set tmp [file join $here .. build tests tmp]
+file mkdir $tmp
+set log [file join $tmp tcltest.out]
+# tcltest appends to its -outfile: start each run with an empty one.
+close [open $log w]
+tcltest::configure -testdir $here -tmpdir $tmp -singleproc 1 -outfile $log {*}$argv
 set ::uxel_failed 0
 # numTests holds the running totals of this one process: keep the largest count seen.
 proc tcltest::cleanupTestsHook {} {
@@ -10,4 +15,13 @@ proc tcltest::cleanupTestsHook {} {
     set ::uxel_failed [expr {max($::uxel_failed, $numTests(Failed))}]
 }
 tcltest::runAllTests
-if {$::uxel_failed > 0} { puts "tcltest: $::uxel_failed failed"; exit 1 }
+tcltest::configure -outfile stdout
+set f [open $log r]
+set text [read $f]
+close $f
+puts -nonewline $text
+set broken [regexp -all -line {^Test file error:} $text]
+if {$::uxel_failed > 0 || $broken > 0} {
+    puts "tcltest: $::uxel_failed failed, $broken test files broken"
+    exit 1
+}

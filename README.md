@@ -41,8 +41,11 @@ row of `signoff/pending`). `.ci/run` installs what it can and names any missing 
     make check    # the tcltest suites, then `signoff run signoff/uxel.toml` whole, then signoff/pending
 
 Other targets: `make cells` (layouts and LEF only), `make cdl` (xschem netlists),
-`make views` (copies the rebuilt CDL and LEF over the committed ones in cdl/ and lef/),
-`make test` (tcltest only). Built files go to build/.
+`make extract` (netlists with parasitics, from `signoff extract`), `make views` (copies
+the rebuilt CDL and LEF over the committed ones in cdl/ and lef/), `make test` (tcltest
+only), `make bench` (uxel beside the kit's cells at both corners: delays, slews, VDDH
+energy, toggle rate; benches/README.md) and `make performance` (writes
+docs/performance.md from a bench run). Built files go to build/.
 
 ## Layout of the repository
 

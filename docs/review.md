@@ -20,5 +20,14 @@ rows are also rows of signoff/pending.
 | R12 | the VDDH-short fault's routed entry only catches a stale block | fault vddh_short (tests/faults/vddh_short.patch) is an lvs entry, caught | lvs: done; routed entry: open (plan:fault:vddh_short_routed) |
 | R13 | the lv on-current spread as a signoff bench runs at the locked corners only | own make target with mos_tt/ff/ss at 27 C and 1.2 V | open (plan:study:lv_on_current) |
 
+## Second review (issue 5)
+
+Cases found by reading the plan; each entered here in the project's words.
+
+| id | failing case | covered by | state |
+|---|---|---|---|
+| C1 | ORFS repairs slew and buffers ports with kit cells, so a 1.2 V kit buffer can land on a 3.3 V net (uxel_lsup_x1 OUT to uxel_lsdn_x1 IN, uxel_lsupen_x1 EN) and stress its thin gate oxide; DRC and LVS against the final netlist still pass | the block's flow: dont_touch on every VDDH-level net, no port buffering there, and a step after routing that fails when such a net reaches a kit cell (antenna diodes included) | open: the block is not built (plan:block:vddh_net_guard) |
+| C2 | one MAX and one MIN over cycles 4 to N pass a waveform whose peaks shrink, or a latch that answers every second pulse, so the toggle rate is overstated | the toggle-rate measurement reads MAX and MIN in each cycle and counts one OUT rise and one fall per input cycle; tests with shrinking peaks and a dropped pulse | see tests/toggle.test |
+
 "Done" means: the named test or check ran and passed in `make check` (tcltest suites and
 `signoff run signoff/uxel.toml`), or the named fault was caught there.
