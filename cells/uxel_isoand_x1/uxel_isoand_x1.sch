@@ -94,7 +94,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -140 0 0 {name=P2
 l=0.13u
-w=0.8u
+w=1.04u
 ng=1
 m=1
 model=sg13_lv_pmos
@@ -102,7 +102,7 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 -60 0 0 {name=P1
 l=0.13u
-w=0.8u
+w=1.04u
 ng=1
 m=1
 model=sg13_lv_pmos

@@ -25,7 +25,7 @@ uxel::run {
     # ---- NOR: NMOS pair (gate 0 = AN, gate 1 = ISO), PMOS pair (gate 0 = AN next
     # to Y, gate 1 = ISO next to VDD)
     uxel::dev MN12 sg13_lv_nmos 0.74 0.13 1.20 0.85 -nf 2 -gate none
-    uxel::dev MP12 sg13_lv_pmos 0.8 0.13 1.20 2.76 -nf 2 -rot 90 -gate none
+    uxel::dev MP12 sg13_lv_pmos 1.04 0.13 1.20 2.76 -nf 2 -rot 90 -gate none
     # ---- inverter A -> AN
     uxel::dev MPA sg13_lv_pmos 0.8 0.13 1.20 4.665 -rot 90 -gate none
     uxel::dev MNA sg13_lv_nmos 0.5 0.13 1.20 6.37 -gate bottom
@@ -40,17 +40,17 @@ uxel::run {
     }
     lassign [uxel::gate MP12 0 top] - p0y
     lassign [uxel::gate MP12 1 top] - p1y
-    uxel::rect poly 0.49 [expr {$p0y - 0.065}] 0.84 [expr {$p0y + 0.065}]
-    uxel::polycont 0.49 $p0y v
-    uxel::rect poly 1.56 [expr {$p1y - 0.065}] 1.91 [expr {$p1y + 0.065}]
-    uxel::polycont 1.91 $p1y v
+    uxel::rect poly 0.44 [expr {$p0y - 0.065}] 0.72 [expr {$p0y + 0.065}]
+    uxel::polycont 0.44 $p0y v
+    uxel::rect poly 1.68 [expr {$p1y - 0.065}] 1.96 [expr {$p1y + 0.065}]
+    uxel::polycont 1.96 $p1y v
     lassign [uxel::gate MPA 0 top] - pay
     uxel::rect poly 0.49 [expr {$pay - 0.065}] 0.84 [expr {$pay + 0.065}]
     uxel::polycont 0.49 $pay v
 
     # ---- supplies
     foreach x {0.69 1.71} { uxel::rect metal1 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.60 }
-    uxel::rect metal1 0.87 3.14 1.53 3.78        ;# MP12's source to VDD
+    uxel::rect metal1 0.75 3.14 1.65 3.78        ;# MP12's source to VDD
     uxel::rect metal1 0.87 3.78 1.53 4.545       ;# MPA's source to VDD
     uxel::rect metal1 0.815 6.50 1.075 7.56      ;# MNA's source to VSS
 
@@ -59,8 +59,8 @@ uxel::run {
     uxel::via via1 1.20 2.25
     uxel::rect metal2 1.10 0.85 1.30 2.25
     # ---- ISO: the pin joined to MN12 gate 1 (below it) and MP12 gate 1 (above it)
-    uxel::rect metal1 [expr {$g1x - 0.13}] 1.36 2.05 1.60
-    uxel::rect metal1 1.80 2.70 2.05 2.885
+    uxel::rect metal1 [expr {$g1x - 0.13}] 1.36 2.10 1.60
+    uxel::rect metal1 1.85 2.70 2.10 2.885
     # ---- AN: MPA's and MNA's drains; Metal2 down to MP12 gate 0 and MN12 gate 0
     uxel::rect metal1 0.87 4.785 2.045 5.045
     uxel::via via1 1.90 4.915
@@ -72,14 +72,14 @@ uxel::run {
     uxel::via via1 0.33 3.05
     uxel::rect metal1 0.25 1.36 0.41 3.05
     uxel::rect metal1 0.25 1.36 [expr {$g0x + 0.13}] 1.52
-    uxel::rect metal1 0.25 [expr {$p0y - 0.13}] 0.57 [expr {$p0y + 0.13}]
+    uxel::rect metal1 0.25 [expr {$p0y - 0.13}] 0.52 [expr {$p0y + 0.13}]
     # ---- A: the pin joined to MPA's gate contact (below it) and MNA's gate pad
     uxel::rect metal1 0.34 [expr {$pay - 0.13}] 0.59 5.30
     uxel::rect metal1 0.59 5.82 1.20 5.98
 
     # ---- pins
     uxel::pin A metal1 0.34 5.30 0.59 6.00 input signal
-    uxel::pin ISO metal1 1.80 1.60 2.05 2.70 input signal
+    uxel::pin ISO metal1 1.85 1.60 2.10 2.70 input signal
     uxel::pin Y metal1 1.07 0.55 1.33 1.15 output signal
     uxel::report
     uxel::rail_pins
