@@ -35,6 +35,7 @@ test magic-3 {cell width not a whole number of sites} { fails_with magic_width "
 test magic-4 {device off the 5 nm grid} { fails_with magic_offgrid "*y of M1 1.502 um is off the 0.005 um grid*" } ok
 test magic-5 {hv N+ Activ too near an H edge} { fails_with magic_hv_edge "*0.855 um from the right H edge*" } ok
 test magic-6 {lv Activ inside ThickGateOx as grown} { fails_with magic_lv_in_tgo "*lv Activ of ML*TGO.b*" } ok
+test magic-9 {lv Activ near an hv tie drawn as a shape, not a device} { fails_with magic_lv_near_hvtie "*lv Activ of ML*TGO.b*" } ok
 test magic-7 {a valid cell builds, and the computed places are the generator's} {
     lassign [magic_case magic_good] status text
     set bad {}

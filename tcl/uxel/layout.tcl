@@ -25,9 +25,16 @@ proc uxel::rect {layer x1 y1 x2 y2} {
 # The same for shapes drawn across the side edges on purpose (rails, rail ties, the
 # VDDH stripe, the NWell band): no edge keep-out.
 proc uxel::rect_across {layer x1 y1 x2 y2} {
+    variable hvact; variable lvact
     foreach {what v} [list x1 $x1 y1 $y1 x2 $x2 y2 $y2] { uxel::check_coord "$layer $what" $v }
     if {$x2 <= $x1 || $y2 <= $y1} {
         uxel::fail "empty $layer rectangle $x1 $y1 $x2 $y2"
+    }
+    # Activ drawn here (ties) joins the ThickGateOx check (R5) like device Activ.
+    if {$layer in {hvnsd hvpsd hvndiff hvpdiff}} {
+        lappend hvact [list "$layer at $x1 $y1" [list $x1 $y1 $x2 $y2]]
+    } elseif {$layer in {nsd psd ndiff pdiff}} {
+        lappend lvact [list "$layer at $x1 $y1" [list $x1 $y1 $x2 $y2]]
     }
     box values [uxel::um $x1] [uxel::um $y1] [uxel::um $x2] [uxel::um $y2]
     magic::paint $layer
