@@ -62,10 +62,13 @@ views: cells cdl
 test: extract
 	tclsh tests/all.tcl
 
-# Each stage prints its wall time (R11). signoff's exit status is make check's.
+# Each stage prints its wall time (R11); a stage that fails ends make check with its
+# status (build, tests, then signoff's own).
 check:
-	@s=$$(date +%s); $(MAKE) --no-print-directory all; echo "==== stage build: $$(( $$(date +%s) - s )) s wall"
-	@s=$$(date +%s); $(MAKE) --no-print-directory test; echo "==== stage test: $$(( $$(date +%s) - s )) s wall"
+	@s=$$(date +%s); rc=0; $(MAKE) --no-print-directory all || rc=$$?; \
+	  echo "==== stage build: $$(( $$(date +%s) - s )) s wall"; exit $$rc
+	@s=$$(date +%s); rc=0; $(MAKE) --no-print-directory test || rc=$$?; \
+	  echo "==== stage test: $$(( $$(date +%s) - s )) s wall"; exit $$rc
 	@s=$$(date +%s); rc=0; signoff run signoff/uxel.toml || rc=$$?; \
 	  echo "==== stage signoff: $$(( $$(date +%s) - s )) s wall"; \
 	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
