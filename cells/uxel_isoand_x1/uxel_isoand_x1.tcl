@@ -81,7 +81,7 @@ uxel::run {
     uxel::pin A metal1 0.34 5.30 0.59 6.00 input signal
     uxel::pin ISO metal1 1.85 1.60 2.10 2.70 input signal
     uxel::pin Y metal1 1.07 0.55 1.33 1.15 output signal
-    uxel::report
+    uxel::report_devices
     uxel::rail_pins
     uxel::cell_end $::env(UXEL_BUILD) {A ISO Y VDD VSS}
 }

@@ -60,7 +60,7 @@ uxel::run {
     # ---- pins
     uxel::pin OUT metal1 0.15 0.65 0.40 2.90 output signal
     uxel::pin IN metal1 3.10 2.10 3.40 2.80 input signal
-    uxel::report
+    uxel::report_devices
     uxel::rail_pins
     uxel::cell_end $::env(UXEL_BUILD) {IN OUT VDD VSS}
 }

@@ -134,7 +134,7 @@ uxel::run {
     uxel::pin OUT metal1 7.15 0.60 7.45 3.34 output signal
     uxel::pin VDDH metal3 0 [expr {$uxel::t::vddh_y - $uxel::t::vddh_w / 2}] $W \
         [expr {$uxel::t::vddh_y + $uxel::t::vddh_w / 2}] inout power 1
-    uxel::report
+    uxel::report_devices
     uxel::rail_pins
     uxel::cell_end $::env(UXEL_BUILD) {IN OUT VDD VDDH VSS}
 }

@@ -76,11 +76,17 @@ proc uxel::check_device {type w l nf {reason ""}} {
     }
 }
 
-# Activ of a device drawn by the kit's generator, channel centre (x, y):
-# each finger L, S/D 0.34 at the ends (Cnt.f 0.11 + Cnt.a 0.16 + Cnt.c 0.07)
-# and 0.38 between fingers (0.11 + 0.16 + 0.11). Returns {x1 y1 x2 y2}.
+# The kit generator's finger geometry: each finger L, 0.38 between fingers
+# (Cnt.f 0.11 + Cnt.a 0.16 + Cnt.f 0.11), 0.34 of S/D at each end (0.11 + 0.16 +
+# Cnt.c 0.07), a diffusion contact 0.19 from its gate's edge. finger_span is the
+# width of the gates and the diffusions between them.
+proc uxel::finger_span {l nf} {
+    return [expr {$nf * $l + ($nf - 1) * 0.38}]
+}
+
+# Activ of a device, channel centre (x, y), before any turn. Returns {x1 y1 x2 y2}.
 proc uxel::activ_rect {w l nf x y} {
-    set aw [expr {$nf * $l + ($nf - 1) * 0.38 + 2 * 0.34}]
+    set aw [expr {[uxel::finger_span $l $nf] + 2 * 0.34}]
     return [list [expr {$x - $aw / 2.0}] [expr {$y - $w / 2.0}] \
                  [expr {$x + $aw / 2.0}] [expr {$y + $w / 2.0}]]
 }
@@ -194,7 +200,7 @@ proc uxel::check_rect_edges {layer r cw} {
 # The channel of a device: the span of its gates across the Activ (u in the device's
 # own frame), turned with it. Returns {x1 y1 x2 y2}.
 proc uxel::channel_rect {w l nf x y rot} {
-    set span [expr {$nf * $l + ($nf - 1) * 0.38}]
+    set span [uxel::finger_span $l $nf]
     if {$rot == 90} {
         return [list [expr {$x - $w / 2.0}] [expr {$y - $span / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $span / 2.0}]]
     }

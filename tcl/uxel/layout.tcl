@@ -199,14 +199,6 @@ proc uxel::at {name port} {
     return [dict get $p $port]
 }
 
-# A Metal1 (or other layer) wire of width w between two points, as a rectangle
-# spanning both (for horizontal or vertical runs).
-proc uxel::wire {layer w x1 y1 x2 y2} {
-    set h [expr {$w / 2.0}]
-    uxel::rect $layer [expr {min($x1, $x2) - $h}] [expr {min($y1, $y2) - $h}] \
-        [expr {max($x1, $x2) + $h}] [expr {max($y1, $y2) + $h}]
-}
-
 # A via from Metal1 to Metal2 (via1) or Metal2 to Metal3 (via2), centred at (x, y).
 # Magic draws a via as its 0.29 um square area: the 0.19 um cut (V1.a, V2.a) and
 # 0.05 um of both metals around it.
@@ -304,8 +296,7 @@ proc uxel::sd {name k} {
     set d $devs($name)
     dict with d {}
     if {$k < 0 || $k > $nf} { uxel::fail "$name has no diffusion $k (0..$nf)" }
-    set span [expr {$nf * $l + ($nf - 1) * 0.38}]
-    set u [expr {-$span / 2.0 - 0.19 + $k * ($l + 0.38)}]
+    set u [expr {-[uxel::finger_span $l $nf] / 2.0 - 0.19 + $k * ($l + 0.38)}]
     return [uxel::dev_point $name $u 0]
 }
 
@@ -314,8 +305,7 @@ proc uxel::gate {name k {side top}} {
     set d $devs($name)
     dict with d {}
     if {$k < 0 || $k >= $nf} { uxel::fail "$name has no gate $k (0..[expr {$nf - 1}])" }
-    set span [expr {$nf * $l + ($nf - 1) * 0.38}]
-    set u [expr {-$span / 2.0 + $l / 2.0 + $k * ($l + 0.38)}]
+    set u [expr {-[uxel::finger_span $l $nf] / 2.0 + $l / 2.0 + $k * ($l + 0.38)}]
     set v [expr {($w / 2.0 + 0.22) * ($side eq "top" ? 1 : -1)}]
     return [uxel::dev_point $name $u $v]
 }
@@ -329,7 +319,7 @@ proc uxel::dev_point {name u v} {
 }
 
 # Print each device's Activ, diffusion and gate places to the log (for the designer).
-proc uxel::report {} {
+proc uxel::report_devices {} {
     variable devs
     foreach n [lsort [array names devs]] {
         set d $devs($n)
