@@ -13,7 +13,11 @@ PDK_ROOT ?= /opt/pdk
 PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
-CELLS := uxel_lsup_x1 uxel_lsdn_x1 uxel_isoand_x1 uxel_tapdh uxel_filldh
+# The cell list comes from the registry; a broken registry stops make here.
+CELLS := $(shell tclsh cells/registry.tcl names || echo REGISTRY_ERROR)
+ifneq ($(filter REGISTRY_ERROR,$(CELLS)),)
+$(error cells/registry.tcl does not load: run 'tclsh cells/registry.tcl names')
+endif
 B := build
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc

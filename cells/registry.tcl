@@ -1,0 +1,137 @@
+# ============================================================================
+# registry.tcl: the uxel cells, one entry each
+# ============================================================================
+#
+# Sourced by the layout procedures, benches and tests; run as a script it answers
+# the Makefile (tclsh cells/registry.tcl names ?ROLE ...?).
+
+namespace eval uxel::registry {
+    # role: up-shifter, down-shifter, isolation, tap or fill. ports: the order of
+    # the LEF, CDL and signoff's [[cell]]. rails: the supply domain each signal pin
+    # swings in, VDD or VDDH (a down-shifter's IN is driven from VDDH though the
+    # cell has no VDDH port). edges: left and right side edge (K or H).
+    variable cells {
+        uxel_lsup_x1 {
+            role     up-shifter
+            ports    {IN OUT VDD VDDH VSS}
+            inputs   {IN}
+            outputs  {OUT}
+            supplies {VDD VDDH VSS}
+            rails    {IN VDD OUT VDDH}
+            edges    {K H}
+        }
+        uxel_lsdn_x1 {
+            role     down-shifter
+            ports    {IN OUT VDD VSS}
+            inputs   {IN}
+            outputs  {OUT}
+            supplies {VDD VSS}
+            rails    {IN VDDH OUT VDD}
+            edges    {K K}
+        }
+        uxel_isoand_x1 {
+            role     isolation
+            ports    {A ISO Y VDD VSS}
+            inputs   {A ISO}
+            outputs  {Y}
+            supplies {VDD VSS}
+            rails    {A VDD ISO VDD Y VDD}
+            edges    {K K}
+        }
+        uxel_tapdh {
+            role     tap
+            ports    {VDD VSS}
+            inputs   {}
+            outputs  {}
+            supplies {VDD VSS}
+            rails    {}
+            edges    {K K}
+        }
+        uxel_filldh {
+            role     fill
+            ports    {VDD VSS}
+            inputs   {}
+            outputs  {}
+            supplies {VDD VSS}
+            rails    {}
+            edges    {K K}
+        }
+    }
+
+    variable roles {up-shifter down-shifter isolation tap fill}
+    variable keys {role ports inputs outputs supplies rails edges}
+}
+
+proc uxel::registry::names {args} {
+    variable cells
+    variable roles
+    foreach r $args {
+        if {$r ni $roles} { error "unknown role '$r' (known: [join $roles {, }])" }
+    }
+    set out {}
+    dict for {name entry} $cells {
+        if {[llength $args] == 0 || [dict get $entry role] in $args} { lappend out $name }
+    }
+    return $out
+}
+
+proc uxel::registry::get {name {key ""}} {
+    variable cells
+    if {![dict exists $cells $name]} { error "cell '$name' is not in cells/registry.tcl" }
+    set entry [dict get $cells $name]
+    if {$key eq ""} { return $entry }
+    if {![dict exists $entry $key]} { error "cell $name has no registry key '$key'" }
+    return [dict get $entry $key]
+}
+
+# Cells with transistors: every role but tap and fill.
+proc uxel::registry::with_devices {} {
+    return [names up-shifter down-shifter isolation]
+}
+
+# Every entry holds every key once; signal pins and supplies are ports; each
+# signal pin swings in VDD or VDDH; edges are two of K and H.
+proc uxel::registry::validate {} {
+    variable cells
+    variable keys
+    variable roles
+    dict for {name entry} $cells {
+        if {[catch {dict size $entry}]} { error "registry entry $name is not a key-value list" }
+        foreach k [dict keys $entry] {
+            if {$k ni $keys} { error "registry entry $name: unknown key '$k'" }
+        }
+        foreach k $keys {
+            if {![dict exists $entry $k]} { error "registry entry $name: key '$k' missing" }
+        }
+        dict with entry {}
+        if {$role ni $roles} { error "registry entry $name: unknown role '$role'" }
+        foreach p [concat $inputs $outputs $supplies] {
+            if {$p ni $ports} { error "registry entry $name: $p is not among its ports" }
+        }
+        if {[llength $ports] != [llength [concat $inputs $outputs $supplies]]} {
+            error "registry entry $name: ports are not inputs, outputs and supplies once each"
+        }
+        foreach p [concat $inputs $outputs] {
+            if {![dict exists $rails $p] || [dict get $rails $p] ni {VDD VDDH}} {
+                error "registry entry $name: signal pin $p has no rail VDD or VDDH"
+            }
+        }
+        if {[llength $edges] != 2 || [lindex $edges 0] ni {K H} || [lindex $edges 1] ni {K H}} {
+            error "registry entry $name: edges '$edges' are not two of K and H"
+        }
+    }
+}
+
+uxel::registry::validate
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    set cmd [lindex $::argv 0]
+    switch -- $cmd {
+        names   { puts [uxel::registry::names {*}[lrange $::argv 1 end]] }
+        devices { puts [uxel::registry::with_devices] }
+        default {
+            puts stderr "usage: tclsh cells/registry.tcl names ?ROLE ...? | devices"
+            exit 2
+        }
+    }
+}
