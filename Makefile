@@ -1,11 +1,6 @@
-# uxel: one target a view. Built files go to build/ (ignored).
-# make          every cell and view (cells, cdl, extract)
-# make cells    layouts (build/gds, build/mag) and LEF written from them (build/lef)
-# make cdl      CDL netlisted by xschem from each hand-drawn schematic (build/cdl)
-# make extract  netlists with parasitics from signoff extract (build/extracted)
-# make views    copies the rebuilt CDL and LEF over the committed ones (cdl/, lef/)
-# make test     the tcltest suites
-# make check    build, the tests (some read the build), signoff run whole, signoff/pending printed
+# ============================================================================
+# Makefile: uxel cells, views, tests and sign-off
+# ============================================================================
 
 SHELL := /bin/bash
 PDK_ROOT ?= /opt/pdk
@@ -21,7 +16,7 @@ endif
 B := build
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
-UXEL_SRC := tech/uxel_template.tcl $(wildcard tcl/uxel/*.tcl)
+UXEL_SRC := tech/uxel_template.tcl cells/registry.tcl $(wildcard tcl/uxel/*.tcl)
 
 .PHONY: all cells cdl extract views test check clean
 .SECONDEXPANSION:

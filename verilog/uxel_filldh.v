@@ -1,4 +1,6 @@
-// uxel_filldh: fill, double height; no logic.
+// ============================================================================
+// uxel_filldh.v: model of the double-height fill cell
+// ============================================================================
 `timescale 1ns / 1ps
 `celldefine
 module uxel_filldh ();

@@ -1,5 +1,6 @@
-// uxel_isoand_x1: isolation AND, Y = A & !ISO (ISO = 1 clamps Y to 0), on VDD.
-// Functional model; specify delays come with characterisation (from the Liberty).
+// ============================================================================
+// uxel_isoand_x1.v: model of the isolation AND
+// ============================================================================
 `timescale 1ns / 1ps
 `celldefine
 module uxel_isoand_x1 (A, ISO, Y);

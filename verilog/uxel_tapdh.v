@@ -1,4 +1,6 @@
-// uxel_tapdh: substrate and NWell ties, double height; no logic.
+// ============================================================================
+// uxel_tapdh.v: model of the double-height tap cell
+// ============================================================================
 `timescale 1ns / 1ps
 `celldefine
 module uxel_tapdh ();

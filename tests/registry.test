@@ -1,0 +1,103 @@
+# ============================================================================
+# registry.test: the cell registry against the sign-off configuration
+# ============================================================================
+package require tcltest 2
+namespace import -force ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root cells registry.tcl]
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} e]} { return "no error" }
+    if {![string match $pattern $e]} { return "wrong error: $e" }
+    return ok
+}
+
+# ---- Sign-off configuration as data -------------------------------------------
+# Python's tomllib reads the TOML; the answer is one Tcl list per line:
+# "library CELL ..." and "cell NAME PORT ...". An unreadable file fails.
+proc toml_cells {path} {
+    set script {
+import sys, tomllib
+with open(sys.argv[1], "rb") as f:
+    cfg = tomllib.load(f)
+print("library " + " ".join(cfg["library"]["cells"]))
+for c in cfg.get("cell", []):
+    print("cell " + c["name"] + " " + c.get("ports", ""))
+}
+    if {[catch {exec python3 -c $script $path 2>@1} out]} { error "signoff configuration $path: $out" }
+    set library {}
+    set ports [dict create]
+    foreach line [split $out \n] {
+        switch -- [lindex $line 0] {
+            library { set library [lrange $line 1 end] }
+            cell    { dict set ports [lindex $line 1] [lrange $line 2 end] }
+            ""      {}
+            default { error "signoff configuration $path: unexpected line '$line'" }
+        }
+    }
+    return [list $library $ports]
+}
+
+# ---- The registry itself ------------------------------------------------------
+test reg-1 {the registry loads and lists five cells} { llength [uxel::registry::names] } 5
+test reg-2 {cells with devices leave out tap and fill} {
+    uxel::registry::with_devices
+} {uxel_lsup_x1 uxel_lsdn_x1 uxel_isoand_x1}
+test reg-3 {an unknown role fails} { fails {uxel::registry::names bogus} "*unknown role 'bogus'*" } ok
+test reg-4 {an unknown cell fails} { fails {uxel::registry::get uxel_nosuch_x1} "*'uxel_nosuch_x1' is not in cells/registry.tcl*" } ok
+test reg-5 {an entry whose signal pin is no port fails} -setup {
+    set saved $uxel::registry::cells
+} -body {
+    dict set uxel::registry::cells uxel_lsdn_x1 inputs {IN EN}
+    fails {uxel::registry::validate} "*uxel_lsdn_x1: EN is not among its ports*"
+} -cleanup {
+    set uxel::registry::cells $saved
+} -result ok
+test reg-6 {an entry with a key missing fails} -setup {
+    set saved $uxel::registry::cells
+} -body {
+    dict unset uxel::registry::cells uxel_tapdh edges
+    fails {uxel::registry::validate} "*uxel_tapdh: key 'edges' missing*"
+} -cleanup {
+    set uxel::registry::cells $saved
+} -result ok
+test reg-7 {a signal pin on no rail fails} -setup {
+    set saved $uxel::registry::cells
+} -body {
+    dict set uxel::registry::cells uxel_lsup_x1 rails {IN VDD OUT VCC}
+    fails {uxel::registry::validate} "*uxel_lsup_x1: signal pin OUT has no rail VDD or VDDH*"
+} -cleanup {
+    set uxel::registry::cells $saved
+} -result ok
+
+# ---- Registry and signoff/uxel.toml -------------------------------------------
+set config [file join $root signoff uxel.toml]
+test reg-toml-1 {signoff's library cells are the registry's, in its order} {
+    lassign [toml_cells $config] library ports
+    expr {$library eq [uxel::registry::names] ? "equal" : "registry [uxel::registry::names], signoff $library"}
+} equal
+test reg-toml-2 {every [[cell]] port order is the registry's} {
+    lassign [toml_cells $config] library ports
+    set bad {}
+    dict for {name order} $ports {
+        if {$order ne [uxel::registry::get $name ports]} { lappend bad "$name: signoff '$order', registry '[uxel::registry::get $name ports]'" }
+    }
+    set bad
+} {}
+test reg-toml-3 {every cell with signal pins has a [[cell]] entry} {
+    lassign [toml_cells $config] library ports
+    set missing {}
+    foreach name [uxel::registry::with_devices] {
+        if {![dict exists $ports $name]} { lappend missing $name }
+    }
+    set missing
+} {}
+test reg-toml-4 {a configuration that does not parse fails} -body {
+    set bad [makeFile "include = \"x\"\n\[library\ncells = \[\"a\"\]\n" bad_config.toml]
+    fails {toml_cells $bad} "*signoff configuration*bad_config.toml*"
+} -cleanup { removeFile bad_config.toml } -result ok
+test reg-toml-5 {a missing configuration fails} {
+    fails {toml_cells [file join $root signoff no_such.toml]} "*no_such.toml*"
+} ok
+
+cleanupTests
