@@ -1,5 +1,6 @@
-# tcltest cases for tcl/uxel/check.tcl: the input checks of the layout procedures.
-# Each limit has a case on it and one just past it; garbled and missing inputs fail.
+# ============================================================================
+# check.test: input checks of the layout procedures
+# ============================================================================
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -12,12 +13,15 @@ proc fails {script pattern} {
     return ok
 }
 
-# Kit name (the made-up name nokit stands for any other kit).
+# ---- Kit -------------------------------------------------------------------
+
+# nokit stands for any other kit
 test kit-1 {the template's kit passes} { uxel::check_kit ihp-sg13g2 } {}
 test kit-2 {another kit stops the build, naming it} { fails {uxel::check_kit nokit} "*kit 'nokit'*" } ok
 test kit-3 {an empty kit name stops the build} { fails {uxel::check_kit ""} "*kit ''*" } ok
 
-# Devices.
+# ---- Devices ---------------------------------------------------------------
+
 test dev-1 {unknown device} { fails {uxel::check_device sg13_xx_nmos 1.0 0.45 1} "*unknown device 'sg13_xx_nmos'*" } ok
 test dev-2 {hv L on the minimum} { uxel::check_device sg13_hv_nmos 1.0 0.45 1 } {}
 test dev-3 {hv L just under the minimum} { fails {uxel::check_device sg13_hv_nmos 1.0 0.445 1} "*L 0.445 um of sg13_hv_nmos*0.45*" } ok
@@ -34,7 +38,8 @@ test dev-13 {missing W} { fails {uxel::check_device sg13_lv_nmos "" 0.13 1} "*''
 test dev-14 {fingers not a whole number} { fails {uxel::check_device sg13_lv_nmos 1.0 0.13 1.5} "*fingers '1.5'*" } ok
 test dev-15 {too few arguments} { fails {uxel::check_device sg13_lv_nmos 1.0} "*wrong # args*" } ok
 
-# Grid and cell width.
+# ---- Grid and cell width ---------------------------------------------------
+
 test grid-1 {on grid} { uxel::on_grid 8.165 } 1
 test grid-2 {off grid} { uxel::on_grid 8.1625 } 0
 test grid-3 {coordinate off grid names its value} { fails {uxel::check_coord "x of m1" 1.001} "*x of m1 1.001 um is off*" } ok
@@ -44,8 +49,10 @@ test width-3 {half a site} { fails {uxel::check_width 0.24} "*0.24 um is no mult
 test width-4 {zero width} { fails {uxel::check_width 0} "*0 um is no multiple*" } ok
 test width-5 {garbled width} { fails {uxel::check_width 8.16um} "*'8.16um' is not a number*" } ok
 
-# Keep-outs at the edges (R8).
+# ---- Side-edge keep-outs ---------------------------------------------------
+
 set KH {left K right H}
+set KK {left K right K}
 test edge-1 {island 2.04 from the H edge} { uxel::check_edges island {3.0 1.75 6.60 5.81} 8.64 $KH } {}
 test edge-2 {island 2.035 from the H edge} { fails {uxel::check_edges island {3.0 1.75 6.605 5.81} 8.64 $KH} "*island is 2.035 um from the right edge*2.04*" } ok
 test edge-3 {island 2.035 from the K edge too} { fails {uxel::check_edges island {2.035 1.75 4.0 5.81} 8.64 $KH} "*2.035 um from the left edge*" } ok
@@ -56,33 +63,129 @@ test edge-7 {hv N+ near the H edge below the band's reach} { uxel::check_edges n
 test edge-8 {hv N+ just into the band's reach} { fails {uxel::check_edges nact_hv {6.0 0.36 8.3 1.135} 8.64 $KH} "*y 0.36..1.135*" } ok
 test edge-9 {lv N+ 0.545 from the H edge} { fails {uxel::check_edges nact_lv {6.0 2.0 8.095 3.0} 8.64 $KH} "*0.545 um*0.55*" } ok
 test edge-10 {N+ by a K edge has no keep-out} { uxel::check_edges nact_hv {0.1 2.0 1.0 3.0} 8.64 $KH } {}
-test edge-11 {P+ device Activ 0.555 from an edge} { fails {uxel::check_edges pact {0.555 2.0 1.5 3.0} 8.64 $KH} "*P+ device Activ is 0.555 um*" } ok
+test edge-11 {P+ device Activ 0.555 from an edge} { fails {uxel::check_edges pact {0.555 2.0 1.5 3.0} 8.64 $KH} "*P+ device Activ is 0.555 um*0.56*" } ok
 test edge-12 {unknown keep-out kind} { fails {uxel::check_edges nwell {0 0 1 1} 8.64 $KH} "*unknown keep-out kind 'nwell'*" } ok
+test edge-13 {P+ device Activ 0.56 from an edge} { uxel::check_edges pact {0.56 2.0 1.5 3.0} 8.64 $KH } {}
 
-# PMOS gates near a side edge: pSD grows 0.30 (lv) or 0.40 (hv) around a gate.
-test pgate-1 {lv PMOS gate 0.68 from the K edge} { uxel::check_edges pgate_lv {0.68 2.1 1.48 2.23} 2.40 {left K right K} } {}
-test pgate-2 {lv PMOS gate 0.675 from the K edge} { fails {uxel::check_edges pgate_lv {0.675 2.1 1.48 2.23} 2.40 {left K right K}} "*PMOS gate (pgate_lv) is 0.675 um from the left edge*0.68*" } ok
-test pgate-3 {hv PMOS gate 0.775 from the right edge} { fails {uxel::check_edges pgate_hv {1.0 2.1 1.625 2.55} 2.40 {left K right K}} "*pgate_hv) is 0.775 um from the right edge*0.78*" } ok
+# pSD grows 0.30 (lv) or 0.40 (hv) around a PMOS gate
+test pgate-1 {lv PMOS gate 0.68 from the K edge} { uxel::check_edges pgate_lv {0.68 2.1 1.48 2.23} 2.40 $KK } {}
+test pgate-2 {lv PMOS gate 0.675 from the K edge} { fails {uxel::check_edges pgate_lv {0.675 2.1 1.48 2.23} 2.40 $KK} "*PMOS gate (pgate_lv) is 0.675 um from the left edge*0.68*" } ok
+test pgate-3 {hv PMOS gate 0.775 from the right edge} { fails {uxel::check_edges pgate_hv {1.0 2.1 1.625 2.55} 2.40 $KK} "*pgate_hv) is 0.775 um from the right edge*0.78*" } ok
 test channel-1 {channel of a turned two-finger lv device} { lmap v [uxel::channel_rect 0.8 0.13 2 1.2 2.76 90] {uxel::fmt $v} } {0.8 2.44 1.6 3.08}
 test channel-2 {channel of an upright hv device} { lmap v [uxel::channel_rect 1.0 0.45 1 2.0 1.5 0] {uxel::fmt $v} } {1.775 1 2.225 2}
 
-# Shapes near the side edges (edge_keep).
+# The pSD keep-outs follow psd_back
+test psd-1 {P+ Activ and PMOS gate keep-outs are psd_back plus Magic's growth} {
+    list [uxel::fmt [expr {$uxel::t::pact_edge - $uxel::t::psd_back}]] \
+         [uxel::fmt [expr {[dict get $uxel::t::pgate_edge lv] - $uxel::t::psd_back}]] \
+         [uxel::fmt [expr {[dict get $uxel::t::pgate_edge hv] - $uxel::t::psd_back}]]
+} {0.18 0.3 0.4}
+
+# Shapes near the side edges (edge_keep)
 test keep-1 {Metal1 0.09 from the left edge} { uxel::check_rect_edges metal1 {0.09 1.0 0.5 1.2} 2.40 } {}
 test keep-2 {Metal1 0.085 from the left edge} { fails {uxel::check_rect_edges metal1 {0.085 1.0 0.5 1.2} 2.40} "*metal1 at x 0.085..0.5 um is 0.085 um from the left edge; the template keeps 0.09*" } ok
 test keep-3 {Metal2 0.10 from the right edge} { fails {uxel::check_rect_edges metal2 {1.0 1.0 2.30 1.2} 2.40} "*0.1 um from the right edge*0.105*" } ok
 test keep-4 {a via area 0.105 from the right edge} { uxel::check_rect_edges via1 {2.005 1.0 2.295 1.29} 2.40 } {}
 test keep-5 {NWell has no keep-out (the band crosses the edge)} { uxel::check_rect_edges nwell {-0.24 1.75 2.64 5.81} 2.40 } {}
 
-# ThickGateOx as Magic grows it (R5).
+# ---- ThickGateOx as Magic grows it -----------------------------------------
+
+proc shapes {grown} { lmap g $grown { list [lindex $g 0] [lmap v [lindex $g 1] {uxel::fmt $v}] } }
+
+# lv Activ against grown shapes (R5)
 set hv1 {N1 {3.0 0.4 4.0 1.1}}
 test tgo-1 {lv Activ 0.54 from hv Activ} { llength [uxel::check_tgo [list $hv1] {{MN0 {1.0 0.4 2.46 1.1}}}] } 1
 test tgo-2 {lv Activ 0.535 from hv Activ} { fails {uxel::check_tgo [list $hv1] {{MN0 {1.0 0.4 2.465 1.1}}}} "*lv Activ of MN0 is 0.265 um from ThickGateOx*" } ok
 test tgo-3 {lv Activ in a bridged gap between two hv devices} {
     fails {uxel::check_tgo [list $hv1 {N2 {5.3 0.4 6.3 1.1}}] {{MX {4.54 0.5 4.76 1.0}}}} "*lv Activ of MX is 0 um*"
 } ok
-test tgo-4 {the same lv Activ with the hv devices 0.86 apart is clear} {
-    llength [uxel::check_tgo [list $hv1 {N2 {5.4 0.4 6.4 1.1}}] {{MX {4.54 0.5 4.86 1.0}}}]
-} 2
+# Magic bridges a grown gap of exactly 0.86 (grow 0.43, shrink 0.43; tests/magic.test
+# magic-13 reads it from Magic's GDS), so an lv Activ 0.27 from both shapes is inside.
+test tgo-4 {grown shapes 0.86 apart are bridged, so the lv Activ between them fails} {
+    fails {uxel::check_tgo [list $hv1 {N2 {5.4 0.4 6.4 1.1}}] {{MX {4.54 0.5 4.86 1.0}}}} "*lv Activ of MX is 0 um*around N1+N2*"
+} ok
 test tgo-5 {garbled rectangle} { catch {uxel::check_tgo {{N1 {3.0 x 4.0 1.1}}} {{M {0 0 1 1}}}} } 1
+test tgo-6 {grown shapes 0.855 apart are bridged, so the lv Activ between them fails} {
+    fails {uxel::check_tgo [list $hv1 {N2 {5.395 0.4 6.395 1.1}}] {{MX {4.54 0.5 4.855 1.0}}}} "*lv Activ of MX is 0 um*around N1+N2*"
+} ok
+test tgo-7 {grown shapes 0.865 apart are not bridged: the lv Activ between them is clear} {
+    llength [uxel::check_tgo [list $hv1 {N2 {5.405 0.4 6.405 1.1}}] {{MX {4.54 0.5 4.865 1.0}}}]
+} 2
+test tgo-8 {the bridge is the two shapes' bounding box, named after both} {
+    shapes [uxel::check_tgo [list $hv1 {N2 {5.395 0.4 6.395 2.1}}] {}]
+} {{N1 {2.73 0.13 4.27 1.37}} {N2 {5.125 0.13 6.665 2.37}} {N1+N2 {2.73 0.13 6.665 2.37}}}
+test tgo-9 {a shape under 0.86 wide grows to 0.86 about its centre (grow-min)} {
+    shapes [uxel::check_tgo {{T {1.0 1.0 1.3 3.0}}} {}]
+} {{T {0.72 0.73 1.58 3.27}}}
+
+# Every grown shape against the side edges
+test tgo-10 {grown shape 0.43 from the left edge} {
+    llength [uxel::check_tgo_cell {{MH {0.70 1.0 1.83 2.0}}} {} 4.32 $KH]
+} 1
+test tgo-11 {grown shape 0.425 from the left edge} {
+    fails {uxel::check_tgo_cell {{MH {0.695 1.0 1.825 2.0}}} {} 4.32 $KH} \
+        "*ThickGateOx grown around MH is 0.425 um from the left edge; the template needs 0.43 um*"
+} ok
+test tgo-12 {grown shape 0.425 from the right edge} {
+    fails {uxel::check_tgo_cell {{MH {2.0 1.0 3.625 2.0}}} {} 4.32 $KH} "*around MH is 0.425 um from the right edge*"
+} ok
+test tgo-13 {grown shape 0.43 from the right edge} {
+    llength [uxel::check_tgo_cell {{MH {2.0 1.0 3.62 2.0}}} {} 4.32 $KH]
+} 1
+# The review's case (S5): hv NMOS Activ (W 0.6, L 0.45) 0.135 from a K edge
+test tgo-14 {hv NMOS 0.135 from a K edge: ThickGateOx past the edge} {
+    set act [uxel::activ_rect 0.6 0.45 1 0.70 1.0]
+    list [uxel::fmt [lindex $act 0]] \
+        [fails {uxel::check_tgo_cell [list [list MHN $act]] {} 4.32 $KK} "*around MHN is -0.135 um from the left edge*"]
+} {0.135 ok}
+test tgo-15 {the edge fails with the near shape first or last} {
+    set near {MB {0.695 1.0 1.825 2.0}}
+    set far {MA {2.0 1.0 3.0 2.0}}
+    list [fails {uxel::check_tgo_cell [list $far $near] {} 4.32 $KK} "*around MB is 0.425*"] \
+         [fails {uxel::check_tgo_cell [list $near $far] {} 4.32 $KK} "*around MB is 0.425*"]
+} {ok ok}
+# A turned hv PMOS 0.15 wide: Activ + 0.27 is 0.69 wide, grown to 0.86 it reaches 0.415
+test tgo-16 {a narrow shape's grow-min counts against the edge} {
+    fails {uxel::check_tgo_cell {{MP {0.77 2.0 0.92 3.0}}} {} 4.32 $KK} "*around MP is 0.415 um from the left edge*"
+} ok
+test tgo-17 {a bridge between two shapes is checked against the edges as well} {
+    llength [uxel::check_tgo_cell [list {MA {0.70 1.0 1.83 2.0}} {MB {2.4 1.0 3.4 2.0}}] {} 4.32 $KK]
+} 3
+test tgo-18 {garbled edges} { catch {uxel::check_tgo_cell {{MH {2.0 1.0 3.0 2.0}}} {} 4.32 {left K}} } 1
+test tgo-19 {missing cell width} { catch {uxel::check_tgo_cell {{MH {2.0 1.0 3.0 2.0}}} {} "" $KK} } 1
+test tgo-20 {no hv shape: nothing to grow} { uxel::check_tgo_cell {} {{ML {0.2 1.0 1.0 2.0}}} 4.32 $KK } {}
+
+# ---- Cell registry ---------------------------------------------------------
+
+test reg-1 {edges as the registry has them} { uxel::check_registry_edges uxel_lsup_x1 K H } {}
+test reg-2 {edges that differ} { fails {uxel::check_registry_edges uxel_lsup_x1 K K} "*edges 'K K' of uxel_lsup_x1 differ from the registry's 'K H'*" } ok
+test reg-3 {edges swapped} { fails {uxel::check_registry_edges uxel_lsup_x1 H K} "*edges 'H K'*'K H'*" } ok
+test reg-4 {a test cell is not checked} { uxel::check_registry_edges t_good H H } {}
+test reg-5 {a uxel cell missing from the registry} { fails {uxel::check_registry_edges uxel_lsdn_x9 K K} "*cell uxel_lsdn_x9 is not in cells/registry.tcl*" } ok
+test reg-6 {ports in the registry's order} { uxel::check_registry_ports uxel_isoand_x1 {A ISO Y VDD VSS} } {}
+test reg-7 {two ports swapped} { fails {uxel::check_registry_ports uxel_isoand_x1 {ISO A Y VDD VSS}} "*port order 'ISO A Y VDD VSS' of uxel_isoand_x1 differs from the registry's 'A ISO Y VDD VSS'*" } ok
+test reg-8 {a port missing} { fails {uxel::check_registry_ports uxel_isoand_x1 {A ISO Y VDD}} "*port order 'A ISO Y VDD'*" } ok
+test reg-9 {a port too many} { fails {uxel::check_registry_ports uxel_lsdn_x1 {IN OUT VDD VDDH VSS}} "*differs from the registry's 'IN OUT VDD VSS'*" } ok
+test reg-10 {a test cell's ports are not checked} { uxel::check_registry_ports t_good {} } {}
+test reg-11 {every registry cell passes its own entry} {
+    set bad {}
+    foreach c [uxel::registry::names] {
+        set e [uxel::registry::get $c]
+        if {[catch {uxel::check_registry_edges $c {*}[dict get $e edges]
+                    uxel::check_registry_ports $c [dict get $e ports]} msg]} { lappend bad $msg }
+    }
+    set bad
+} {}
+test reg-12 {no registry loaded: the check fails} {
+    set i [interp create]
+    $i eval [list set root $root]
+    $i eval {
+        source [file join $root tech uxel_template.tcl]
+        source [file join $root tcl uxel check.tcl]
+    }
+    set r [list [catch {$i eval {uxel::check_registry_edges uxel_lsdn_x1 K K}} e] [string match "*registry*is not loaded*" $e]]
+    interp delete $i
+    set r
+} {1 1}
 
 cleanupTests

@@ -1,33 +1,50 @@
-# tcltest cases that run the layout procedures inside Magic with the kit's magicrc:
-# bad input stops the build (exit status 1) with a message that names the value, and a
-# valid cell builds, with device places where the kit generator's labels are.
+# ============================================================================
+# magic.test: layout procedures run inside Magic with the kit
+# ============================================================================
 package require tcltest 2
 namespace import ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root cells registry.tcl]
 set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-set rc [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set rc  [file join $pdk ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
 set out [file join $root build tests magic]
 file mkdir $out
 
-# Runs one case; returns {status output}.
-proc magic_case {name} {
-    global root rc out
-    set env(UXEL_ROOT) $root
-    set ::env(UXEL_ROOT) $root
-    set ::env(UXEL_BUILD) $out
+# ---- Runners ---------------------------------------------------------------
+
+# As the Makefile runs a generator; returns {status output}
+proc magic_run {script build} {
+    global root rc
+    set ::env(UXEL_ROOT)  $root
+    set ::env(UXEL_BUILD) $build
     set status 0
-    if {[catch {exec magic -dnull -noconsole -rcfile $rc [file join $root tests cases $name.tcl] </dev/null 2>@1} text opts]} {
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script </dev/null 2>@1} text opts]} {
         set status [lindex [dict get $opts -errorcode] end]
         if {![string is integer -strict $status]} { set status -1 }
     }
     return [list $status $text]
 }
+
+proc magic_case {name} {
+    global root out
+    return [magic_run [file join $root tests cases $name.tcl] $out]
+}
+
 proc fails_with {name pattern} {
     lassign [magic_case $name] status text
     if {$status != 1} { return "status $status" }
     if {![string match "*ERROR: $pattern*" $text]} { return "no message: [string range $text end-300 end]" }
     return ok
 }
+
+proc read_bytes {path} {
+    set f [open $path rb]
+    set data [read $f]
+    close $f
+    return $data
+}
+
+# ---- Bad input -------------------------------------------------------------
 
 test magic-1 {unknown device} { fails_with magic_bad_device "*unknown device 'sg13_hv_nfet'*" } ok
 test magic-2 {hv L 5 nm under the minimum} { fails_with magic_short_l "*L 0.445 um of sg13_hv_nmos*0.45*" } ok
@@ -36,6 +53,18 @@ test magic-4 {device off the 5 nm grid} { fails_with magic_offgrid "*y of M1 1.5
 test magic-5 {hv N+ Activ too near an H edge} { fails_with magic_hv_edge "*0.855 um from the right H edge*" } ok
 test magic-6 {lv Activ inside ThickGateOx as grown} { fails_with magic_lv_in_tgo "*lv Activ of ML*TGO.b*" } ok
 test magic-9 {lv Activ near an hv tie drawn as a shape, not a device} { fails_with magic_lv_near_hvtie "*lv Activ of ML*TGO.b*" } ok
+test magic-10 {ThickGateOx grown 0.425 um from a side edge} {
+    fails_with magic_tgo_edge "*ThickGateOx grown around MH is 0.425 um from the left edge; the template needs 0.43 um*"
+} ok
+test magic-11 {a registry cell begun with other edges} {
+    fails_with magic_registry_edges "*edges 'K H' of uxel_lsdn_x1 differ from the registry's 'K K'*"
+} ok
+test magic-12 {a registry cell ended with another port order} {
+    fails_with magic_registry_ports "*port order 'VSS VDD' of uxel_tapdh differs from the registry's 'VDD VSS'*"
+} ok
+
+# ---- Valid cells -----------------------------------------------------------
+
 test magic-7 {a valid cell builds, and the computed places are the generator's} {
     lassign [magic_case magic_good] status text
     set bad {}
@@ -48,13 +77,69 @@ test magic-7 {a valid cell builds, and the computed places are the generator's} 
     }
     list $status $n $bad [file exists [file join $out gds t_good.gds]]
 } {0 6 {} 1}
-test magic-8 {a rebuild gives the same GDS bytes (fixed seed, zeroed dates)} {
-    set gds [file join $out gds t_good.gds]
-    magic_case magic_good
-    set f [open $gds rb]; set a [read $f]; close $f
-    after 1100
-    magic_case magic_good
-    set f [open $gds rb]; set b [read $f]; close $f
-    list [expr {[string length $a] > 1000}] [string equal $a $b]
-} {1 1}
+
+# Each registry cell built twice, as the Makefile builds it, a second apart so
+# that an unzeroed date would differ
+test magic-8 {a rebuild gives the same GDS bytes, for every cell of the registry} {
+    set build [file join $root build tests rebuild]
+    file mkdir $build
+    set bad {}
+    set cells [uxel::registry::names]
+    foreach cell $cells {
+        set gds [file join $build gds $cell.gds]
+        set bytes {}
+        foreach run {1 2} {
+            file delete $gds
+            lassign [magic_run [file join $root cells $cell $cell.tcl] $build] status text
+            if {$status != 0} { lappend bad "$cell run $run: status $status"; break }
+            if {![file exists $gds] || [file size $gds] == 0} { lappend bad "$cell run $run: no GDS"; break }
+            lappend bytes [read_bytes $gds]
+            if {$run == 1} { after 1100 }
+        }
+        if {[llength $bytes] == 2 && ![string equal {*}$bytes]} { lappend bad "$cell: GDS bytes differ" }
+    }
+    list [llength $cells] $bad
+} [list [llength [uxel::registry::names]] {}]
+
+# ---- ThickGateOx model against Magic ---------------------------------------
+
+# Magic writes the probe's GDS; KLayout merges its ThickGateOx (44/0); the bounding
+# boxes must be the shapes that uxel::check_tgo models, a bridged pair as one.
+test magic-13 {Magic's ThickGateOx: bridged at 0.855 and 0.86, apart at 0.865, grown to 0.86} {
+    lassign [magic_case magic_tgo_probe] status text
+    if {$status != 0} { return "status $status: [string range $text end-300 end]" }
+    lappend ::auto_path [file join $root tcl]
+    package require uxel
+    set hv {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "HV"} { lappend hv [list [lindex $line 1] [lrange $line 2 5]] }
+    }
+    set model {}
+    set grown [uxel::check_tgo $hv {}]
+    set merged {}
+    foreach g $grown {
+        lassign $g name r
+        if {[string match *+* $name]} { lappend merged {*}[split $name +] }
+    }
+    foreach g $grown {
+        lassign $g name r
+        if {$name in $merged} continue
+        lappend model [lmap v $r {uxel::fmt $v}]
+    }
+    if {![info exists ::env(PYTHON_EXE)]} { return "PYTHON_EXE is not set: KLayout cannot read the GDS" }
+    set py {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+r = db.Region(ly.top_cell().begin_shapes_rec(ly.layer(44, 0))).merged()
+for p in r.each():
+    b = p.bbox()
+    print("TGO", *("%.3f" % (v * ly.dbu) for v in (b.left, b.bottom, b.right, b.top)))
+}
+    set klay {}
+    foreach line [split [exec $::env(PYTHON_EXE) -c $py [file join $out gds t_tgo_probe.gds]] \n] {
+        if {[lindex $line 0] eq "TGO"} { lappend klay [lmap v [lrange $line 1 4] {uxel::fmt $v}] }
+    }
+    list [llength $hv] [llength $klay] [expr {[lsort $klay] eq [lsort $model]}] [lsort $klay]
+} {7 5 1 {{0.73 0.33 4.665 1.37} {0.73 2.33 4.67 3.37} {0.73 4.33 2.27 5.37} {3.135 4.33 4.675 5.37} {4.72 6.32 5.58 7.18}}}
+
 cleanupTests

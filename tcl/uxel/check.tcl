@@ -1,24 +1,27 @@
-# uxel::check - input checks of the layout procedures, in plain Tcl (no Magic),
-# so that tclsh and tcltest run them. Each failure stops the build with an error
-# that names the value. Numbers come from tech/uxel_template.tcl.
+# ============================================================================
+# check.tcl: input checks of the uxel layout procedures
+# ============================================================================
 
+# Plain Tcl, so that tclsh and tcltest run the same checks as the Magic build.
 namespace eval uxel {
     namespace export fail on_grid check_kit check_device check_width \
-        check_coord check_edges check_tgo activ_rect
+        check_coord check_edges check_tgo check_tgo_cell activ_rect \
+        check_registry_edges check_registry_ports
 }
+
+# ---- Messages and numbers --------------------------------------------------
 
 proc uxel::fail {msg} {
     return -code error -errorcode {UXEL INPUT} "uxel: $msg"
 }
 
-# True if v (um) lies on the template grid.
 proc uxel::on_grid {v} {
     if {![string is double -strict $v]} { return 0 }
     set n [expr {$v / $uxel::t::grid}]
     return [expr {abs($n - round($n)) < 1e-6}]
 }
 
-# A length for a message: at most 4 decimals, no trailing zeros.
+# At most 4 decimals, no trailing zeros
 proc uxel::fmt {v} {
     set s [format %.4f $v]
     set s [string trimright [string trimright $s 0] .]
@@ -38,14 +41,14 @@ proc uxel::check_coord {what v} {
     }
 }
 
-# The kit that Magic loaded (tech name) must be the template's.
+# ---- Kit, cell and devices -------------------------------------------------
+
 proc uxel::check_kit {kit} {
     if {$kit ne $uxel::t::kit} {
         uxel::fail "kit '$kit' is not $uxel::t::kit; the template is for $uxel::t::kit only"
     }
 }
 
-# A cell width must be a whole number of uxel_dh sites.
 proc uxel::check_width {w} {
     uxel::check_number "cell width" $w
     set n [expr {$w / $uxel::t::site_w}]
@@ -54,7 +57,7 @@ proc uxel::check_width {w} {
     }
 }
 
-# Device kind, L, W, fingers. hv PMOS may take 0.40 um only with a reason.
+# hv PMOS may take its 0.40 um minimum only with a written reason
 proc uxel::check_device {type w l nf {reason ""}} {
     if {$type ni $uxel::t::devices} {
         uxel::fail "unknown device '$type'; known: $uxel::t::devices"
@@ -76,24 +79,73 @@ proc uxel::check_device {type w l nf {reason ""}} {
     }
 }
 
-# The kit generator's finger geometry: each finger L, 0.38 between fingers
-# (Cnt.f 0.11 + Cnt.a 0.16 + Cnt.f 0.11), 0.34 of S/D at each end (0.11 + 0.16 +
-# Cnt.c 0.07), a diffusion contact 0.19 from its gate's edge. finger_span is the
-# width of the gates and the diffusions between them.
+# ---- Cell registry ---------------------------------------------------------
+
+# cells/registry.tcl is the one source of edges and port order. Test cells (t_*)
+# are not in it and are not checked; a uxel_ cell must be in it, so that a
+# misspelt name cannot pass unchecked.
+proc uxel::registry_entry {name} {
+    if {[namespace which -variable ::uxel::registry::cells] eq ""} {
+        uxel::fail "the cell registry (cells/registry.tcl) is not loaded"
+    }
+    if {[dict exists $::uxel::registry::cells $name]} {
+        return [dict get $::uxel::registry::cells $name]
+    }
+    if {[string match uxel_* $name]} {
+        uxel::fail "cell $name is not in cells/registry.tcl"
+    }
+    return {}
+}
+
+proc uxel::check_registry_edges {name left right} {
+    set entry [uxel::registry_entry $name]
+    if {$entry eq ""} return
+    set want [dict get $entry edges]
+    if {[list $left $right] ne $want} {
+        uxel::fail "edges '$left $right' of $name differ from the registry's '$want'"
+    }
+}
+
+proc uxel::check_registry_ports {name ports} {
+    set entry [uxel::registry_entry $name]
+    if {$entry eq ""} return
+    set want [dict get $entry ports]
+    if {$ports ne $want} {
+        uxel::fail "port order '$ports' of $name differs from the registry's '$want'"
+    }
+}
+
+# ---- Device geometry -------------------------------------------------------
+
+# The kit generator's fingers: each L, 0.38 between fingers (Cnt.f 0.11 +
+# Cnt.a 0.16 + Cnt.f 0.11), 0.34 of S/D at each end (0.11 + 0.16 + Cnt.c 0.07),
+# a diffusion contact 0.19 from its gate's edge. The span covers the gates and
+# the diffusions between them.
 proc uxel::finger_span {l nf} {
     return [expr {$nf * $l + ($nf - 1) * 0.38}]
 }
 
-# Activ of a device, channel centre (x, y), before any turn. Returns {x1 y1 x2 y2}.
+# Activ {x1 y1 x2 y2} around channel centre (x, y), before any turn
 proc uxel::activ_rect {w l nf x y} {
     set aw [expr {[uxel::finger_span $l $nf] + 2 * 0.34}]
     return [list [expr {$x - $aw / 2.0}] [expr {$y - $w / 2.0}] \
                  [expr {$x + $aw / 2.0}] [expr {$y + $w / 2.0}]]
 }
 
-# Keep-outs at the side edges (R8). edges: dict {left K|H right K|H};
-# cw: cell width; kind: nact_lv nact_hv pact island tgo; r: rectangle.
-proc uxel::check_edges {kind r cw edges} {
+# Span of the gates across the Activ, turned with the device
+proc uxel::channel_rect {w l nf x y rot} {
+    set span [uxel::finger_span $l $nf]
+    if {$rot == 90} {
+        return [list [expr {$x - $w / 2.0}] [expr {$y - $span / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $span / 2.0}]]
+    }
+    return [list [expr {$x - $span / 2.0}] [expr {$y - $w / 2.0}] [expr {$x + $span / 2.0}] [expr {$y + $w / 2.0}]]
+}
+
+# ---- Side-edge keep-outs ---------------------------------------------------
+
+# kind: island tgo pact pgate_lv pgate_hv nact_lv nact_hv; edges {left K|H right K|H};
+# what names the shape in a message.
+proc uxel::check_edges {kind r cw edges {what ""}} {
     lassign $r x1 y1 x2 y2
     foreach side {left right} {
         set e [dict get $edges $side]
@@ -110,7 +162,8 @@ proc uxel::check_edges {kind r cw edges} {
             }
             tgo {
                 if {$d < $uxel::t::tgo_edge - 1e-9} {
-                    uxel::fail "ThickGateOx is [uxel::fmt $d] um from the $side edge; the template needs $uxel::t::tgo_edge um (TGO.e)"
+                    set of [expr {$what eq "" ? "" : " grown around $what"}]
+                    uxel::fail "ThickGateOx$of is [uxel::fmt $d] um from the $side edge; the template needs $uxel::t::tgo_edge um (TGO.e)"
                 }
             }
             pact {
@@ -136,7 +189,21 @@ proc uxel::check_edges {kind r cw edges} {
     }
 }
 
-# Distance between two rectangles (0 when they touch or overlap).
+# Shapes of the layers in the template's edge_keep
+proc uxel::check_rect_edges {layer r cw} {
+    if {![dict exists $uxel::t::edge_keep $layer]} return
+    set keep [dict get $uxel::t::edge_keep $layer]
+    lassign $r x1 y1 x2 y2
+    foreach {side d} [list left $x1 right [expr {$cw - $x2}]] {
+        if {$d < $keep - 1e-9} {
+            uxel::fail "$layer at x [uxel::fmt $x1]..[uxel::fmt $x2] um is [uxel::fmt $d] um from the $side edge; the template keeps $keep um"
+        }
+    }
+}
+
+# ---- ThickGateOx as Magic grows it -----------------------------------------
+
+# Gap between two rectangles, 0 when they touch or overlap
 proc uxel::rect_gap {a b} {
     lassign $a ax1 ay1 ax2 ay2
     lassign $b bx1 by1 bx2 by2
@@ -150,59 +217,66 @@ proc uxel::bloat {r d} {
     return [list [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]]
 }
 
-# ThickGateOx as Magic grows it (R5): each hv Activ + 0.27; two such shapes less
-# than 0.86 apart are bridged, modelled here by their common bounding box (which
-# covers at least what the bridge covers). Every lv Activ must stay >= 0.27 from it.
-# hv, lv: lists of {name rect}. Returns the grown shapes.
+# One hv Activ: + tgo_grow, then widened about its centre to tgo_min where
+# narrower (grow-min in the kit's cifout rules)
+proc uxel::tgo_shape {r} {
+    lassign [uxel::bloat $r $uxel::t::tgo_grow] x1 y1 x2 y2
+    set m $uxel::t::tgo_min
+    if {$x2 - $x1 < $m - 1e-9} {
+        set c [expr {($x1 + $x2) / 2.0}]
+        lassign [list [expr {$c - $m / 2.0}] [expr {$c + $m / 2.0}]] x1 x2
+    }
+    if {$y2 - $y1 < $m - 1e-9} {
+        set c [expr {($y1 + $y2) / 2.0}]
+        lassign [list [expr {$c - $m / 2.0}] [expr {$c + $m / 2.0}]] y1 y2
+    }
+    return [list $x1 $y1 $x2 $y2]
+}
+
+# hv, lv: lists of {name rect} of Activ. Two grown shapes up to tgo_bridge apart
+# are bridged, here by their common bounding box, which covers at least what the
+# bridge covers. Magic bridges a gap of exactly 0.86 too (grow 0.43, shrink 0.43).
+# Every lv Activ must keep tgo_lv_space from every shape. Returns the grown
+# shapes as {name rect}.
 proc uxel::check_tgo {hv lv} {
-    set g $uxel::t::tgo_grow
     set shapes {}
-    foreach item $hv { lappend shapes [uxel::bloat [lindex $item 1] $g] }
+    foreach item $hv {
+        lassign $item name r
+        lappend shapes [list $name [uxel::tgo_shape $r]]
+    }
     set grown $shapes
     set n [llength $shapes]
     for {set i 0} {$i < $n} {incr i} {
         for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            set a [lindex $shapes $i]
-            set b [lindex $shapes $j]
-            set gap [uxel::rect_gap $a $b]
-            if {$gap > 0 && $gap < $uxel::t::tgo_bridge - 1e-9} {
-                lassign $a ax1 ay1 ax2 ay2
-                lassign $b bx1 by1 bx2 by2
-                lappend grown [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
-                                    [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]
-            }
+            lassign [lindex $shapes $i] an a
+            lassign [lindex $shapes $j] bn b
+            if {[uxel::rect_gap $a $b] > $uxel::t::tgo_bridge + 1e-9} continue
+            lassign $a ax1 ay1 ax2 ay2
+            lassign $b bx1 by1 bx2 by2
+            lappend grown [list "$an+$bn" [list [expr {min($ax1, $bx1)}] [expr {min($ay1, $by1)}] \
+                                               [expr {max($ax2, $bx2)}] [expr {max($ay2, $by2)}]]]
         }
     }
     foreach item $lv {
         lassign $item name r
-        foreach s $grown {
+        foreach g $grown {
+            lassign $g gn s
             set d [uxel::rect_gap $r $s]
             if {$d < $uxel::t::tgo_lv_space - 1e-9} {
-                uxel::fail "lv Activ of $name is [uxel::fmt $d] um from ThickGateOx as Magic grows it; it needs $uxel::t::tgo_lv_space um (TGO.b, R5)"
+                uxel::fail "lv Activ of $name is [uxel::fmt $d] um from ThickGateOx as Magic grows it around $gn; it needs $uxel::t::tgo_lv_space um (TGO.b, R5)"
             }
         }
     }
     return $grown
 }
 
-# A shape of a layer that the template keeps off the side edges (edge_keep).
-proc uxel::check_rect_edges {layer r cw} {
-    if {![dict exists $uxel::t::edge_keep $layer]} return
-    set keep [dict get $uxel::t::edge_keep $layer]
-    lassign $r x1 y1 x2 y2
-    foreach {side d} [list left $x1 right [expr {$cw - $x2}]] {
-        if {$d < $keep - 1e-9} {
-            uxel::fail "$layer at x [uxel::fmt $x1]..[uxel::fmt $x2] um is [uxel::fmt $d] um from the $side edge; the template keeps $keep um"
-        }
+# The cell's whole ThickGateOx check: lv Activ clear of it, every grown shape
+# tgo_edge from both side edges
+proc uxel::check_tgo_cell {hv lv cw edges} {
+    set grown [uxel::check_tgo $hv $lv]
+    foreach g $grown {
+        lassign $g name r
+        uxel::check_edges tgo $r $cw $edges $name
     }
-}
-
-# The channel of a device: the span of its gates across the Activ (u in the device's
-# own frame), turned with it. Returns {x1 y1 x2 y2}.
-proc uxel::channel_rect {w l nf x y rot} {
-    set span [uxel::finger_span $l $nf]
-    if {$rot == 90} {
-        return [list [expr {$x - $w / 2.0}] [expr {$y - $span / 2.0}] [expr {$x + $w / 2.0}] [expr {$y + $span / 2.0}]]
-    }
-    return [list [expr {$x - $span / 2.0}] [expr {$y - $w / 2.0}] [expr {$x + $span / 2.0}] [expr {$y + $w / 2.0}]]
+    return $grown
 }

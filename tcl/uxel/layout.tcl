@@ -1,36 +1,38 @@
-# uxel layout procedures, run inside Magic with the kit's magicrc.
-# All coordinates and sizes in um. Devices come only from the kit's generators
-# through magic::gencell sg13g2::...; the procedures add rails, ties, contacts,
-# wires, the VDDH stripe and pin labels, with numbers from tech/uxel_template.tcl.
+# ============================================================================
+# layout.tcl: uxel layout procedures, run inside Magic
+# ============================================================================
 
+# Coordinates and sizes in um. Devices come only from the kit's generators
+# (magic::gencell sg13g2::...); numbers come from tech/uxel_template.tcl.
 namespace eval uxel {
-    variable cell ""        ;# cell being built
-    variable cw 0           ;# its width
-    variable edges {}       ;# {left K|H right K|H}
-    variable devs           ;# name -> dict (type w l nf x y activ ports)
+    variable cell  ""      ;# cell being built
+    variable cw    0       ;# its width
+    variable edges {}      ;# {left K|H right K|H}
+    variable devs          ;# name -> dict (type w l nf x y rot activ ports def)
     array set devs {}
-    variable hvact {}       ;# {name rect} of hv Activ, for the R5 check
-    variable lvact {}       ;# {name rect} of lv Activ
+    variable hvact {}      ;# {name rect} of hv Activ, for the ThickGateOx check
+    variable lvact {}      ;# {name rect} of lv Activ
 }
+
+# ---- Shapes ----------------------------------------------------------------
 
 proc uxel::um {v} { return [format %.4fum $v] }
 
-# Paint a rectangle of a Magic layer (um).
 proc uxel::rect {layer x1 y1 x2 y2} {
     variable cw
     uxel::check_rect_edges $layer [list $x1 $y1 $x2 $y2] $cw
     uxel::rect_across $layer $x1 $y1 $x2 $y2
 }
 
-# The same for shapes drawn across the side edges on purpose (rails, rail ties, the
-# VDDH stripe, the NWell band): no edge keep-out.
+# Rails, rail ties, the VDDH stripe and the NWell band cross the side edges on
+# purpose: no edge keep-out
 proc uxel::rect_across {layer x1 y1 x2 y2} {
     variable hvact; variable lvact
     foreach {what v} [list x1 $x1 y1 $y1 x2 $x2 y2 $y2] { uxel::check_coord "$layer $what" $v }
     if {$x2 <= $x1 || $y2 <= $y1} {
         uxel::fail "empty $layer rectangle $x1 $y1 $x2 $y2"
     }
-    # Activ drawn here (ties) joins the ThickGateOx check (R5) like device Activ.
+    # Activ drawn as a shape (ties) grows ThickGateOx like device Activ (R5)
     if {$layer in {hvnsd hvpsd hvndiff hvpdiff}} {
         lappend hvact [list "$layer at $x1 $y1" [list $x1 $y1 $x2 $y2]]
     } elseif {$layer in {nsd psd ndiff pdiff}} {
@@ -40,7 +42,9 @@ proc uxel::rect_across {layer x1 y1 x2 y2} {
     magic::paint $layer
 }
 
-# Start a cell: width (a multiple of the site), side edges K or H.
+# ---- Cell, wells and ties --------------------------------------------------
+
+# width a whole number of sites; side edges K or H, as the registry has them
 proc uxel::cell_begin {name width left right} {
     variable cell; variable cw; variable edges; variable devs
     variable hvact; variable lvact
@@ -49,6 +53,7 @@ proc uxel::cell_begin {name width left right} {
     foreach e [list $left $right] {
         if {$e ni {K H}} { uxel::fail "side edge '$e' is neither K nor H" }
     }
+    uxel::check_registry_edges $name $left $right
     set cell $name
     set cw $width
     set edges [dict create left $left right $right]
@@ -59,21 +64,21 @@ proc uxel::cell_begin {name width left right} {
     random seed 1
     load $name -silent
     box values 0 0 0 0
-    # Rails, Metal1, full width (template: rail_w, rail_y).
+
+    # rails
     set hw [expr {$uxel::t::rail_w / 2.0}]
     foreach {net y} $uxel::t::rail_y {
         uxel::rect_across metal1 0 [expr {$y - $hw}] $width [expr {$y + $hw}]
     }
 }
 
-# VDD NWell band from x1 to x2 (a K edge carries it 0.24 past the edge).
+# A K edge carries the band 0.24 past the edge
 proc uxel::vdd_band {x1 x2} {
     lassign $uxel::t::nw_band y1 y2
     uxel::rect_across nwell $x1 $y1 $x2 $y2
 }
 
-# Substrate ties under the VSS rails and an N+ tie under the VDD rail, in the x
-# ranges given (lists of {x1 x2 lv|hv}); contacts every 0.48 um.
+# P+ ties under the VSS rails, N+ under VDD, over ranges {x1 x2 lv|hv}
 proc uxel::rail_tie {rail ranges} {
     set h [expr {$uxel::t::tie_h / 2.0}]
     set c [expr {$uxel::t::cont / 2.0}]
@@ -99,9 +104,10 @@ proc uxel::rail_tie {rail ranges} {
     }
 }
 
-# Place a device through the kit's generator with its channel centred at (x, y).
-# Options: -nf N, -gate top|bottom|both, -reason TEXT (hv PMOS L < 0.45).
-# Records Activ and the generator's port positions (D, S, G, ... in cell um).
+# ---- Devices ---------------------------------------------------------------
+
+# Channel centred at (x, y). Options: -nf N, -gate none|top|bottom|both,
+# -rot 0|90, -reason TEXT (hv PMOS L under 0.45).
 proc uxel::dev {name type w l x y args} {
     variable devs; variable cell; variable cw; variable edges
     variable hvact; variable lvact
@@ -114,12 +120,14 @@ proc uxel::dev {name type w l x y args} {
     uxel::check_coord "y of $name" $y
     if {[info exists devs($name)]} { uxel::fail "device name $name used twice" }
     switch -- [dict get $opt -gate] {
-        none { set topc 0; set botc 0 }
-        top { set topc 1; set botc 0 }
-        bottom { set topc 0; set botc 1 }
-        both { set topc 1; set botc 1 }
+        none    { set topc 0; set botc 0 }
+        top     { set topc 1; set botc 0 }
+        bottom  { set topc 0; set botc 1 }
+        both    { set topc 1; set botc 1 }
         default { uxel::fail "gate contact '[dict get $opt -gate]' is not none, top, bottom or both" }
     }
+
+    # keep-outs
     set act [uxel::activ_rect $w $l $nf $x $y]
     if {$rot == 90} {
         lassign $act ax1 ay1 ax2 ay2
@@ -138,12 +146,14 @@ proc uxel::dev {name type w l x y args} {
     }
     if {$hv} { lappend hvact [list $name $act] } else { lappend lvact [list $name $act] }
 
+    # kit generator
     box values 0 0 0 0
     magic::gencell sg13g2::$type $name w $w l $l nf $nf m 1 guard 0 \
         topc $topc botc $botc viasrc 0 viadrn 0 viagate 0 conn_gates 0
     set def [instance list celldef $name]
     if {$def eq ""} { uxel::fail "the kit's generator made no $type for $name" }
-    # Read the generator's port labels in the device's own coordinates.
+
+    # generator's port labels, device coordinates
     load $def -silent
     select top cell
     lassign [box values] dx1 dy1 dx2 dy2
@@ -157,17 +167,19 @@ proc uxel::dev {name type w l x y args} {
         set i [port $i next]
     }
     load $cell -silent
-    # Channel centre in device coordinates: x midway across the device (the
-    # generator draws it symmetric in x), y that of the diffusion labels.
+
+    # Channel centre: x midway across the device (the generator draws it
+    # symmetric in x), y that of the diffusion labels.
     set cx [expr {($dx1 + $dx2) / 2.0}]
     set cy ""
     dict for {pn p} $ports {
         if {[string match {[DS]*} $pn]} { set cy [lindex $p 1]; break }
     }
     if {$cy eq ""} { uxel::fail "the generator's $type for $name has no D or S label" }
-    # The instance lies with its lower left at (0, 0): move it so (cx, cy) is at (x, y).
-    # Turned by 90 degrees counterclockwise (Magic's rotate turns clockwise, so 270),
-    # a device point (u, v) goes to (-v, u).
+
+    # The instance lies with its lower left at (0, 0): move it so (cx, cy) is at
+    # (x, y). Turned 90 degrees counterclockwise (Magic's rotate turns clockwise,
+    # so 270), a device point (u, v) goes to (-v, u).
     select cell $name
     if {$rot == 90} {
         rotate 270
@@ -179,6 +191,7 @@ proc uxel::dev {name type w l x y args} {
     }
     move to [uxel::um $tx] [uxel::um $ty]
     select clear
+
     set cellports {}
     dict for {pn p} $ports {
         set u [expr {[lindex $p 0] - $cx}]
@@ -186,11 +199,12 @@ proc uxel::dev {name type w l x y args} {
         if {$rot == 90} { lassign [list [expr {-$v}] $u] u v }
         dict set cellports $pn [list [expr {$x + $u}] [expr {$y + $v}]]
     }
-    set devs($name) [dict create type $type w $w l $l nf $nf x $x y $y rot $rot activ $act ports $cellports]
+    set devs($name) [dict create type $type w $w l $l nf $nf x $x y $y rot $rot \
+        activ $act ports $cellports def $def]
     return $devs($name)
 }
 
-# Position {x y} of a device port (D, S, G, D0, S1, G0 ...).
+# Port {x y} of a device as the generator labelled it (D, S, G, D0, S1, G0 ...)
 proc uxel::at {name port} {
     variable devs
     if {![info exists devs($name)]} { uxel::fail "no device $name" }
@@ -199,98 +213,7 @@ proc uxel::at {name port} {
     return [dict get $p $port]
 }
 
-# A via from Metal1 to Metal2 (via1) or Metal2 to Metal3 (via2), centred at (x, y).
-# Magic draws a via as its 0.29 um square area: the 0.19 um cut (V1.a, V2.a) and
-# 0.05 um of both metals around it.
-proc uxel::via {kind x y} {
-    if {$kind ni {via1 via2}} { uxel::fail "via kind '$kind' is not via1 or via2" }
-    set h 0.145
-    uxel::rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Via stack from Metal1 up to metal2 or metal3, centred at (x, y).
-proc uxel::via_up {x y top} {
-    uxel::via via1 $x $y
-    if {$top eq "metal3"} {
-        uxel::via via2 $x $y
-        # The Metal2 between the vias is drawn 0.29 x 0.50 (M2.d, 0.144 um2).
-        uxel::rect metal2 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
-    }
-}
-
-# The VDDH stripe: Metal3, full width, at the template's height.
-proc uxel::vddh_stripe {} {
-    variable cw
-    set h [expr {$uxel::t::vddh_w / 2.0}]
-    uxel::rect_across metal3 0 [expr {$uxel::t::vddh_y - $h}] $cw [expr {$uxel::t::vddh_y + $h}]
-}
-
-# A pin: label on a layer over a rectangle, made a port with use and direction.
-proc uxel::pin {name layer x1 y1 x2 y2 dir use {across 0}} {
-    if {$across} { uxel::rect_across $layer $x1 $y1 $x2 $y2 } else { uxel::rect $layer $x1 $y1 $x2 $y2 }
-    box values [uxel::um $x1] [uxel::um $y1] [uxel::um $x2] [uxel::um $y2]
-    label $name c $layer
-    select area label
-    port make
-    port use $use
-    port class $dir
-    select clear
-}
-
-# Pins on the rails: VSS on both outer rails, VDD on the middle one.
-proc uxel::rail_pins {} {
-    variable cw
-    set hw [expr {$uxel::t::rail_w / 2.0}]
-    foreach {net y} $uxel::t::rail_y {
-        uxel::pin $net metal1 0 [expr {$y - $hw}] $cw [expr {$y + $hw}] inout \
-            [expr {$net eq "VDD" ? "power" : "ground"}] 1
-    }
-}
-
-# Check the ThickGateOx rule of R5 over all devices placed so far.
-proc uxel::check_devices {} {
-    variable hvact; variable lvact
-    uxel::check_tgo $hvact $lvact
-}
-
-# Finish: abutment box, LEF properties, ports in order; write .mag and GDS.
-proc uxel::cell_end {outdir porder} {
-    variable cell; variable cw
-    uxel::check_devices
-    box values 0 0 [uxel::um $cw] [uxel::um $uxel::t::site_h]
-    # With units microns, Magic reads the property in um.
-    property FIXED_BBOX [list 0 0 $cw $uxel::t::site_h]
-    property LEFclass CORE
-    property LEFsite $uxel::t::site_name
-    property LEFsymmetry "X Y"
-    set i 1
-    foreach p $porder {
-        if {[catch {port $p index $i} e]} { uxel::fail "port $p has no label in $cell: $e" }
-        incr i
-    }
-    file mkdir $outdir/mag $outdir/gds
-    cd $outdir/mag
-    writeall force
-    gds write $outdir/gds/$cell.gds
-    # Zero dates in the GDS headers, so a rebuild gives the same bytes.
-    uxel::gds_nodate $outdir/gds/$cell.gds
-    # Magic's LEF; the Makefile adds the header line and writes $outdir/lef/$cell.lef.
-    file mkdir $outdir/lef
-    lef write $outdir/lef/$cell.lef.magic
-}
-
-# Run a generator body; any error ends Magic with exit status 1 and the message.
-proc uxel::run {body} {
-    if {[catch {uplevel #0 $body} e]} {
-        puts stderr "ERROR: $e\n$::errorInfo"
-        exit 1
-    }
-    quit -noprompt
-}
-
-# Centre {x y} of diffusion column k (0 .. nf) of a device: even k are the
-# generator's D, odd k its S. Gate k (0 .. nf-1) contact, side top or bottom
-# (in the device's own frame, before any turn).
+# Diffusion column k (0 .. nf): even k the generator's D, odd k its S
 proc uxel::sd {name k} {
     variable devs
     set d $devs($name)
@@ -300,6 +223,7 @@ proc uxel::sd {name k} {
     return [uxel::dev_point $name $u 0]
 }
 
+# Gate k (0 .. nf-1) contact, side top or bottom in the device's own frame
 proc uxel::gate {name k {side top}} {
     variable devs
     set d $devs($name)
@@ -310,7 +234,7 @@ proc uxel::gate {name k {side top}} {
     return [uxel::dev_point $name $u $v]
 }
 
-# A point (u, v) in a device's own frame, in cell coordinates.
+# (u, v) in a device's own frame, in cell coordinates
 proc uxel::dev_point {name u v} {
     variable devs
     set d $devs($name)
@@ -318,7 +242,7 @@ proc uxel::dev_point {name u v} {
     return [list [expr {[dict get $d x] + $u}] [expr {[dict get $d y] + $v}]]
 }
 
-# Print each device's Activ, diffusion and gate places to the log (for the designer).
+# Activ, diffusion and gate places, to the log
 proc uxel::report_devices {} {
     variable devs
     foreach n [lsort [array names devs]] {
@@ -332,9 +256,29 @@ proc uxel::report_devices {} {
     }
 }
 
-# A GatPoly contact of its own at (x, y): GatPoly 0.30 um square (Cnt.d 0.07 around
-# the 0.16 um Cont), Metal1 0.26 um along dir (h or v) and 0.16 um across it (M1.c1
-# 0.05 at the two ends only), so that two of them sit 0.51 um apart.
+# ---- Contacts and vias -----------------------------------------------------
+
+# Magic draws a via as its 0.29 um square area: the 0.19 um cut (V1.a, V2.a) and
+# 0.05 um of both metals around it
+proc uxel::via {kind x y} {
+    if {$kind ni {via1 via2}} { uxel::fail "via kind '$kind' is not via1 or via2" }
+    set h 0.145
+    uxel::rect $kind [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
+}
+
+# Stack from Metal1 up to metal2 or metal3
+proc uxel::via_up {x y top} {
+    uxel::via via1 $x $y
+    if {$top eq "metal3"} {
+        uxel::via via2 $x $y
+        # Metal2 between the vias 0.29 x 0.50 (M2.d, 0.144 um2)
+        uxel::rect metal2 [expr {$x - 0.145}] [expr {$y - 0.25}] [expr {$x + 0.145}] [expr {$y + 0.25}]
+    }
+}
+
+# GatPoly 0.30 square (Cnt.d 0.07 around the 0.16 Cont); Metal1 0.26 along dir
+# (h or v) and 0.16 across it (M1.c1 0.05 at the two ends only), so that two of
+# them sit 0.51 apart
 proc uxel::polycont {x y {dir h}} {
     uxel::rect poly [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
     uxel::rect pc [expr {$x - 0.08}] [expr {$y - 0.08}] [expr {$x + 0.08}] [expr {$y + 0.08}]
@@ -343,4 +287,94 @@ proc uxel::polycont {x y {dir h}} {
     } else {
         uxel::rect metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
     }
+}
+
+# ---- Pins ------------------------------------------------------------------
+
+proc uxel::vddh_stripe {} {
+    variable cw
+    set h [expr {$uxel::t::vddh_w / 2.0}]
+    uxel::rect_across metal3 0 [expr {$uxel::t::vddh_y - $h}] $cw [expr {$uxel::t::vddh_y + $h}]
+}
+
+# Label over a rectangle, made a port with use and direction
+proc uxel::pin {name layer x1 y1 x2 y2 dir use {across 0}} {
+    if {$across} { uxel::rect_across $layer $x1 $y1 $x2 $y2 } else { uxel::rect $layer $x1 $y1 $x2 $y2 }
+    box values [uxel::um $x1] [uxel::um $y1] [uxel::um $x2] [uxel::um $y2]
+    label $name c $layer
+    select area label
+    port make
+    port use $use
+    port class $dir
+    select clear
+}
+
+# VSS on both outer rails, VDD on the middle one
+proc uxel::rail_pins {} {
+    variable cw
+    set hw [expr {$uxel::t::rail_w / 2.0}]
+    foreach {net y} $uxel::t::rail_y {
+        uxel::pin $net metal1 0 [expr {$y - $hw}] $cw [expr {$y + $hw}] inout \
+            [expr {$net eq "VDD" ? "power" : "ground"}] 1
+    }
+}
+
+# ---- Finish ----------------------------------------------------------------
+
+# ThickGateOx as grown, over every device and hv shape placed so far
+proc uxel::check_devices {} {
+    variable hvact; variable lvact; variable cw; variable edges
+    uxel::check_tgo_cell $hvact $lvact $cw $edges
+}
+
+# Abutment box, LEF properties, ports in the registry's order; .mag, GDS, LEF
+proc uxel::cell_end {outdir porder} {
+    variable cell; variable cw
+    uxel::check_devices
+    uxel::check_registry_ports $cell $porder
+    box values 0 0 [uxel::um $cw] [uxel::um $uxel::t::site_h]
+    # With units microns, Magic reads the property in um.
+    property FIXED_BBOX [list 0 0 $cw $uxel::t::site_h]
+    property LEFclass CORE
+    property LEFsite $uxel::t::site_name
+    property LEFsymmetry "X Y"
+    set i 1
+    foreach p $porder {
+        if {[catch {port $p index $i} e]} { uxel::fail "port $p has no label in $cell: $e" }
+        incr i
+    }
+
+    # The generators label their devices' terminals (D, S, G, D0, S1 ...) in each
+    # device cell. In the flat GDS that the kit's LVS reads, those labels merge
+    # into the top cell's nets (S2), so they are erased from every device cell
+    # before anything is written: the .mag and the GDS then hold the top cell's
+    # port labels only.
+    foreach child [cellname list children $cell] {
+        load $child -silent
+        select top cell
+        erase labels
+    }
+    load $cell -silent
+    select clear
+
+    file mkdir $outdir/mag $outdir/gds
+    cd $outdir/mag
+    writeall force
+    set gds $outdir/gds/$cell.gds
+    gds write $gds
+    uxel::gds_nodate $gds
+    uxel::check_gds_labels $gds $cell $porder
+
+    # The Makefile adds the header line and writes $outdir/lef/$cell.lef
+    file mkdir $outdir/lef
+    lef write $outdir/lef/$cell.lef.magic
+}
+
+# Any error ends Magic with exit status 1 and the message
+proc uxel::run {body} {
+    if {[catch {uplevel #0 $body} e]} {
+        puts stderr "ERROR: $e\n$::errorInfo"
+        exit 1
+    }
+    quit -noprompt
 }

@@ -1,4 +1,6 @@
-# Own test input: uxel::dev with a device the kit's generators do not have.
+# ============================================================================
+# magic_bad_device.tcl: a device the kit generators lack
+# ============================================================================
 lappend auto_path [file join $::env(UXEL_ROOT) tcl]
 package require uxel
 uxel::run {

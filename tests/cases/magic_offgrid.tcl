@@ -1,4 +1,6 @@
-# Own test input: a device placed off the 5 nm grid.
+# ============================================================================
+# magic_offgrid.tcl: a device off the 5 nm grid
+# ============================================================================
 lappend auto_path [file join $::env(UXEL_ROOT) tcl]
 package require uxel
 uxel::run {

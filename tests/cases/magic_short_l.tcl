@@ -1,4 +1,6 @@
-# Own test input: an hv NMOS 5 nm under its minimum L.
+# ============================================================================
+# magic_short_l.tcl: hv NMOS 5 nm under its minimum L
+# ============================================================================
 lappend auto_path [file join $::env(UXEL_ROOT) tcl]
 package require uxel
 uxel::run {

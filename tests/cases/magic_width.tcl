@@ -1,4 +1,6 @@
-# Own test input: a cell 8.40 um wide (17.5 sites).
+# ============================================================================
+# magic_width.tcl: a cell 17.5 sites wide
+# ============================================================================
 lappend auto_path [file join $::env(UXEL_ROOT) tcl]
 package require uxel
 uxel::run {
