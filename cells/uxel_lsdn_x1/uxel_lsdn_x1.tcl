@@ -1,65 +1,81 @@
-# uxel_lsdn_x1: 3.3 V to 1.2 V down-shifter, OUT = IN. 9 sites (4.32 um), two K
-# edges, no VDDH pin: IN swings to VDDH but only reaches thick-oxide gates.
-#
-# Circuit (cdl/uxel_lsdn_x1.cdl): an hv inverter on VDD (MHN, MHP; gates on IN) gives
-# INB; an lv inverter (MLN, MLP) gives OUT. The input stage trips near 0.6 V.
-#
-# Floor plan (um, y up): MLN and MLP in one column by the left edge (gates joined by
-# GatPoly); MHP turned, two fingers, its shared source on the VDD rail at y = 3.78;
-# MHN below it on the substrate, in a notch of the NWell band (NW.d1: 0.62 around
-# it); IN on GatPoly along the right of MHP, joining MHN's and MHP's gates.
+# ============================================================================
+# uxel_lsdn_x1.tcl: 3.3 V to 1.2 V down-shifter, OUT = IN
+# ============================================================================
 lappend auto_path [file join $::env(UXEL_ROOT) tcl]
 package require uxel
 
 uxel::run {
+    # 9 sites, two K edges. No VDDH pin: IN swings to VDDH but reaches only
+    # thick-oxide gates.
     set W [expr {9 * $uxel::t::site_w}]
     uxel::cell_begin uxel_lsdn_x1 $W K K
     lassign $uxel::t::nw_band nwlo nwhi
 
-    # ---- wells: the band, with a notch 1.75 .. 1.95 above MHN (x 1.29 .. 3.66)
+    # ---- Wells and ties ------------------------------------------------------
+
+    # band with a notch 1.75 .. 1.95 over MHN (x 1.29 .. 3.66), NW.d1 0.62 around it
     uxel::rect nwell -$uxel::t::nw_overhang $nwlo 1.29 $nwhi
     uxel::rect nwell 1.29 1.95 3.66 $nwhi
     uxel::rect nwell 3.66 $nwlo [expr {$W + $uxel::t::nw_overhang}] $nwhi
 
-    # ---- rail ties: P+ under both VSS rails; N+ under VDD away from MHP's source
+    # P+ under both VSS rails; N+ under VDD away from MHP's source
     uxel::rail_tie VSS [list [list 0 $W lv]]
     uxel::rail_tie VDD [list [list 0 1.44 lv] [list 3.68 $W lv]]
 
-    # ---- devices
-    uxel::dev MLN sg13_lv_nmos 0.5 0.13 0.965 0.73 -gate none
+    # ---- Devices -------------------------------------------------------------
+
+    # lv output inverter (MLN, MLP) in one column by the left edge, gates joined
+    # by GatPoly
+    uxel::dev MLN sg13_lv_nmos 0.5  0.13 0.965 0.73  -gate none
     uxel::dev MLP sg13_lv_pmos 0.75 0.13 0.965 2.635 -gate bottom
     uxel::rect poly 0.90 0.98 1.03 1.96
+
+    # hv input inverter on VDD, tripping near 0.6 V: MHN on the substrate in the
+    # band's notch, MHP turned, two fingers, its shared source on the VDD rail
     uxel::dev MHN sg13_hv_nmos 0.6 0.45 2.475 1.00 -gate none
     uxel::dev MHP sg13_hv_pmos 0.9 0.45 2.475 3.78 -nf 2 -rot 90 -gate none
 
-    # ---- IN on GatPoly: MHN's gate over to x 3.15 .. 3.30, up to both MHP gates
+    # ---- IN ------------------------------------------------------------------
+
+    # GatPoly from MHN's gate over to x 3.15 .. 3.30, up to both MHP gates
     uxel::rect poly 2.25 1.40 3.30 1.60
     uxel::rect poly 3.15 1.40 3.30 4.42
     foreach {g} {0 1} {
         lassign [uxel::gate MHP $g top] gx gy
         uxel::rect poly 2.90 [expr {$gy - 0.225}] 3.30 [expr {$gy + 0.225}]
     }
-    # GatPoly contact with Metal1 for the pin
-    uxel::rect poly 3.075 2.15 3.375 2.45
-    uxel::rect pc 3.145 2.22 3.305 2.38
 
-    # ---- supplies
-    uxel::rect metal1 1.09 0.0 1.35 0.55      ;# MLN source to VSS
-    uxel::rect metal1 2.76 0.0 3.02 0.77      ;# MHN source to VSS
-    uxel::rect metal1 1.09 2.90 1.35 3.78     ;# MLP source to VDD
-    # ---- OUT: MLN's and MLP's left diffusions to a bar by the left edge
+    # GatPoly contact under the pin
+    uxel::rect poly 3.075 2.15 3.375 2.45
+    uxel::rect pc   3.145 2.22 3.305 2.38
+
+    # ---- Supplies ------------------------------------------------------------
+
+    uxel::rect metal1 1.09 0.0  1.35 0.55      ;# MLN source to VSS
+    uxel::rect metal1 2.76 0.0  3.02 0.77      ;# MHN source to VSS
+    uxel::rect metal1 1.09 2.90 1.35 3.78      ;# MLP source to VDD
+
+    # ---- OUT and INB ---------------------------------------------------------
+
+    # OUT: MLN's and MLP's left diffusions to the pin by the left edge
     uxel::rect metal1 0.15 0.65 0.71 0.81
     uxel::rect metal1 0.15 2.55 0.71 2.71
-    # ---- INB: MHN's drain, MHP's drains, MLN/MLP's gate
+    uxel::rect metal1 0.15 1.78 0.40 2.90
+
+    # INB: MHN's drain, MHP's drains, MLN and MLP's gate
     uxel::rect metal1 1.95 0.77 2.11 3.08
     uxel::rect metal1 0.76 1.96 2.11 2.12
     uxel::via via1 2.60 2.95
     uxel::via via1 2.60 4.61
     uxel::rect metal2 2.50 2.95 2.70 4.61
 
-    # ---- pins
-    uxel::pin OUT metal1 0.15 0.65 0.40 2.90 output signal
-    uxel::pin IN metal1 3.10 2.10 3.40 2.80 input signal
+    # ---- Pins ----------------------------------------------------------------
+
+    # Each signal pin holds a Via1 on a track crossing, enclosed 0.05 on two
+    # opposite sides: OUT at (0.48, 1.26), IN at (3.36, 2.52). OUT is 0.475 wide
+    # only below y = 1.78, to keep 0.18 from INB's Metal1 at y 1.96.
+    uxel::pin OUT metal1 0.15 0.65 0.625 1.78 output signal
+    uxel::pin IN  metal1 3.10 2.10 3.51  2.80 input  signal
     uxel::report_devices
     uxel::rail_pins
     uxel::cell_end $::env(UXEL_BUILD) {IN OUT VDD VSS}
