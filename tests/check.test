@@ -187,5 +187,8 @@ test reg-12 {no registry loaded: the check fails} {
     interp delete $i
     set r
 } {1 1}
+test reg-13 {no cell name} { fails {uxel::check_registry_edges "" K K} "*no cell name*" } ok
+test reg-14 {a garbled port list} { fails {uxel::check_registry_ports uxel_isoand_x1 "A \{ISO Y VDD VSS"} "*port order*differs*" } ok
+test reg-15 {the same ports with other spacing} { uxel::check_registry_ports uxel_isoand_x1 " A ISO  Y VDD VSS " } {}
 
 cleanupTests

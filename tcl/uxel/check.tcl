@@ -85,6 +85,7 @@ proc uxel::check_device {type w l nf {reason ""}} {
 # are not in it and are not checked; a uxel_ cell must be in it, so that a
 # misspelt name cannot pass unchecked.
 proc uxel::registry_entry {name} {
+    if {$name eq ""} { uxel::fail "no cell name" }
     if {[namespace which -variable ::uxel::registry::cells] eq ""} {
         uxel::fail "the cell registry (cells/registry.tcl) is not loaded"
     }
@@ -100,7 +101,7 @@ proc uxel::registry_entry {name} {
 proc uxel::check_registry_edges {name left right} {
     set entry [uxel::registry_entry $name]
     if {$entry eq ""} return
-    set want [dict get $entry edges]
+    set want [lrange [dict get $entry edges] 0 end]
     if {[list $left $right] ne $want} {
         uxel::fail "edges '$left $right' of $name differ from the registry's '$want'"
     }
@@ -110,7 +111,7 @@ proc uxel::check_registry_ports {name ports} {
     set entry [uxel::registry_entry $name]
     if {$entry eq ""} return
     set want [dict get $entry ports]
-    if {$ports ne $want} {
+    if {[catch {lrange $ports 0 end} have] || $have ne [lrange $want 0 end]} {
         uxel::fail "port order '$ports' of $name differs from the registry's '$want'"
     }
 }
