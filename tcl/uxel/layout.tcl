@@ -8,7 +8,7 @@ namespace eval uxel {
     variable cell  ""      ;# cell being built
     variable cw    0       ;# its width
     variable edges {}      ;# {left K|H right K|H}
-    variable devs          ;# name -> dict (type w l nf x y rot activ ports def)
+    variable devs          ;# name -> dict (type w l nf x y rot activ ports)
     array set devs {}
     variable hvact {}      ;# {name rect} of hv Activ, for the ThickGateOx check
     variable lvact {}      ;# {name rect} of lv Activ
@@ -199,8 +199,7 @@ proc uxel::dev {name type w l x y args} {
         if {$rot == 90} { lassign [list [expr {-$v}] $u] u v }
         dict set cellports $pn [list [expr {$x + $u}] [expr {$y + $v}]]
     }
-    set devs($name) [dict create type $type w $w l $l nf $nf x $x y $y rot $rot \
-        activ $act ports $cellports def $def]
+    set devs($name) [dict create type $type w $w l $l nf $nf x $x y $y rot $rot activ $act ports $cellports]
     return $devs($name)
 }
 
@@ -344,11 +343,9 @@ proc uxel::cell_end {outdir porder} {
         incr i
     }
 
-    # The generators label their devices' terminals (D, S, G, D0, S1 ...) in each
-    # device cell. In the flat GDS that the kit's LVS reads, those labels merge
-    # into the top cell's nets (S2), so they are erased from every device cell
-    # before anything is written: the .mag and the GDS then hold the top cell's
-    # port labels only.
+    # Erase the generator's terminal labels (D, S, G, D0 ...) in every device cell
+    # before writing: in the flat GDS that the kit's LVS reads they merge into the
+    # top cell's net names and fail its port check (S2).
     foreach child [cellname list children $cell] {
         load $child -silent
         select top cell
