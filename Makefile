@@ -120,3 +120,37 @@ bench-toggle-%:
 performance: bench
 	@mkdir -p docs
 	cp $(B)/bench/performance.md docs/performance.md
+
+# ---- Kit LVS and antenna rules (issue 4) -------------------------------------
+# make kitlvs   the kit's run_lvs.py (strict port mode, --combine_devices) on each cell with
+#               devices, against cdl/CELL.cdl, in build/kitlvs/CELL/; fails on any mismatch
+# make antenna  the kit's run_drc.py --antenna_only on every cell, in build/antenna/CELL/;
+#               fails on any marker
+# One target a cell, so make -j2 runs two at once; each prints a one-line verdict.
+KITLVS_CELLS := $(shell tclsh cells/registry.tcl devices || echo REGISTRY_ERROR)
+ifneq ($(filter REGISTRY_ERROR,$(KITLVS_CELLS)),)
+$(error cells/registry.tcl does not load: run 'tclsh cells/registry.tcl devices')
+endif
+PYTHON_EXE ?= python3
+
+.PHONY: kitlvs antenna kitlvs-cells antenna-cells
+
+# The sub-make keeps going after a failing cell, so that every verdict is printed.
+# The kit's deck has nothing to compare in a cell without devices and fails it.
+kitlvs:
+	@for c in $(filter-out $(KITLVS_CELLS),$(CELLS)); do \
+	  echo "kitlvs $$c: NOT RUN (no devices, a listed exception)"; done
+	@$(MAKE) --no-print-directory -k kitlvs-cells
+
+kitlvs-cells: $(foreach c,$(KITLVS_CELLS),kitlvs-$(c))
+
+kitlvs-%: $(B)/gds/%.gds cdl/%.cdl
+	@$(PYTHON_EXE) verify/kitlvs.py run $* $(B)/gds/$*.gds cdl/$*.cdl $(B)/kitlvs/$*
+
+antenna:
+	@$(MAKE) --no-print-directory -k antenna-cells
+
+antenna-cells: $(foreach c,$(CELLS),antenna-$(c))
+
+antenna-%: $(B)/gds/%.gds
+	@$(PYTHON_EXE) verify/antenna.py run $* $(B)/gds/$*.gds $(B)/antenna/$*

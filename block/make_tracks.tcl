@@ -2,7 +2,7 @@
 # make_tracks.tcl: routing tracks of the block, aligned with the rows
 # ============================================================================
 
-# ---- Pitches -------------------------------------------------------------------
+# ---- Pitches -----------------------------------------------------------------
 # The tech LEF's pitches in the preferred direction (Metal1, Metal3, Metal5
 # horizontal at 0.42, Metal2 and Metal4 vertical at 0.48), and the same pair
 # across it, so that every layer shares one 0.48 x 0.42 grid. The pin check
@@ -15,7 +15,7 @@ set uxel_track_pitch {
     Metal5    0.48  0.42
 }
 
-# ---- Row-aligned tracks ----------------------------------------------------------
+# ---- Row-aligned tracks ------------------------------------------------------
 # make_tracks counts its offsets from the die's lower-left corner, so each offset
 # is the first row's origin less the die corner, modulo the pitch. A row whose
 # origin or site falls off the grid would put a cell's pins off their tracks in
@@ -62,7 +62,7 @@ apply {{pitches} {
     }
 }} $uxel_track_pitch
 
-# ---- Top metals ---------------------------------------------------------------------
+# ---- Top metals --------------------------------------------------------------
 # As the platform's make_tracks.tcl has them; the power grid sets their use.
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0  -x_pitch 4.0  -y_offset 2.0  -y_pitch 4.0

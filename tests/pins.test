@@ -38,7 +38,7 @@ proc reason {lef cell pin orient} {
 set all_pass_a {{A N pass} {A FN pass} {A FS pass} {A S pass}}
 set all_fail_a {{A N fail} {A FN fail} {A FS fail} {A S fail}}
 
-# ---- Track file -------------------------------------------------------------------
+# ---- Track file --------------------------------------------------------------
 test tracks-1 {the block's pitches: 0.48 across, 0.42 up, Metal1 to Metal5} {
     uxel::track_pitch $pin_tracks
 } {Metal1 {0.48 0.42} Metal2 {0.48 0.42} Metal3 {0.48 0.42} Metal4 {0.48 0.42} Metal5 {0.48 0.42}}
@@ -70,7 +70,7 @@ test tracks-10 {a table that runs a command is not run} {
     fails {uxel::track_pitch [file join $cases pins_tracks_command.tcl]} "*does not read: invalid command name \"exec\"*"
 } ok
 
-# ---- Cut on a crossing ------------------------------------------------------------
+# ---- Cut on a crossing -------------------------------------------------------
 test pin-1 {Metal1 exactly the cut on a crossing passes} { verdicts $pin_lef on_track } $all_pass_a
 test pin-2 {Metal1 5 nm short in x fails} { verdicts $pin_lef short_x } $all_fail_a
 test pin-3 {the reason names the shortfall} {
@@ -88,7 +88,7 @@ test pin-8 {halves of the cut in two ports do not add up} {
 test pin-9 {ORIGIN moves the shapes} { verdicts $pin_lef shifted } $all_pass_a
 test pin-10 {OBS Metal1 is no pin} { verdicts $pin_lef obstructed } $all_pass_a
 
-# ---- Orientations -----------------------------------------------------------------
+# ---- Orientations ------------------------------------------------------------
 test orient-1 {width off the site: FN and S lose the crossing} {
     verdicts $pin_lef flip_x
 } {{A N pass} {A FN fail} {A FS pass} {A S fail}}
@@ -96,7 +96,7 @@ test orient-2 {height off the Metal1 pitch: FS and S lose it} {
     verdicts $pin_lef flip_y
 } {{A N pass} {A FN pass} {A FS fail} {A S fail}}
 
-# ---- Nearest fit, both orders -----------------------------------------------------
+# ---- Nearest fit, both orders ------------------------------------------------
 test least-1 {10 nm short left, 5 nm right, one port} {
     reason $pin_lef least_ab A N
 } {no Via1 cut fits on a track crossing; the nearest fit, at (0.96, 1.68), lacks 5 nm of Metal1}
@@ -110,7 +110,7 @@ test least-4 {5 nm short port first} {
     reason $pin_lef least_ports_ba A N
 } {no Via1 cut fits on a track crossing; the nearest fit, at (0.96, 1.68), lacks 5 nm of Metal1}
 
-# ---- Which pins -------------------------------------------------------------------
+# ---- Which pins --------------------------------------------------------------
 test use-1 {POWER and GROUND pins are not judged} { verdicts $pin_lef supplies } $all_pass_a
 test use-2 {a pin without USE is a signal pin} { verdicts $pin_lef no_use } $all_fail_a
 test use-3 {a CLOCK pin is a signal pin} {
@@ -120,7 +120,7 @@ test use-4 {a signal pin without Metal1 stops the check} {
     fails {uxel::pin_check $pin_lef metal2_only $pin_tracks} "*signal pin A of metal2_only has no Metal1*"
 } ok
 
-# ---- Missing or garbled LEF -------------------------------------------------------
+# ---- Missing or garbled LEF --------------------------------------------------
 test lef-1 {missing file} {
     fails {uxel::pin_check [file join $cases nofile.lef] on_track $pin_tracks} "*nofile.lef: no such file*"
 } ok
@@ -149,14 +149,14 @@ test lef-9 {no cell at all} {
     fails {uxel::pin_check [file join $cases pins_no_macro.lef] any $pin_tracks} "*: no MACRO*"
 } ok
 
-# ---- Kit cell ---------------------------------------------------------------------
+# ---- Kit cell ----------------------------------------------------------------
 # The kit's LEF view, read where the platform keeps it.
 test kit-1 {sg13g2_inv_1: A and Y each hold an on-track cut in every orientation} {
     set lef [file join $env(FLOW_HOME) platforms ihp-sg13g2 lef sg13g2_stdcell.lef]
     verdicts $lef sg13g2_inv_1
 } {{Y N pass} {Y FN pass} {Y FS pass} {Y S pass} {A N pass} {A FN pass} {A FS pass} {A S pass}}
 
-# ---- Registry cells -----------------------------------------------------------------
+# ---- Registry cells ----------------------------------------------------------
 # Every cell's committed LEF: the signal pins are the registry's inputs and outputs,
 # and each passes in every orientation. Each failing row is returned.
 test registry-1 {every signal pin of every cell has an on-track Via1 cut} {

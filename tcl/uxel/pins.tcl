@@ -24,7 +24,7 @@ namespace eval uxel::lef {
     variable pos   0
 }
 
-# ---- Numbers ---------------------------------------------------------------------
+# ---- Numbers -----------------------------------------------------------------
 
 # A length in um as a whole number of 5 nm steps; a bad one is reported as the
 # LEF's fault unless FAIL names another handler.
@@ -45,7 +45,12 @@ proc uxel::lef::um {n} {
     return [uxel::fmt [expr {$n * $step}]]
 }
 
-# ---- LEF reader ------------------------------------------------------------------
+proc uxel::lef::nm {n} {
+    variable step
+    return [expr {round($n * $step * 1000)}]
+}
+
+# ---- LEF reader --------------------------------------------------------------
 
 proc uxel::lef::garbled {msg} {
     variable path
@@ -282,7 +287,7 @@ proc uxel::lef_read {path} {
     return $macros
 }
 
-# ---- Track file ------------------------------------------------------------------
+# ---- Track file --------------------------------------------------------------
 
 # The pitch table of block/make_tracks.tcl (set uxel_track_pitch {LAYER X Y ...}),
 # evaluated alone in a safe interpreter: layer -> {x_pitch y_pitch} in um.
@@ -334,7 +339,7 @@ proc uxel::track_pitch {path} {
     return $pitch
 }
 
-# ---- Geometry --------------------------------------------------------------------
+# ---- Geometry ----------------------------------------------------------------
 
 # A rectangle as the cell lies in ORIENT, cell size W x H, origin at the lower left.
 proc uxel::lef::place {box orient w h} {
@@ -437,7 +442,7 @@ proc uxel::lef::grow {rects d} {
     return $out
 }
 
-# ---- Pin check -------------------------------------------------------------------
+# ---- Pin check ---------------------------------------------------------------
 
 # Each signal pin of CELL in LEF must hold a Via1 cut centred on a crossing of the
 # Metal1 and Metal2 tracks of the track file and wholly inside the Metal1 of one of
@@ -472,7 +477,6 @@ proc uxel::pin_check {lef cell tracks} {
         if {[llength $ports] == 0} { uxel::fail "LEF $lef: signal pin $name of $cell has no Metal1" }
 
         foreach orient $uxel::lef::orients {
-            set hit ""
             set best ""
             foreach rects $ports {
                 set placed {}
@@ -500,7 +504,7 @@ proc uxel::pin_check {lef cell tracks} {
                 lappend rows [list $name $orient pass "Via1 cut centred at $at"]
             } else {
                 lappend rows [list $name $orient fail \
-                    "no Via1 cut fits on a track crossing; the nearest fit, at $at, lacks [expr {$short * 5}] nm of Metal1"]
+                    "no Via1 cut fits on a track crossing; the nearest fit, at $at, lacks [uxel::lef::nm $short] nm of Metal1"]
             }
         }
     }

@@ -1,0 +1,21 @@
+# Deliberate test bug, planted by tests/kitdeck.test in a copy of the built
+# uxel_isoand_x1 GDS. A Metal1 wire runs from input A's Metal1 out past the left
+# edge to a 20 x 20 um Metal1 plate. Net A reaches only gates (0.169 um2), so its
+# Metal1 area ratio far exceeds Ant.b's 200 and the kit's antenna rules must flag it.
+# Run: $PYTHON_EXE tests/faults/antenna_plate.py IN.gds OUT.gds
+import sys
+
+import klayout.db as db
+
+source, target = sys.argv[1], sys.argv[2]
+layout = db.Layout()
+layout.read(source)
+top = layout.top_cell()
+if top.name != "uxel_isoand_x1":
+    sys.exit(f"antenna_plate: top cell is {top.name}, not uxel_isoand_x1")
+metal1 = layout.layer(8, 0)
+
+# Wire at y 4.60 to 5.00 from A's Metal1 (x 0.34 to 0.59) to the plate
+for box in (db.DBox(-20.0, 4.60, 0.40, 5.00), db.DBox(-40.0, -5.0, -20.0, 15.0)):
+    top.shapes(metal1).insert(box.to_itype(layout.dbu))
+layout.write(target)
