@@ -136,8 +136,10 @@ PYTHON_EXE ?= python3
 .PHONY: kitlvs antenna kitlvs-cells antenna-cells
 
 # The sub-make keeps going after a failing cell, so that every verdict is printed.
-# The kit's deck has nothing to compare in a cell without devices and fails it.
-kitlvs:
+# The layouts are made here first: two sub-makes (make kitlvs antenna) would each
+# start Magic on the same stale cell. The kit's deck has nothing to compare in a
+# cell without devices and fails it.
+kitlvs: $(foreach c,$(KITLVS_CELLS),$(B)/gds/$(c).gds)
 	@for c in $(filter-out $(KITLVS_CELLS),$(CELLS)); do \
 	  echo "kitlvs $$c: NOT RUN (no devices, a listed exception)"; done
 	@$(MAKE) --no-print-directory -k kitlvs-cells
@@ -147,7 +149,7 @@ kitlvs-cells: $(foreach c,$(KITLVS_CELLS),kitlvs-$(c))
 kitlvs-%: $(B)/gds/%.gds cdl/%.cdl
 	@$(PYTHON_EXE) verify/kitlvs.py run $* $(B)/gds/$*.gds cdl/$*.cdl $(B)/kitlvs/$*
 
-antenna:
+antenna: $(foreach c,$(CELLS),$(B)/gds/$(c).gds)
 	@$(MAKE) --no-print-directory -k antenna-cells
 
 antenna-cells: $(foreach c,$(CELLS),antenna-$(c))
