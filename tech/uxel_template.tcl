@@ -113,11 +113,10 @@ namespace eval uxel::t {
     variable vddh_y     5.04
     variable vddh_w     0.44
 
-    # Signal pins: Metal1, each holding a Via1 cut on a crossing of the block's
-    # tracks (Metal1 y = 0.42 j, Metal2 x = 0.48 i, R2). 7.56 = 18 x 0.42 and the
-    # width is whole sites, so a crossing stays one in N, FN, FS and S.
-    variable track_x 0.48
-    variable track_y 0.42
+    # Signal pins are Metal1, each holding a Via1 cut on a crossing of the block's
+    # tracks, whose pitches live in block/make_tracks.tcl only (uxel::pin_check
+    # reads them there). 7.56 = 18 x 0.42 and the width is whole sites, so a
+    # crossing stays one in N, FN, FS and S.
 
     # ---- Devices and taps ----------------------------------------------------
 
