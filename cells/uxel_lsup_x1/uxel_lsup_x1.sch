@@ -9,6 +9,7 @@ T {IN on VDD (1.2 V), OUT on VDDH (3.3 V). Pin order: IN OUT VDD VDDH VSS.} -160
 T {input inverters (VDD)} -100 180 0 0 0.3 0.3 {}
 T {cross-coupled latch (VDDH)} 560 180 0 0 0.3 0.3 {}
 T {output inverter (VDDH)} 960 180 0 0 0.3 0.3 {}
+T {keepers KA, KB (CDL: MKA, MKB) hold A and B at the rails while VDD is off} 560 210 0 0 0.25 0.25 {}
 T {PA, PB, OP (CDL: MPA, MPB, MOP) are sg13_hv_pmos at L = 0.40 um,
 the kit's minimum for sg13_hv_pmos.
 Reason: at L = 0.40 um the latch and output PMOS fit in two rows
@@ -69,6 +70,18 @@ N 760 0 720 0 {lab=B}
 N 720 0 680 -60 {lab=B}
 N 680 -60 640 -60 {lab=B}
 N 840 60 880 60 {lab=Y1}
+N 640 0 640 30 {lab=A}
+N 640 30 680 30 {lab=A}
+N 680 30 720 60 {lab=A}
+N 760 0 760 30 {lab=B}
+N 760 30 720 30 {lab=B}
+N 720 30 680 60 {lab=B}
+N 640 90 640 120 {lab=VSS}
+N 640 60 630 60 {lab=VSS}
+N 630 60 630 120 {lab=VSS}
+N 760 90 760 120 {lab=VSS}
+N 760 60 770 60 {lab=VSS}
+N 770 60 770 120 {lab=VSS}
 N 980 0 1020 0 {lab=A}
 N 1020 -60 1020 0 {lab=A}
 N 1020 0 1020 60 {lab=A}
@@ -152,6 +165,22 @@ spiceprefix=X
 C {sg13g2_pr/sg13_hv_nmos.sym} 820 60 0 1 {name=NB
 l=0.45u
 w=2.0u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 660 60 0 1 {name=KA
+l=0.45u
+w=0.3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 740 60 0 0 {name=KB
+l=0.45u
+w=0.3u
 ng=1
 m=1
 model=sg13_hv_nmos
