@@ -1,0 +1,200 @@
+=========================
+uxel: design review table
+=========================
+
+1. Findings
+===========
+
+The plan (``../shared/architecture.md``) was reviewed before design work, and the built
+central cells were reviewed again. Each finding below gives its failing case, its severity,
+the fix or the reason for none, and the test or run that covers it. "Open" means the row is
+also a row of ``signoff/pending``. Severity is high where a user's chip or the sign-off would
+be wrong, medium where a check or figure would be wrong, and low for cost or upkeep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 7 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - R1
+     - OpenROAD's uxel_dh rows alternate R0 and MX. With SYMMETRY Y only every other double
+       row is usable, and in an MX row the VDDH stripe lands at row + 2.52.
+     - high
+     - Site SYMMETRY X Y; one VDDH stripe at y = 5.04; the block grid draws VDDH at row +
+       5.04 and row + 2.52.
+     - signoff lef (site); the routed block is open (uxel:routed)
+   * - R2
+     - The platform's make_tracks.tcl has Metal1 at 0.48 and Metal2 at 0.42, the transpose
+       of the pin grid.
+     - high
+     - ``block/make_tracks.tcl`` at the technology LEF's pitches, aligned with the rows (see
+       S3, S11).
+     - ``tests/pins.test`` tracks-1 to tracks-10; routed block open (uxel:routed)
+   * - R3
+     - ORFS purges the pinless uxel_tapdh and uxel_filldh, so ``routed`` fails on a cell not
+       used.
+     - high
+     - Taps by the flow's tapcell step, fill by a post-placement step (architecture 9).
+     - open (uxel:routed)
+   * - R4
+     - xschem writes an absolute ``sch_path`` line into the CDL, so the committed CDL never
+       equals the rebuilt one.
+     - medium
+     - One Makefile rule strips it for both files.
+     - signoff rebuilt (cdl, lef)
+   * - R5
+     - A device drawn thin in Magic gets ThickGateOx back, so the "marker removed" fault is
+       not caught, and an lv device in a bridged gap turns hv.
+     - high
+     - The fault cuts ThickGateOx in the built GDS. ``uxel::check_tgo`` models Magic's
+       growth (Activ + 0.27, gaps up to and at 0.86 bridged, shapes under 0.86 widened to
+       0.86) and keeps lv Activ 0.27 from it.
+     - faults tgo_cut_lvs, tgo_cut_drc; ``tests/check.test`` tgo-1 to tgo-9;
+       ``tests/magic.test`` magic-6, magic-9, magic-13
+   * - R6
+     - Cutting the latch node at a gate wire floats the gate, so ``logic`` passes or the run
+       is void.
+     - medium
+     - The cut removes the Via1 on MNA's drains; every gate stays driven and A sticks high.
+     - faults cut_latch_node_lvs, cut_latch_node_logic
+   * - R7
+     - Swapping the A and ISO labels with their wires changes no connectivity.
+     - medium
+     - The labels stay and the nets under them are swapped. The IN/EN swap waits for
+       uxel_lsupen_x1.
+     - fault isoand_a_iso_swap_lvs; IN/EN open (plan:fault:lsupen_in_en_swap)
+   * - R8
+     - An H-edge keep-out held only inside the NWell band lets an island tie or hv N+ Activ
+       come within NW.b1 or NW.d1 of a neighbour's NWell corner.
+     - high
+     - VDDH NWell 2.04 from an H edge at every height; N+ keep-outs over the band's reach;
+       kit cells named in ``library.abuts``.
+     - ``tests/check.test`` edge-1 to edge-13; ``tests/magic.test`` magic-5; signoff
+       abutment
+   * - R9
+     - A toggle-rate search on ``.meas ... WHEN`` voids the run above the limit, and a range
+       that misses returns its own end.
+     - high
+     - Per-cycle MAX and MIN, three outcomes a probe, both ends tried first, bisection by
+       count.
+     - ``tests/toggle.test`` judge, search and garbled cases
+   * - R10
+     - Model agreement scored on the characterisation points is 100 % by construction.
+     - medium
+     - Settled values at every vector, SDF edge times at off-grid midpoints.
+     - open (plan:study:model_agreement)
+   * - R11
+     - CI on two cores exceeds 60 minutes.
+     - medium
+     - Budgets in CPU-minutes; ``.ci/run`` prints nproc and each stage's time.
+     - every CI run prints its stage times
+   * - R12
+     - The VDDH-short fault's routed entry only catches a stale block.
+     - low
+     - An lvs entry now; a routed entry only with a build that re-streams the block GDS.
+     - fault vddh_short_lvs; routed entry open (plan:fault:vddh_short_routed)
+   * - R13
+     - The lv on-current spread as a signoff bench runs at the locked corners only, where
+       ss also means 125 C and 1.08 V.
+     - low
+     - Own make target with mos_tt, ff and ss at 27 C and 1.2 V.
+     - open (plan:study:lv_on_current)
+   * - C1
+     - The router can put a 1.2 V kit buffer on a 3.3 V net (lsup OUT to lsdn IN) and
+       stress its thin gate oxide; DRC and LVS still pass.
+     - high
+     - dont_touch on every VDDH-level net, no port buffering there, and a step after
+       routing that fails when such a net reaches a kit cell.
+     - open (plan:block:vddh_net_guard)
+   * - C2
+     - One MAX and one MIN over cycles 4 to N pass shrinking peaks or a latch that answers
+       every second pulse.
+     - high
+     - MAX and MIN each cycle, and exactly one OUT rise and fall each input cycle.
+     - ``tests/toggle.test`` shrink-1, shrink-2, drop-1, glitch-1
+   * - S1
+     - VDD at 0 V, IN at 0 V, VDDH ramped: node A of the first uxel_lsup_x1 floats to
+       1.17 V, OUT sits high and VDDH draws 35 uA at typical.
+     - high
+     - Keepers MKA and MKB (hv NMOS 0.30/0.45) make the latch a full CMOS latch on VDDH,
+       which rests at the rails with VDD off.
+     - spec rows lsup_x1_vdd_off_current and lsup_x1_vdd_off_rail (bench
+       vdd_off_lsup_x1)
+   * - S2
+     - The kit's run_lvs.py in strict port mode fails every logic cell: the device
+       generators' own labels merge into the top net names.
+     - medium
+     - The library GDS holds the top cell's port labels only, checked when it is written.
+     - ``make kitlvs``; ``tests/gdsdate.test`` gdslabel-1 to gdslabel-9;
+       ``tests/kitdeck.test`` kitlvs-1 to kitlvs-9
+   * - S3
+     - Six of seven signal pins have no Via1 cut on a track crossing inside their Metal1.
+     - high
+     - Pins moved or widened; an own LEF check in every orientation against
+       ``block/make_tracks.tcl``.
+     - ``tests/pins.test`` pin-1 to pin-10, registry-1
+   * - S4
+     - Without is_level_shifter the router deletes the shifters as buffers; repair_design
+       puts kit buffers on 3.3 V nets; hand-placed taps are removed.
+     - high
+     - is_level_shifter in the Liberty, dont_touch nets and shifters, a post-route guard,
+       taps by TAPCELL_TCL.
+     - open (uxel:liberty, uxel:routed, plan:block:vddh_net_guard)
+   * - S5
+     - The ThickGateOx side-edge rule was never called: an hv NMOS 0.135 um from a K edge
+       built.
+     - medium
+     - Every grown ThickGateOx shape, bridges included, keeps 0.43 from both side edges.
+     - ``tests/check.test`` tgo-10 to tgo-20; ``tests/magic.test`` magic-10
+   * - S6
+     - A listed miss passed however far its figure drifted, so the toggle rate had no
+       working cross-check.
+     - medium
+     - A listed miss records its figure and tolerance and fails when the run leaves it;
+       the toggle rate is checked by a second simulation with a finer step.
+     - ``tests/listed_misses.tcl`` and its tests; ``tests/toggle.test`` second-simulation
+       cases
+   * - S7
+     - Tests simulated a hand-written isoand stand-in; benches typed the locked corners.
+     - medium
+     - Tests use build/extracted; benches read the corners from the locked file or from
+       signoff's variables.
+     - ``tests/bench.test``; signoff spec
+   * - S8
+     - Adding a cell touched about ten places that no document listed.
+     - low
+     - One registry, ``cells/registry.tcl``, read by the Makefile, layout checks and
+       benches.
+     - ``tests/registry.test``; ``tests/magic.test`` magic-11, magic-12
+   * - S9
+     - The supply-off figure depends on the time step: with a 1 us cap even the kit's latch
+       sits at its midpoint.
+     - high
+     - The bench caps the step at 10 ns throughout and runs the kit's sg13g2_LevelUp as a
+       control that must read below 1 nA.
+     - bench vdd_off_lsup_x1 and ``tests/vdd_off.test``
+   * - S10
+     - Locked toggle limits sit just above the kit; sizes chosen from a DC node voltage
+       miss them at slow.
+     - high
+     - Keepers sized from the toggle bench at slow on the extracted cell.
+     - spec rows lsup_x1_toggle_typical and lsup_x1_toggle_slow
+   * - S11
+     - The platform's tracks put a cell's crossings at 28 offsets across placements, so a
+       check at one origin passes pins that fail elsewhere.
+     - medium
+     - The block's own track file aligned with the rows; the pin check reads its pitches.
+     - ``tests/pins.test`` orient-1, orient-2, tracks-1
+
+2. Known limits
+===============
+
+Two weaknesses of the layout checks are known and have no fix yet. ``uxel::check_tgo``
+models ThickGateOx as each hv Activ plus 0.27 um, but Magic grows a narrow device's
+"dogbone" Activ (wider at its contacts) to a wider shape, and the bridge model is
+pairwise, so a chain of three hv shapes could hide a filled notch. The kit's DRC in
+signoff catches both, as it did on a 0.15 um keeper of uxel_lsup_x1.

@@ -1,79 +1,134 @@
 # uxel
 
-uxel is a small cell library of 1.2 V to 3.3 V level shifters and isolation cells
-for the IHP SG13G2 open process kit. It serves test-structure designers who tape out
-on SG13G2 shuttles: the cells sit in kit rows beside kit flip-flops, cross between
-the core supply VDD (1.2 V) and VDDH (3.3 V), and are padded out as structures that
-measure how fast they toggle.
+uxel is a small library of 1.2 V to 3.3 V level shifters and isolation cells for the IHP
+SG13G2 open PDK. The cells sit in kit rows beside kit flip-flops, cross between the core
+supply VDD (1.2 V) and VDDH (3.3 V), and are meant to be padded out as shuttle test
+structures that measure how fast they toggle.
 
-Every layout is generated: Tcl procedures (namespace `uxel::`, in um) drive Magic
-8.3's device generators for `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and
-`sg13_hv_pmos` with the kit's Magic tech file, and add rails, ties, wires and pins
-from one row template (`tech/uxel_template.tcl`). No kit cell is copied.
-The plan is in the project's shared architecture page; the review table is
-`docs/review.md`; open items are in `signoff/pending`.
+Every layout is generated. Tcl procedures (namespace `uxel::`, in um) place devices only
+through Magic 8.3's generators for `sg13_lv_nmos`, `sg13_lv_pmos`, `sg13_hv_nmos` and
+`sg13_hv_pmos` with the kit's Magic tech file, and add rails, ties, wires and pins from one
+row template (`tech/uxel_template.tcl`). No kit cell is copied.
 
-## Cells
+## 1. Cells
 
-| cell | function | supplies | edges |
-|---|---|---|---|
-| uxel_lsup_x1 | OUT = IN, IN on VDD, OUT on VDDH | VDD, VDDH, VSS | K (left), H (right) |
-| uxel_lsdn_x1 | OUT = IN, IN from 0 to VDDH, OUT on VDD | VDD, VSS | K, K |
-| uxel_isoand_x1 | Y = A & !ISO (ISO = 1 clamps Y to 0), on VDD | VDD, VSS | K, K |
-| uxel_tapdh | substrate and NWell ties, double height | VDD, VSS | K, K |
-| uxel_filldh | fill, double height | VDD, VSS | K, K |
+The library holds the cells below. Sizes are from the committed LEF; edges are K (the VDD
+NWell band reaches the edge, as in the kit's cells) or H (no NWell within 2.04 um).
 
-Site `uxel_dh` (tech/uxel_dh.lef): 0.48 x 7.56 um, two kit rows, SYMMETRY X Y.
-Rails: VSS at y = 0 and 7.56 um, VDD at 3.78 um (Metal1, 0.44 um); VDDH is a Metal3
-stripe at y = 5.04 um.
+| cell | function | supplies | size (um) | area (um2) | edges |
+|---|---|---|---|---|---|
+| uxel_lsup_x1 | OUT = IN, IN on VDD, OUT on VDDH | VDD, VDDH, VSS | 8.64 x 7.56 | 65.32 | K, H |
+| uxel_lsdn_x1 | OUT = IN, IN from 0 to VDDH, OUT on VDD | VDD, VSS | 4.32 x 7.56 | 32.66 | K, K |
+| uxel_isoand_x1 | Y = A & !ISO (ISO = 1 clamps Y to 0), on VDD | VDD, VSS | 2.40 x 7.56 | 18.14 | K, K |
+| uxel_tapdh | substrate and NWell ties | VDD, VSS | 0.96 x 7.56 | 7.26 | K, K |
+| uxel_filldh | fill | VDD, VSS | 0.48 x 7.56 | 3.63 | K, K |
 
-## Install
+uxel_lsup_x1 is a cross-coupled latch on VDDH set by two hv NMOS from the VDD domain. Two
+hv NMOS keepers (MKA, MKB) make it a full CMOS latch, so with VDD off it rests at the rails
+and draws leakage only. uxel_lsdn_x1 needs no VDDH pin, because its input stage is an hv
+inverter on VDD. Measured delays, slews, energies and toggle rates beside the kit's own
+cells are in `docs/performance.md`.
 
-The machine needs Magic 8.3, xschem, netgen, KLayout, ngspice and tclsh with tcltest,
-the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the `signoff` command.
-`signoff` is a tool this project needs: it is the project's sign-off, and only its
-last line `SIGNOFF PASS` is signed off (`SIGNOFF OPEN` means that every failure is a
-row of `signoff/pending`). `.ci/run` installs what it can and names any missing tool.
+## 2. Site, rails and pins
 
-## Build and test: two commands
+All cells use the site `uxel_dh` (`tech/uxel_dh.lef`), 0.48 x 7.56 um, which is two kit
+CoreSite rows with SYMMETRY X Y. The rails are listed below.
 
-    make          # builds every cell and view: layouts, GDS, LEF (make cells) and CDL (make cdl)
-    make check    # the tcltest suites, then `signoff run signoff/uxel.toml` whole, then signoff/pending
+| rail | layer | place |
+|---|---|---|
+| VSS | Metal1, 0.44 wide | y = 0 and 7.56 |
+| VDD | Metal1, 0.44 wide | y = 3.78 |
+| VDDH | Metal3, 0.44 wide | y = 5.04 (up-shifters only) |
 
-Other targets: `make cells` (layouts and LEF only), `make cdl` (xschem netlists),
-`make extract` (netlists with parasitics, from `signoff extract`), `make views` (copies
-the rebuilt CDL and LEF over the committed ones in cdl/ and lef/), `make test` (tcltest
-only), `make bench` (uxel beside the kit's cells at both corners: delays, slews, VDDH
-energy, toggle rate; benches/README.md) and `make performance` (writes
-docs/performance.md from a bench run). Built files go to build/.
+Signal pins are Metal1. Each holds a Via1 cut on a crossing of the block's tracks in every
+orientation (N, FN, FS, S). The block uses `block/make_tracks.tcl`, which lays Metal1 to
+Metal5 at the technology LEF's pitches (0.42 up, 0.48 across) aligned with the rows.
 
-## Layout of the repository
+## 3. Install
 
-| path | what |
+The machine needs Magic 8.3, xschem, netgen, KLayout with its Python module, ngspice,
+python3 (3.11 or later) and tclsh with tcltest, the IHP SG13G2 kit under `$PDK_ROOT`
+(default /opt/pdk), and the `signoff` command. `signoff` is a tool this project needs: it
+is the project's sign-off, and only its last line `SIGNOFF PASS` is signed off.
+`SIGNOFF OPEN` means that every failure is a row of `signoff/pending`. `.ci/run` installs
+what it can and names any tool that is missing.
+
+## 4. Build and test
+
+Two commands build and check everything.
+
+    make          # every cell and view: layouts, GDS, LEF, CDL and extracted netlists
+    make check    # make, the tcltest suites, make kitlvs and make antenna, signoff run, signoff/pending
+
+The targets below make one view or run each. Built files go to `build/`.
+
+| target | what it does |
 |---|---|
-| tech/uxel_template.tcl | the row template: every shared number, with the kit rule it answers |
-| tech/uxel_dh.lef | the site |
-| tcl/uxel/ | package uxel: checks (plain Tcl), layout procedures (Magic), GDS date zeroing |
-| cells/CELL/ | CELL.tcl (layout generator), CELL.sch and CELL.sym (xschem, drawn by hand) |
-| cdl/, lef/ | generated from the schematic and the layout; committed; rebuilt and compared by signoff |
-| verilog/ | functional models |
-| signoff/ | uxel.toml (the configuration), uxel.limits.toml (locked), pending |
-| tests/ | tcltest suites; tests/cases own inputs, tests/fixtures inputs taken from elsewhere, tests/faults deliberate test bugs |
-| docs/ | review table and reports |
+| `make cells` | layouts, GDS and LEF from `cells/CELL/CELL.tcl` (Magic) |
+| `make cdl` | CDL from each hand-drawn schematic (xschem) |
+| `make extract` | netlists with parasitics from `signoff extract`, in `build/extracted/` |
+| `make views` | copies the rebuilt CDL and LEF over `cdl/` and `lef/` |
+| `make test` | the tcltest suites (`tests/*.test`); it builds `make extract` first, so the layouts, CDL and extracted netlists are current |
+| `make kitlvs` | the kit's `run_lvs.py --combine_devices`, strict port mode, on each cell with devices against `cdl/CELL.cdl` |
+| `make antenna` | the kit's `run_drc.py --antenna_only` on every cell; fails on any marker |
+| `make bench` | uxel beside the kit's cells at both locked corners (`benches/README.md`) |
+| `make performance` | `make bench`, then copies its report to `docs/performance.md` |
 
-## Sign-off and faults
+`make kitlvs` reads its verdict from the LVS database that `run_lvs.py` writes, because
+the script exits 0 on a mismatch. The tap and fill cells are not given to it. They hold no
+device, so the kit's deck has nothing to compare and fails them, as it fails the kit's own
+sg13g2_fill_1. The GDS of every cell carries the top cell's port labels only, so the
+device generators' own labels (D, S, G) never merge into port names.
+
+## 5. Adding a cell
+
+A new cell needs three things:
+
+1. A folder `cells/CELL/` with the layout generator `CELL.tcl`, the schematic `CELL.sch`
+   and its symbol `CELL.sym`.
+2. Its entry in `cells/registry.tcl`: role, ports in order, inputs, outputs, supplies, the
+   rail of each signal pin and the two side edges. The Makefile, benches, layout checks and
+   tests read the cell list from there.
+3. Its name in `[library] cells` of `signoff/uxel.toml` and, for a cell with signal pins,
+   a `[[cell]]` entry with the same port order. `tests/registry.test` holds the two equal.
+
+Then `make views` writes `cdl/CELL.cdl` and `lef/CELL.lef`, which are committed, and a
+Verilog model goes in `verilog/CELL.v`.
+
+## 6. Sign-off and faults
 
 `signoff/uxel.toml` includes the locked `signoff/uxel.limits.toml` (kind cells, kit
-ihp-sg13g2, the corners typ_1p20V_3p30V_25C and slow_1p08V_3p00V_125C with VDDH 3.30 V
-and 3.00 V). It names the cells, VDDH's bias, the levels of IN and OUT, kit neighbours
-for the abutment check, an area goal for uxel_lsup_x1, the committed views that must
-equal the rebuilt ones, and the faults that must be caught:
+ihp-sg13g2, the corners typ_1p20V_3p30V_25C and slow_1p08V_3p00V_125C with VDDH 3.30 V and
+3.00 V, and the specification's rows for toggle rate and core supply off). It adds the
+cells, VDDH's bias, pin levels, kit neighbours for the abutment check, an area goal for
+uxel_lsup_x1, the benches of the specification's rows, the committed views that must equal
+the rebuilt ones, and the faults below, each of which must be caught.
 
 | fault | how it is planted | must fail |
 |---|---|---|
-| cut_latch_node | tests/faults/cut_latch_node.patch: no Via1 on MNA's drains, so latch node A is cut from them | lvs, logic |
-| tgo_cut | tests/faults/tgo_cut.py: a KLayout step cuts ThickGateOx over MON's gate in the built GDS | lvs, drc |
-| vddh_short | tests/faults/vddh_short.patch: a Via1-Via2 stack from the VDDH stripe to the VDD rail | lvs |
-| isoand_a_iso_swap | tests/faults/isoand_a_iso_swap.patch: the A and ISO labels stay; the nets under them are swapped | lvs |
+| cut_latch_node | `tests/faults/cut_latch_node.patch` removes the Via1 that join MNA's drains to latch node A | lvs, logic |
+| tgo_cut | `tests/faults/tgo_cut.py` cuts ThickGateOx over MON's gate in the built GDS | lvs, drc |
+| vddh_short | `tests/faults/vddh_short.patch` joins the VDDH stripe to the VDD rail | lvs |
+| isoand_a_iso_swap | `tests/faults/isoand_a_iso_swap.patch` keeps the A and ISO labels and swaps the nets under them | lvs |
+| kitlvs_width | `tests/faults/kitlvs_width.patch` widens one device of the isoand CDL by 0.1 um | make kitlvs |
+| antenna_plate | `tests/faults/antenna_plate.py` hangs a 20 x 20 um Metal1 plate on input A in the built GDS | make antenna |
 
-What is not built or not met yet is in `signoff/pending`, a row each with its reason.
+Whatever is not built or not met yet is a row of `signoff/pending`, with its reason. The
+design review's findings and what covers each are in `doc/design_review.rst`.
+
+## 7. Repository
+
+The tree is laid out as follows.
+
+| path | contents |
+|---|---|
+| `tech/` | the row template and the site |
+| `tcl/uxel/` | package uxel: input and layout checks, layout procedures, GDS date and label steps, the LEF pin check |
+| `cells/` | the registry and one folder a cell |
+| `cdl/`, `lef/`, `verilog/` | committed views (CDL and LEF generated, compared with the rebuilt ones by signoff) |
+| `benches/` | ngspice benches: comparison with the kit, toggle rate, core supply off |
+| `block/` | the routed block's own files (the track file so far) |
+| `verify/` | drivers of the kit's LVS and antenna decks |
+| `signoff/` | the configuration, the locked limits and the pending list |
+| `tests/` | tcltest suites, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/`, `docs/` | the design review table, reports |
