@@ -61,15 +61,17 @@ views: cells cdl
 test: extract
 	tclsh tests/all.tcl
 
-# Each stage prints its wall time (R11); a stage that fails ends make check with its
-# status (build, tests, then signoff's own).
+# ---- Check ------------------------------------------------------------------
+
+# Each stage prints its wall time; a failing stage ends make check with its status.
+stage = s=$$(date +%s); rc=0; $(1) || rc=$$?; \
+	echo "==== stage $(2): $$(( $$(date +%s) - s )) s wall"; exit $$rc
+
 check:
-	@s=$$(date +%s); rc=0; $(MAKE) --no-print-directory all || rc=$$?; \
-	  echo "==== stage build: $$(( $$(date +%s) - s )) s wall"; exit $$rc
-	@s=$$(date +%s); rc=0; $(MAKE) --no-print-directory test || rc=$$?; \
-	  echo "==== stage test: $$(( $$(date +%s) - s )) s wall"; exit $$rc
-	@s=$$(date +%s); rc=0; signoff run signoff/uxel.toml || rc=$$?; \
-	  echo "==== stage signoff: $$(( $$(date +%s) - s )) s wall"; \
+	@$(call stage,$(MAKE) --no-print-directory all,build)
+	@$(call stage,$(MAKE) --no-print-directory test,test)
+	@$(call stage,$(MAKE) --no-print-directory kitlvs antenna,kit decks)
+	@$(call stage,signoff run signoff/uxel.toml,signoff); \
 	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
 
 clean:
