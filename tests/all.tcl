@@ -1,6 +1,10 @@
-# Runs every tests/*.test in one process; exits 1 if any case failed or any test
-# file could not be read to its end ("Test file error"). Test bodies run at global
-# scope, so this runner keeps its own names in namespace uxel_all.
+# ============================================================================
+# all.tcl: runs every tests/*.test in one process
+# ============================================================================
+
+# Exit 1 if any case failed or any test file could not be read to its end ("Test
+# file error"). Test bodies run at global scope, so the runner keeps its own names
+# in namespace uxel_all.
 package require tcltest 2
 namespace eval uxel_all {
     variable here [file dirname [file normalize [info script]]]

@@ -1,4 +1,7 @@
 # Deliberate test bug, planted by tests/kitdeck.test in a copy of the built
+# ============================================================================
+# antenna_plate.py: Metal1 plate on input A
+# ============================================================================
 # uxel_isoand_x1 GDS. A Metal1 wire runs from input A's Metal1 out past the left
 # edge to a 20 x 20 um Metal1 plate. Net A reaches only gates (0.169 um2), so its
 # Metal1 area ratio far exceeds Ant.b's 200 and the kit's antenna rules must flag it.

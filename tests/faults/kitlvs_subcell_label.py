@@ -1,4 +1,7 @@
 # Deliberate test bug, planted by tests/kitdeck.test in a copy of a built GDS.
+# ============================================================================
+# kitlvs_subcell_label.py: device-cell label on a port
+# ============================================================================
 # It puts the text "D" on Metal1 (8/25) inside one device subcell, on Metal1 that
 # joins a port's Metal1, as Magic's device generators did (review row S2). In the
 # flat layout that net then carries two names, so the kit's LVS in strict port mode

@@ -1,4 +1,7 @@
 # Deliberate test bug, planted by signoff's faults check in a copy of the project (R5).
+# ============================================================================
+# tgo_cut.py: ThickGateOx cut over MON's gate
+# ============================================================================
 # A KLayout step on the built GDS: it cuts ThickGateOx (44/0) over the gate of MON, the
 # hv NMOS of uxel_lsup_x1's output stage, so the marker's edge crosses that device.
 # The layout is flattened first; nothing else is changed. Both lvs and drc must fail.
