@@ -80,42 +80,50 @@ check:
 clean:
 	rm -rf $(B)
 
-# ---- Benches (issue 3): uxel beside the kit's cells, at both corners -------------
-# make bench        comparison (benches/compare.tcl) and toggle rates (benches/toggle.tcl)
-#                   at both corners into build/bench/CORNER/, then build/bench/performance.md
-#                   (benches/report.tcl); at most 3 ngspice runs at once. Uses the netlists
-#                   in build/extracted/ as they are (signoff extract signoff/uxel.toml CELL);
-#                   a missing one is an error row and make bench fails.
-# make performance  copies build/bench/performance.md to docs/performance.md (after make bench)
-BENCH_CORNERS := typical slow
-BENCH_SHIFTERS := uxel_lsup_x1 sg13g2_LevelUp
-BENCH_RUNS := $(foreach c,$(BENCH_CORNERS),bench-compare-$(c) $(foreach s,$(BENCH_SHIFTERS),bench-toggle-$(c)-$(s)))
+# ---- Benches --------------------------------------------------------------------
+# make bench        comparison with the kit's cells, toggle rates and supply-off runs at
+#                   every corner of signoff/uxel.limits.toml into build/bench/CORNER/, then
+#                   build/bench/performance.md (benches/README.md)
+# make performance  make bench, then copies the report to docs/performance.md
+BENCH_CORNERS := $(shell tclsh benches/common.tcl corners 2>/dev/null || echo BENCH_ERROR)
+BENCH_UP      := $(shell tclsh cells/registry.tcl names up-shifter)
+BENCH_DOWN    := $(shell tclsh cells/registry.tcl names down-shifter)
+BENCH_KIT     := sg13g2_LevelUp
+BENCH_RUNS    := $(foreach c,$(BENCH_CORNERS),bench-compare-$(c) \
+                   $(foreach s,$(BENCH_UP) $(BENCH_KIT) $(BENCH_DOWN),bench-toggle-$(c)-$(s)) \
+                   $(foreach s,$(BENCH_UP),bench-vddoff-$(c)-$(s)))
 
 .PHONY: bench bench-runs performance
 
 # Results of an earlier run are removed first, so the report reads this run's only.
+# At most two ngspice runs at once.
 bench: extract
+	@if [ -n "$(filter BENCH_ERROR,$(BENCH_CORNERS))" ]; then tclsh benches/common.tcl corners; exit 1; fi
 	@mkdir -p $(B)/bench
 	@rm -f $(B)/bench/*/*.result $(B)/bench/performance.md
 	@s=$$(date +%s); rc=0; \
-	  $(MAKE) --no-print-directory -j3 -k bench-runs || rc=1; \
+	  $(MAKE) --no-print-directory -j2 -k bench-runs || rc=1; \
 	  tclsh benches/report.tcl $(B)/bench $(B)/bench/performance.md > $(B)/bench/report.out || rc=1; \
-	  echo "==== bench: $$(( $$(date +%s) - s )) s wall; table in $(B)/bench/performance.md"; \
-	  if [ $$rc -ne 0 ]; then sed -n '/^## Failures/,$$p' $(B)/bench/performance.md; fi; exit $$rc
+	  echo "==== bench: $$(( $$(date +%s) - s )) s wall; report in $(B)/bench/performance.md"; \
+	  if [ $$rc -ne 0 ]; then sed -n '/^## 8. Failures/,$$p' $(B)/bench/performance.md; fi; exit $$rc
 
 bench-runs: $(BENCH_RUNS)
 
-# One worker a run: its own folder, its own log; the table is printed from the log.
+# One worker a run, its own folder and log; the log is printed when it ends.
 bench-compare-%:
 	@mkdir -p $(B)/bench/$*
 	@tclsh benches/compare.tcl $* $(B)/bench/$* > $(B)/bench/$*/compare.out 2>&1; rc=$$?; \
 	  cat $(B)/bench/$*/compare.out; exit $$rc
 
 bench-toggle-%:
-	@mkdir -p $(B)/bench/$(word 1,$(subst -, ,$*))
-	@c=$(word 1,$(subst -, ,$*)); cell=$(word 2,$(subst -, ,$*)); \
-	  tclsh benches/toggle.tcl $$c $$cell $(B)/bench/$$c > $(B)/bench/$$c/toggle_$$cell.out 2>&1; rc=$$?; \
+	@c=$(word 1,$(subst -, ,$*)); cell=$(word 2,$(subst -, ,$*)); mkdir -p $(B)/bench/$$c; \
+	  tclsh benches/toggle.tcl $$cell -corner $$c -dir $(B)/bench/$$c > $(B)/bench/$$c/toggle_$$cell.out 2>&1; rc=$$?; \
 	  cat $(B)/bench/$$c/toggle_$$cell.out; exit $$rc
+
+bench-vddoff-%:
+	@c=$(word 1,$(subst -, ,$*)); cell=$(word 2,$(subst -, ,$*)); mkdir -p $(B)/bench/$$c; \
+	  tclsh benches/vdd_off.tcl $$cell -corner $$c -dir $(B)/bench/$$c > $(B)/bench/$$c/vdd_off_$$cell.out 2>&1; rc=$$?; \
+	  cat $(B)/bench/$$c/vdd_off_$$cell.out; exit $$rc
 
 performance: bench
 	@mkdir -p docs

@@ -1,41 +1,173 @@
-# uxel benches: what the comparison and the toggle-rate benches share.
-# Corners, cells and their netlists, one ngspice run in its own folder, and the
-# strict reading of its output. Plain Tcl 8.6; times in s, voltages in V, in the
-# code; tables print ns, fJ and MHz.
-#
-# A bench that can't decide fails: a missing tool or file, a non-zero ngspice exit,
-# "error", "failed" or "warning" in its output, a missing, repeated, unexpected or
-# garbled .meas line all raise a Tcl error naming the cause.
+# ============================================================================
+# common.tcl: corners, cells and ngspice runs of the benches
+# ============================================================================
+
+source [file join [file dirname [file dirname [file normalize [info script]]]] cells registry.tcl]
 
 namespace eval uxel::bench {
     variable root [file dirname [file dirname [file normalize [info script]]]]
+    variable limits_file [file join $root signoff uxel.limits.toml]
 
-    # The specification's corners (locked, signoff/uxel.limits.toml).
-    variable corners {
-        typical {name typ_1p20V_3p30V_25C   lib mos_tt vdd 1.20 vddh 3.30 temp 25}
-        slow    {name slow_1p08V_3p00V_125C lib mos_ss vdd 1.08 vddh 3.00 temp 125}
+    # Input edge: a straight ramp to the input's own rail, 20-80 % in 0.100 ns, so
+    # 0-100 % in 0.100 / 0.6 ns. Load: 10 fF a unit of drive (x1 10 fF, x2 20 fF).
+    variable slew2080_in 0.1e-9
+    variable cload_unit  10e-15
+
+    # Model sections of the kit's corner files, by process
+    variable mos_sections {tt mos_tt ss mos_ss}
+
+    # Pins held while another input is measured: level 0 or 1 on the pin's own rail
+    variable held {ISO 0 EN 1}
+
+    # Kit peers: port order of the kit's subcircuit, each port's part, signal rails
+    variable kit_cells {
+        sg13g2_LevelUp {
+            file  libs.ref/sg13g2_io/spice/sg13g2_io.spi
+            ports {vdd iovdd vss i o}
+            parts {vdd VDD iovdd VDDH vss VSS i IN o OUT}
+            rails {IN VDD OUT VDDH}
+            role  up-shifter
+        }
+        sg13g2_and2_1 {
+            file  libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+            ports {X A B VDD VSS}
+            parts {X OUT A IN B TIEHI VDD VDD VSS VSS}
+            rails {IN VDD OUT VDD}
+            role  logic
+        }
     }
 
-    # Input edge: a straight ramp, 0 V to the input's own rail, 20-80 % in 0.100 ns,
-    # so 0-100 % in 0.100 / 0.6 ns. Load: 10 fF (no Liberty yet, so no mid load).
-    variable slew2080_in 0.1e-9
-    variable cload 10e-15
-
-    # Netlists given on the command line (-netlist CELL=PATH) replace the default.
+    variable corners {}
     variable netlist_override [dict create]
 }
 
-proc uxel::bench::corner {key} {
-    variable corners
-    if {![dict exists $corners $key]} {
-        error "unknown corner '$key' (known: [join [dict keys $corners] {, }])"
+# ---- Corners ---------------------------------------------------------------
+
+# A TOML value of a [[corner]] key: a quoted string, a number or an inline table
+# of numbers. Anything else fails.
+proc uxel::bench::toml_value {text what} {
+    set text [string trim $text]
+    if {[regexp {^"([^"\\]*)"$} $text -> s]} { return [list string $s] }
+    if {[regexp {^\{(.*)\}$} $text -> body]} {
+        set table [dict create]
+        foreach item [split $body ,] {
+            if {![regexp {^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$} $item -> k v]} {
+                error "$what: inline table item '[string trim $item]' does not parse"
+            }
+            if {[dict exists $table $k]} { error "$what: $k given twice" }
+            dict set table $k [number $v "$what.$k"]
+        }
+        return [list table $table]
     }
-    return [dict get $corners $key]
+    return [list number [number $text $what]]
 }
 
-proc uxel::bench::ramp_time {} {
-    variable slew2080_in
-    return [expr {$slew2080_in / 0.6}]
+# The [[corner]] tables of the locked limits file: name, process, vdd, temp and
+# params.vddh, each exactly once. Other tables are skipped; a key, value or line
+# inside a corner that this reader does not know fails.
+proc uxel::bench::read_corners {path} {
+    variable mos_sections
+    set text [read_file $path]
+    set out {}
+    set cur ""
+    set n 0
+    foreach line [split $text \n] {
+        incr n
+        set where "$path:$n"
+        regsub {^\s*#.*$} $line {} line
+        if {[string trim $line] eq ""} { continue }
+        if {[regexp {^\s*\[\[?\s*([A-Za-z_.]+)\s*\]\]?\s*(#.*)?$} $line -> table]} {
+            if {$cur ne ""} { lappend out $cur }
+            set cur [expr {$table eq "corner" && [string match {*\[\[*} $line] ? [dict create line $n] : ""}]
+            continue
+        }
+        if {$cur eq ""} { continue }
+        if {![regexp {^\s*([A-Za-z_]+)\s*=\s*(.*?)\s*(#[^"]*)?$} $line -> key value]} {
+            error "$where: corner line '[string trim $line]' does not parse"
+        }
+        if {[dict exists $cur $key]} { error "$where: corner key $key given twice" }
+        lassign [toml_value $value "$where: $key"] type v
+        switch -- $key {
+            name - process {
+                if {$type ne "string"} { error "$where: $key is not a string" }
+            }
+            vdd - temp {
+                if {$type ne "number"} { error "$where: $key is not a number" }
+            }
+            params {
+                if {$type ne "table" || [dict keys $v] ne "vddh"} {
+                    error "$where: params must be {vddh = NUMBER}, not '$value'"
+                }
+                set key vddh
+                set v [dict get $v vddh]
+            }
+            default { error "$where: corner key '$key' is not read by the benches" }
+        }
+        dict set cur $key $v
+    }
+    if {$cur ne ""} { lappend out $cur }
+
+    set corners {}
+    foreach c $out {
+        foreach k {name process vdd temp vddh} {
+            if {![dict exists $c $k]} { error "$path: the corner at line [dict get $c line] has no $k" }
+        }
+        set name [dict get $c name]
+        if {![regexp {^[A-Za-z0-9_]+$} $name]} { error "$path: corner name '$name' is not a plain word" }
+        if {[dict exists $corners $name]} { error "$path: corner $name given twice" }
+        set p [dict get $c process]
+        if {![dict exists $mos_sections $p]} {
+            error "$path: corner $name: process '$p' has no model section here (known: [join [dict keys $mos_sections] {, }])"
+        }
+        foreach k {vdd vddh} {
+            if {[dict get $c $k] <= 0} { error "$path: corner $name: $k [dict get $c $k] is not above 0" }
+        }
+        dict unset c line
+        dict set c lib [dict get $mos_sections $p]
+        dict set corners $name $c
+    }
+    if {[dict size $corners] == 0} { error "$path: no \[\[corner\]\] table" }
+    return $corners
+}
+
+proc uxel::bench::load_corners {} {
+    variable corners
+    variable limits_file
+    if {[dict size $corners] == 0} { set corners [read_corners $limits_file] }
+    return $corners
+}
+
+proc uxel::bench::corner_names {} {
+    return [dict keys [load_corners]]
+}
+
+proc uxel::bench::corner {name} {
+    set all [load_corners]
+    if {![dict exists $all $name]} {
+        error "unknown corner '$name' (known: [join [dict keys $all] {, }])"
+    }
+    return [dict get $all $name]
+}
+
+# The corner signoff runs a command bench at, from its SIGNOFF_* variables; its
+# SIGNOFF_HEADER is then the model section of every deck. Returns the corner's name.
+proc uxel::bench::signoff_corner {} {
+    variable corners
+    variable mos_sections
+    set c [dict create]
+    foreach {key var} {name CORNER process PROCESS vdd VDD vddh VDDH temp TEMP header HEADER dir DIR netlist NETLIST} {
+        if {![info exists ::env(SIGNOFF_$var)] || $::env(SIGNOFF_$var) eq ""} {
+            error "SIGNOFF_$var is not set: run under signoff, or give -corner NAME"
+        }
+        dict set c $key $::env(SIGNOFF_$var)
+    }
+    foreach k {vdd vddh temp} { dict set c $k [number [dict get $c $k] "SIGNOFF_[string toupper $k]"] }
+    set p [dict get $c process]
+    if {![dict exists $mos_sections $p]} { error "SIGNOFF_PROCESS '$p' has no model section here" }
+    dict set c lib [dict get $mos_sections $p]
+    load_corners
+    dict set corners [dict get $c name] $c
+    return [dict get $c name]
 }
 
 proc uxel::bench::pdk_root {} {
@@ -47,35 +179,118 @@ proc uxel::bench::kit_file {rel} {
     return [file join [pdk_root] ihp-sg13g2 $rel]
 }
 
-# Cells the benches know: where the netlist is, how an instance is written (%IN,
-# %OUT, %VDD, %VDDH, %VSS, %TIEHI, %TIELO are net names), and the rails of IN and OUT.
-proc uxel::bench::cell {name} {
-    variable root
-    switch -- $name {
-        uxel_lsup_x1 {
-            return [dict create netlist [file join $root build extracted uxel_lsup_x1.spice] kit 0 \
-                inst "%IN %OUT %VDD %VDDH %VSS uxel_lsup_x1" in_rail vdd out_rail vddh]
+# A kit path as the documents print it, $PDK_ROOT/...
+proc uxel::bench::kit_name {path} {
+    set pre "[file normalize [pdk_root]]/"
+    if {[string first $pre [file normalize $path]] == 0} {
+        return "\$PDK_ROOT/[string range [file normalize $path] [string length $pre] end]"
+    }
+    return $path
+}
+
+# The model section of a deck at corner NAME. Under signoff it includes
+# SIGNOFF_HEADER, after checking that its MOS sections, temperature and supplies
+# are the corner's; else it writes the same lines from the locked corner.
+proc uxel::bench::header {name} {
+    set c [corner $name]
+    set lib [dict get $c lib]
+    if {[dict exists $c header]} {
+        set path [dict get $c header]
+        set text [read_file $path]
+        foreach kind {lv hv} {
+            if {![regexp -line "^\\.lib \\S*/cornerMOS$kind\\.lib $lib\\s*$" $text]} {
+                error "SIGNOFF_HEADER $path: no .lib line of cornerMOS$kind.lib $lib"
+            }
         }
-        sg13g2_LevelUp {
-            return [dict create netlist [kit_file libs.ref/sg13g2_io/spice/sg13g2_io.spi] kit 1 \
-                inst "%VDD %VDDH %VSS %IN %OUT sg13g2_LevelUp" in_rail vdd out_rail vddh]
+        foreach {k pattern} {temp {^\.temp\s+(\S+)} vdd {^\.param\s+vdd\s*=\s*(\S+)} vddh {^\.param\s+vddh\s*=\s*(\S+)}} {
+            if {![regexp -line $pattern $text -> v] || [number $v "SIGNOFF_HEADER $k"] != [dict get $c $k]} {
+                error "SIGNOFF_HEADER $path: $k is not [dict get $c $k]"
+            }
         }
-        uxel_isoand_x1 {
-            # Y = A & !ISO; ISO held low for the A -> Y arcs.
-            return [dict create netlist [file join $root build extracted uxel_isoand_x1.spice] kit 0 \
-                inst "%IN %TIELO %OUT %VDD %VSS uxel_isoand_x1" in_rail vdd out_rail vdd]
-        }
-        sg13g2_and2_1 {
-            # X = A & B; B held high for the A -> X arcs.
-            return [dict create netlist [kit_file libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice] kit 1 \
-                inst "%OUT %IN %TIEHI %VDD %VSS sg13g2_and2_1" in_rail vdd out_rail vdd]
-        }
-        default { error "unknown cell '$name'" }
+        return ".include $path"
+    }
+    set models [kit_file libs.tech/ngspice/models]
+    set p [dict get $c process]
+    return [join [list \
+        "* [dict get $c name]" \
+        ".lib $models/cornerMOSlv.lib $lib" \
+        ".lib $models/cornerMOShv.lib $lib" \
+        ".lib $models/cornerRES.lib res_typ" \
+        ".lib $models/cornerCAP.lib cap_typ" \
+        ".lib $models/cornerHBT.lib hbt_typ" \
+        ".lib $models/cornerDIO.lib dio_$p" \
+        ".option seed=1" \
+        ".temp [dict get $c temp]" \
+        ".param vdd=[dict get $c vdd]" \
+        ".param vddh=[dict get $c vddh]"] \n]
+}
+
+proc uxel::bench::rail_volts {name rail} {
+    set c [corner $name]
+    switch -- $rail {
+        VDD  { return [dict get $c vdd] }
+        VDDH { return [dict get $c vddh] }
+        default { error "unknown rail '$rail'" }
     }
 }
 
-# The netlist a cell's instance needs: an existing file (a missing one fails,
-# naming the command that writes it).
+proc uxel::bench::ramp_time {} {
+    variable slew2080_in
+    return [expr {$slew2080_in / 0.6}]
+}
+
+# ---- Cells -----------------------------------------------------------------
+
+# A cell as the benches see it: kit, netlist, ports (subcircuit order), parts (port
+# -> IN, OUT, VDD, VDDH, VSS, TIEHI or a held pin's name), rails (IN and OUT ->
+# VDD or VDDH), held (pin -> {level rail}), role, drive.
+proc uxel::bench::cell {name} {
+    variable kit_cells
+    variable held
+    variable root
+    if {[dict exists $kit_cells $name]} {
+        set k [dict get $kit_cells $name]
+        return [dict create kit 1 netlist [kit_file [dict get $k file]] ports [dict get $k ports] \
+            parts [dict get $k parts] rails [dict get $k rails] held {} role [dict get $k role] drive 1]
+    }
+    if {[catch {uxel::registry::get $name} entry]} { error "unknown cell '$name'" }
+    set role [dict get $entry role]
+    if {$role ni {up-shifter down-shifter isolation}} { error "cell $name ($role) has no signal path to bench" }
+    set data {}
+    set h {}
+    foreach pin [dict get $entry inputs] {
+        if {[dict exists $held $pin]} {
+            dict set h $pin [list [dict get $held $pin] [dict get $entry rails $pin]]
+        } else {
+            lappend data $pin
+        }
+    }
+    set outs [dict get $entry outputs]
+    if {[llength $data] != 1 || [llength $outs] != 1} {
+        error "cell $name: not one data input and one output (inputs [dict get $entry inputs], outputs $outs)"
+    }
+    set in [lindex $data 0]
+    set out [lindex $outs 0]
+    set parts [dict create $in IN $out OUT]
+    foreach s [dict get $entry supplies] { dict set parts $s $s }
+    dict for {pin -} $h { dict set parts $pin $pin }
+    set drive 1
+    regexp {_x([0-9]+)$} $name -> drive
+    return [dict create kit 0 netlist [file join $root build extracted $name.spice] \
+        ports [dict get $entry ports] parts $parts held $h role $role drive $drive \
+        rails [dict create IN [dict get $entry rails $in] OUT [dict get $entry rails $out]]]
+}
+
+proc uxel::bench::in_rail {name} { return [dict get [cell $name] rails IN] }
+proc uxel::bench::out_rail {name} { return [dict get [cell $name] rails OUT] }
+
+proc uxel::bench::load {name} {
+    variable cload_unit
+    return [expr {[dict get [cell $name] drive] * $cload_unit}]
+}
+
+# The netlist a cell's instance needs: the override (-netlist or SIGNOFF_NETLIST),
+# else the build's or the kit's file. A missing file fails, naming what writes it.
 proc uxel::bench::netlist {name} {
     variable netlist_override
     set c [cell $name]
@@ -87,23 +302,21 @@ proc uxel::bench::netlist {name} {
     set path [dict get $c netlist]
     if {![file isfile $path]} {
         if {[dict get $c kit]} { error "$name: kit netlist $path missing" }
-        error "$name: netlist $path missing: the cell is not extracted yet\
-(signoff extract signoff/uxel.toml $name, after make cells cdl)"
+        error "$name: netlist $path missing: the cell is not extracted yet (make extract)"
     }
     return $path
 }
 
-# The netlist a run includes: the kit's own file where it lies (never copied);
-# for our cells a copy in the run folder DIR, taken once at the start, so every
-# probe of a run sees the same netlist even if the build is redone meanwhile.
-# Returns {path source mtime}.
+# The kit's file is included where it lies; our cell's is copied into the run
+# folder DIR once, so every probe of a run sees the same netlist. Returns {path
+# source mtime}.
 proc uxel::bench::stage_netlist {name dir} {
     set src [netlist $name]
     set mtime [clock format [file mtime $src] -gmt 1 -format "%Y-%m-%d %H:%M:%S UTC"]
     if {[dict get [cell $name] kit]} { return [list $src $src $mtime] }
     file mkdir $dir
     set copy [file join $dir $name.spice]
-    file copy -force $src $copy
+    if {[file normalize $src] ne [file normalize $copy]} { file copy -force $src $copy }
     return [list [file normalize $copy] $src $mtime]
 }
 
@@ -113,20 +326,32 @@ proc uxel::bench::set_netlist {name path} {
     dict set netlist_override $name $path
 }
 
-# One instance line of a cell, nets given as a dict (IN OUT VDD VDDH VSS TIEHI
-# TIELO). Each word %KEY of the template takes the net KEY; a KEY not given fails.
-proc uxel::bench::instance {inst_name cellname nets} {
-    set words {}
-    foreach w [dict get [cell $cellname] inst] {
-        if {[string index $w 0] eq "%"} {
-            set key [string range $w 1 end]
-            if {![dict exists $nets $key]} { error "instance of $cellname: net left open: $w" }
-            set w [dict get $nets $key]
-        }
-        lappend words $w
-    }
-    return "$inst_name [join $words { }]"
+proc uxel::bench::clear_netlists {} {
+    variable netlist_override
+    set netlist_override [dict create]
 }
+
+# One instance line: NETS maps IN, OUT, VDD, VDDH, VSS (and TIEHI, TIELO where
+# used) to net names. A held pin goes to its rail's net (level 1) or VSS (level
+# 0); HELD overrides its level. A part without a net fails.
+proc uxel::bench::instance {inst_name cellname nets {held {}}} {
+    set c [cell $cellname]
+    set words [list $inst_name]
+    foreach port [dict get $c ports] {
+        set part [dict get $c parts $port]
+        if {[dict exists $c held $part]} {
+            lassign [dict get $c held $part] level rail
+            if {[dict exists $held $part]} { set level [dict get $held $part] }
+            set part [expr {$level ? $rail : "VSS"}]
+        }
+        if {![dict exists $nets $part]} { error "instance of $cellname: port $port ($part) left open" }
+        lappend words [dict get $nets $part]
+    }
+    lappend words $cellname
+    return [join $words " "]
+}
+
+# ---- ngspice output --------------------------------------------------------
 
 # Numbers as ngspice prints them, and nothing else (no nan, inf, units or commas).
 proc uxel::bench::number {text what} {
@@ -136,8 +361,9 @@ proc uxel::bench::number {text what} {
     return [expr {double($text)}]
 }
 
-# Lines that stop a run: any error, failed measure or warning ngspice prints.
-proc uxel::bench::check_log {text} {
+# Lines that stop a run: any error, failed measure or warning. A transient run
+# must also report its data rows.
+proc uxel::bench::check_log {text {transient 1}} {
     set bad {}
     foreach line [split $text \n] {
         if {[regexp -nocase {error|fail|warning|abort|too small|cannot|can't|not found|singular} $line]} {
@@ -147,14 +373,14 @@ proc uxel::bench::check_log {text} {
     if {[llength $bad] > 0} {
         error "ngspice output: [join [lrange $bad 0 5] { | }]"
     }
-    if {![regexp -line {^No\. of Data Rows : [0-9]+} $text]} {
+    if {$transient && ![regexp -line {^No\. of Data Rows : [0-9]+} $text]} {
         error "ngspice output: no transient data rows (cut or empty output)"
     }
 }
 
-# Every .meas result line: "name = value" with optional "key= value" pairs.
-# Each expected name must appear exactly once; a name not expected, a repeated one
-# or a line that does not parse fails. Returns a dict name -> value.
+# Every .meas result line: "name = value" with optional "key= value" pairs. Each
+# expected name must appear exactly once; a name not expected, a repeated one or
+# a line that does not parse fails. Returns a dict name -> value.
 proc uxel::bench::parse_measures {text expected} {
     set found [dict create]
     foreach line [split $text \n] {
@@ -181,6 +407,8 @@ proc uxel::bench::parse_measures {text expected} {
     return $found
 }
 
+# ---- Files and runs --------------------------------------------------------
+
 proc uxel::bench::read_file {path} {
     if {![file isfile $path]} { error "file $path missing" }
     set f [open $path r]
@@ -198,10 +426,9 @@ proc uxel::bench::write_file {path text} {
     file rename -force $tmp $path
 }
 
-# One ngspice run: the deck goes to DIR/NAME.cir beside a copy of the kit's
-# .spiceinit (ngspice reads it from the current folder); ngspice -b runs there with
-# one thread, and its output goes to DIR/NAME.log. Returns the output text.
-# A missing ngspice, a missing .spiceinit or a non-zero exit fails.
+# One ngspice run: DIR/NAME.cir beside a copy of the kit's .spiceinit (ngspice
+# reads it from the current folder), one thread, output to DIR/NAME.log. Returns
+# the output. A missing ngspice or .spiceinit, or a non-zero exit, fails.
 proc uxel::bench::run_ngspice {dir name deck} {
     if {[auto_execok ngspice] eq ""} { error "ngspice not found on PATH" }
     set init [kit_file libs.tech/ngspice/.spiceinit]
@@ -211,7 +438,7 @@ proc uxel::bench::run_ngspice {dir name deck} {
     write_file [file join $dir $name.cir] $deck
     set log [file join $dir $name.log]
     file delete -force $log
-    # The kit is fixed (the environment may name another one); one thread.
+    # The kit is fixed (the environment may name another one)
     set env [list env PDK_ROOT=[pdk_root] PDK=ihp-sg13g2 OMP_NUM_THREADS=1]
     set here [pwd]
     cd $dir
@@ -238,11 +465,9 @@ proc uxel::bench::control {{extra {}}} {
     return [join $lines \n]
 }
 
-proc uxel::bench::model_lines {corner_key} {
-    set c [corner $corner_key]
-    set lib [dict get $c lib]
-    return [list ".lib cornerMOSlv.lib $lib" ".lib cornerMOShv.lib $lib" ".temp [dict get $c temp]"]
-}
+proc uxel::bench::sci {x} { return [format %.9e $x] }
+
+# ---- Results ---------------------------------------------------------------
 
 # Result files: a Tcl dict, written whole or not at all.
 proc uxel::bench::write_result {path result} {
@@ -262,7 +487,31 @@ proc uxel::bench::git_line {} {
     if {[catch {exec git -C $root rev-parse --short HEAD} commit]} { error "git rev-parse failed: $commit" }
     set dirty ""
     if {![catch {exec git -C $root status --porcelain} st] && [string trim $st] ne ""} {
-        set dirty " (the tree has uncommitted changes)"
+        set dirty " (uncommitted changes)"
     }
     return "git $commit$dirty"
+}
+
+# The run a result comes from: its command, commit and date.
+proc uxel::bench::run_record {command} {
+    return [dict create command $command commit [git_line] \
+        date [clock format [clock seconds] -gmt 1 -format "%Y-%m-%d %H:%M UTC"]]
+}
+
+# ---- Command line ----------------------------------------------------------
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    switch -- [lindex $::argv 0] {
+        corners {
+            if {[catch {uxel::bench::corner_names} names]} {
+                puts stderr "benches: $names"
+                exit 1
+            }
+            puts $names
+        }
+        default {
+            puts stderr "usage: tclsh benches/common.tcl corners"
+            exit 2
+        }
+    }
 }

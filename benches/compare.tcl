@@ -1,34 +1,17 @@
-# uxel comparison bench: one ngspice run a corner, with uxel_lsup_x1 (extracted)
-# beside the kit's sg13g2_LevelUp, and uxel_isoand_x1 (extracted) beside the kit's
-# sg13g2_and2_1 (ISO held low, B held high, for the A -> Y and A -> X arcs).
-#
-# Each cell has its own input source with the same edge (a straight ramp, 0 V to
-# its own input rail, 20-80 % in 0.100 ns) and a 10 fF load. Measured on cycle 2
-# of 4 (period 10 ns): delay of both edges, input at VDD/2 to output at half its
-# own rail (VDDH/2 for the up-shifters, VDD/2 for the AND cells); output 20-80 %
-# slews; for the up-shifters the VDDH energy per cycle.
-#
-# VDDH energy per cycle: each up-shifter has its own VDDH source; E = -VDDH times
-# the integral of its current over cycles 2 to 4 (whole cycles, from a settled
-# low input to the next settled low input), divided by 3. Leakage is not taken
-# out: E includes the leakage over one 10 ns period, and that share is reported
-# beside it (the mean of the VDDH current late in the high and the low half-cycle,
-# times VDDH, times 10 ns).
-#
-# Usage: tclsh benches/compare.tcl CORNER OUTDIR ?-netlist CELL=PATH ...?
-# writes OUTDIR/compare.cir, .log and compare.result, prints a table, and exits 1
-# if any cell has no figures (a missing netlist included: the deck then runs the
-# other cells, and the missing one is an error row, never dropped).
+# ============================================================================
+# compare.tcl: uxel cells beside the kit's, delays, slews, energy
+# ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval uxel::compare {
-    variable pairs {{uxel_lsup_x1 sg13g2_LevelUp} {uxel_isoand_x1 sg13g2_and2_1}}
-    variable tags {uxel_lsup_x1 u sg13g2_LevelUp k uxel_isoand_x1 i sg13g2_and2_1 a}
-    variable period 10e-9
-    variable delay0 1e-9
+    # Our cell beside its kit peer; ISO held low and B high for the A arcs
+    variable pairs   {{uxel_lsup_x1 sg13g2_LevelUp} {uxel_isoand_x1 sg13g2_and2_1}}
+    variable tags    {uxel_lsup_x1 u sg13g2_LevelUp k uxel_isoand_x1 i sg13g2_and2_1 a}
+    variable period  10e-9
+    variable delay0  1e-9
     variable ncycles 4
-    variable tstep 5e-12
+    variable tstep   5e-12
 }
 
 proc uxel::compare::cells {} {
@@ -38,32 +21,36 @@ proc uxel::compare::cells {} {
 
 proc uxel::compare::sci {x} { return [format %.6e $x] }
 
-# Times of cycle K (1-based): its start, when the input starts to rise.
+# ---- Deck ------------------------------------------------------------------
+
+# Start of cycle K (from 1), when the input starts to rise
 proc uxel::compare::cycle_start {k} {
     variable period
     variable delay0
     return [expr {$delay0 + ($k - 1) * $period}]
 }
 
-# The measure names a cell's figures need.
 proc uxel::compare::measure_names {cellname} {
     variable tags
     set t [dict get $tags $cellname]
     set names [list tdr_$t tdf_$t tsr_$t tsf_$t tin_$t]
-    if {[dict get [uxel::bench::cell $cellname] out_rail] eq "vddh"} {
+    if {[uxel::bench::out_rail $cellname] eq "VDDH"} {
         lappend names q_$t ilh_$t ill_$t
     }
     return $names
 }
 
-# The deck for CORNER with the cells in CELLNAMES (each with its netlist path in
-# the dict NETLISTS).
-proc uxel::compare::deck {corner_key cellnames netlists} {
+# The deck at CORNER of the cells CELLNAMES, their netlists in the dict NETLISTS.
+# Each cell has its own input source and a 10 fF load; each up-shifter has its
+# own VDDH source, for its energy. Measured on cycle 2 of 4: both delays, input at
+# half its rail to output at half its own; output 20-80 % slews; the VDDH charge
+# over cycles 2 to 4 and the VDDH current late in each half-cycle (leakage).
+proc uxel::compare::deck {corner cellnames netlists} {
     variable tags
     variable period
     variable ncycles
     variable tstep
-    set c [uxel::bench::corner $corner_key]
+    set c [uxel::bench::corner $corner]
     set vdd [dict get $c vdd]
     set vddh [dict get $c vddh]
     set tr [uxel::bench::ramp_time]
@@ -72,7 +59,7 @@ proc uxel::compare::deck {corner_key cellnames netlists} {
     set tend [cycle_start [expr {$ncycles + 1}]]
     set tstop [expr {$tend + 1e-9}]
     set L [list "* uxel comparison bench at [dict get $c name]: [join $cellnames {, }]"]
-    lappend L {*}[uxel::bench::model_lines $corner_key]
+    lappend L [uxel::bench::header $corner]
     set seen {}
     foreach name $cellnames {
         set path [dict get $netlists $name]
@@ -82,17 +69,17 @@ proc uxel::compare::deck {corner_key cellnames netlists} {
     set M {}
     foreach name $cellnames {
         set t [dict get $tags $name]
-        set cc [uxel::bench::cell $name]
-        set vin [expr {[dict get $cc in_rail] eq "vdd" ? $vdd : $vddh}]
-        set vout [expr {[dict get $cc out_rail] eq "vdd" ? $vdd : $vddh}]
-        set nets [dict create IN in_$t OUT out_$t VDD vdd VSS vss TIEHI vdd TIELO vss]
-        if {[dict get $cc out_rail] eq "vddh"} {
+        set vin [uxel::bench::rail_volts $corner [uxel::bench::in_rail $name]]
+        set vout [uxel::bench::rail_volts $corner [uxel::bench::out_rail $name]]
+        set nets [dict create IN in_$t OUT out_$t VDD vdd VSS vss TIEHI vdd]
+        set up [expr {[uxel::bench::out_rail $name] eq "VDDH"}]
+        if {$up} {
             lappend L "VH_$t vh_$t 0 $vddh"
             dict set nets VDDH vh_$t
         }
         lappend L "VIN_$t in_$t 0 PULSE(0 $vin [sci [cycle_start 1]] [sci $tr] [sci $tr] [sci $pw] [sci $period])"
         lappend L [uxel::bench::instance X_$t $name $nets]
-        lappend L "CL_$t out_$t 0 [sci $uxel::bench::cload]"
+        lappend L "CL_$t out_$t 0 [sci [uxel::bench::load $name]]"
         set td "TD=[sci $t2]"
         set hi [sci [expr {$vin / 2.0}]]
         set ho [sci [expr {$vout / 2.0}]]
@@ -105,7 +92,7 @@ proc uxel::compare::deck {corner_key cellnames netlists} {
         lappend M ".meas tran tsr_$t TRIG v(out_$t) VAL=$o2 RISE=1 $td TARG v(out_$t) VAL=$o8 RISE=1 $td"
         lappend M ".meas tran tsf_$t TRIG v(out_$t) VAL=$o8 FALL=1 $td TARG v(out_$t) VAL=$o2 FALL=1 $td"
         lappend M ".meas tran tin_$t TRIG v(in_$t) VAL=$i2 RISE=1 $td TARG v(in_$t) VAL=$i8 RISE=1 $td"
-        if {[dict get $cc out_rail] eq "vddh"} {
+        if {$up} {
             lappend M ".meas tran q_$t INTEG i(VH_$t) FROM=[sci $t2] TO=[sci $tend]"
             lappend M ".meas tran ilh_$t AVG i(VH_$t) FROM=[sci [expr {$t2 + 0.40 * $period}]] TO=[sci [expr {$t2 + 0.49 * $period}]]"
             lappend M ".meas tran ill_$t AVG i(VH_$t) FROM=[sci [expr {$t2 + 0.90 * $period}]] TO=[sci [expr {$t2 + 0.99 * $period}]]"
@@ -115,15 +102,22 @@ proc uxel::compare::deck {corner_key cellnames netlists} {
     return "[join $L \n]\n"
 }
 
+# ---- Figures ---------------------------------------------------------------
+
 # Figures of one cell from the parsed measures (s, J, W). Values that can't be
 # right fail: a delay or slew not above 0, an input slew off 0.100 ns by 2 % or
 # more, a VDDH energy not above 0.
-proc uxel::compare::figures {corner_key cellname m} {
+#
+# VDDH energy per cycle: -VDDH times the integral of the cell's VDDH current over
+# cycles 2 to 4 (settled low input to settled low input), divided by 3. Leakage
+# stays in; its share over one cycle is given beside it (the mean VDDH current
+# late in the high and the low half-cycle, times VDDH, times the period).
+proc uxel::compare::figures {corner cellname m} {
     variable tags
     variable period
     variable ncycles
     set t [dict get $tags $cellname]
-    set c [uxel::bench::corner $corner_key]
+    set c [uxel::bench::corner $corner]
     set f [dict create]
     foreach {key name} {delay_rise tdr delay_fall tdf slew_rise tsr slew_fall tsf slew_in tin} {
         set v [dict get $m ${name}_$t]
@@ -147,11 +141,14 @@ proc uxel::compare::figures {corner_key cellname m} {
     return $f
 }
 
-# One corner: returns a result dict {status ok|error corner KEY cells {NAME
-# {status ok figures {...}} | {status error message TEXT}} errors {...}}.
-proc uxel::compare::run {corner_key dir} {
-    set result [dict create corner $corner_key status ok errors {} cells {}]
-    set c [uxel::bench::corner $corner_key]
+# ---- Run -------------------------------------------------------------------
+
+# One corner: a result dict {status ok|error corner NAME cells {NAME {status ok
+# figures {...}} | {status error message TEXT}} errors {...}}. A missing netlist
+# is that cell's error row; the other cells still run.
+proc uxel::compare::run {corner dir} {
+    set result [dict create corner $corner status ok errors {} cells {}]
+    uxel::bench::corner $corner
     set netlists [dict create]
     set present {}
     dict set result netlists {}
@@ -173,7 +170,7 @@ proc uxel::compare::run {corner_key dir} {
     set expected {}
     foreach name $present { lappend expected {*}[measure_names $name] }
     set failed [catch {
-        set log [uxel::bench::run_ngspice $dir compare [deck $corner_key $present $netlists]]
+        set log [uxel::bench::run_ngspice $dir compare [deck $corner $present $netlists]]
         uxel::bench::check_log $log
         uxel::bench::parse_measures $log $expected
     } m]
@@ -181,10 +178,10 @@ proc uxel::compare::run {corner_key dir} {
         foreach name $present {
             dict set result cells $name [dict create status error message "ngspice run: $m"]
         }
-        dict lappend result errors "ngspice run at $corner_key: $m"
+        dict lappend result errors "ngspice run at $corner: $m"
     } else {
         foreach name $present {
-            if {[catch {figures $corner_key $name $m} f]} {
+            if {[catch {figures $corner $name $m} f]} {
                 dict set result cells $name [dict create status error message $f]
                 dict lappend result errors $f
             } else {
@@ -199,7 +196,7 @@ proc uxel::compare::run {corner_key dir} {
 proc uxel::compare::table {result} {
     set c [uxel::bench::corner [dict get $result corner]]
     set out [list "comparison at [dict get $c name] ([dict get $c lib], VDD [format %.2f [dict get $c vdd]] V,\
-VDDH [format %.2f [dict get $c vddh]] V, [dict get $c temp] C); input 20-80 % slew 0.100 ns, load 10 fF, period 10 ns"]
+VDDH [format %.2f [dict get $c vddh]] V, [format %g [dict get $c temp]] C); input 20-80 % slew 0.100 ns, load 10 fF, period 10 ns"]
     lappend out "| cell | delay rise (ns) | delay fall (ns) | slew rise (ns) | slew fall (ns) | VDDH energy per cycle (fJ) | of it leakage (fJ) |"
     lappend out "|---|---|---|---|---|---|---|"
     foreach name [cells] {
@@ -223,12 +220,14 @@ VDDH [format %.2f [dict get $c vddh]] V, [dict get $c temp] C); input 20-80 % sl
     return [join $out \n]
 }
 
+# ---- Command line ----------------------------------------------------------
+
 proc uxel::compare::main {argv} {
     if {[llength $argv] < 2} {
         puts stderr "usage: tclsh benches/compare.tcl CORNER OUTDIR ?-netlist CELL=PATH ...?"
         return 2
     }
-    lassign $argv corner_key dir
+    lassign $argv corner dir
     foreach {opt val} [lrange $argv 2 end] {
         if {$opt ne "-netlist" || ![regexp {^([^=]+)=(.+)$} $val -> cellname path]} {
             puts stderr "compare: bad option '$opt $val'"
@@ -236,18 +235,23 @@ proc uxel::compare::main {argv} {
         }
         uxel::bench::set_netlist $cellname $path
     }
-    uxel::bench::corner $corner_key
     set resfile [file join $dir compare.result]
     file delete -force $resfile
-    set result [run $corner_key $dir]
+    if {[catch {uxel::bench::corner $corner} msg]} {
+        puts "ERROR: $msg"
+        puts "compare at $corner: FAILED"
+        return 1
+    }
+    set result [run $corner $dir]
+    dict set result run [uxel::bench::run_record "tclsh benches/compare.tcl [join $argv]"]
     uxel::bench::write_result $resfile $result
     puts [table $result]
     if {[dict get $result status] ne "ok"} {
         foreach e [dict get $result errors] { puts "ERROR: $e" }
-        puts "compare at $corner_key: FAILED"
+        puts "compare at $corner: FAILED"
         return 1
     }
-    puts "compare at $corner_key: ok"
+    puts "compare at $corner: ok"
     return 0
 }
 

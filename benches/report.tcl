@@ -1,21 +1,22 @@
-# uxel bench report: reads the results of the comparison and toggle-rate runs in
-# BENCHDIR (CORNER/compare.result, CORNER/toggle_CELL.result) and writes a
-# Markdown table, uxel beside kit at both corners, to OUTFILE.
-#
-# Usage: tclsh benches/report.tcl BENCHDIR OUTFILE
-# A missing or unreadable result, or a run that failed, is an "error" cell and a
-# line under "Failures"; the report is still written, and the exit status is 1.
+# ============================================================================
+# report.tcl: performance datasheet from the bench results
+# ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 source [file join [file dirname [file normalize [info script]]] compare.tcl]
 source [file join [file dirname [file normalize [info script]]] toggle.tcl]
+source [file join [file dirname [file normalize [info script]]] vdd_off.tcl]
 
 namespace eval uxel::report {
-    variable corner_keys {typical slow}
+    variable before_file [file join $uxel::bench::root benches lsup_x1_before_supply_off.txt]
+    variable before_cell uxel_lsup_x1
+    variable before_figures {delay_rise delay_fall toggle_rate energy}
+    variable kit_up sg13g2_LevelUp
 }
 
-# Reads a result file; a missing or garbled file, or one that says error, is
-# returned as {status error message TEXT}.
+# ---- Inputs ----------------------------------------------------------------
+
+# A result file, or {status error message TEXT} when it is missing or garbled
 proc uxel::report::load {path} {
     if {[catch {uxel::bench::read_result $path} r]} {
         return [dict create status error message $r]
@@ -23,12 +24,53 @@ proc uxel::report::load {path} {
     return $r
 }
 
+# The committed figures of uxel_lsup_x1 before the supply-off change: {run TEXT
+# figures {CORNER {FIGURE VALUE ...} ...}}. Every corner of the lock and every
+# figure exactly once; anything else fails.
+proc uxel::report::read_before {path} {
+    variable before_figures
+    set run ""
+    set figs [dict create]
+    set n 0
+    foreach line [split [uxel::bench::read_file $path] \n] {
+        incr n
+        if {[regexp {^\s*(#.*)?$} $line]} { continue }
+        if {[regexp {^run\s+(\S.*)$} $line -> text]} {
+            if {$run ne ""} { error "$path:$n: second run line" }
+            set run [string trim $text]
+            continue
+        }
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != 3} { error "$path:$n: '$line' is not CORNER FIGURE VALUE" }
+        lassign $w corner fig value
+        uxel::bench::corner $corner
+        if {$fig ni $before_figures} { error "$path:$n: figure '$fig' (known: [join $before_figures {, }])" }
+        if {[dict exists $figs $corner $fig]} { error "$path:$n: $corner $fig given twice" }
+        uxel::bench::number $value "$path:$n"
+        dict set figs $corner $fig $value
+    }
+    if {$run eq ""} { error "$path: no run line" }
+    foreach corner [uxel::bench::corner_names] {
+        foreach fig $before_figures {
+            if {![dict exists $figs $corner $fig]} { error "$path: $corner $fig missing" }
+        }
+    }
+    return [dict create run $run figures $figs]
+}
+
+# ---- Cells of a table ------------------------------------------------------
+
 proc uxel::report::ratio {a b} {
     if {![string is double -strict $a] || ![string is double -strict $b] || $b == 0} { return "-" }
     return [format %.2f [expr {double($a) / $b}]]
 }
 
-# One figure of CELL in a compare result, scaled, or "error".
+proc uxel::report::change {before after} {
+    if {![string is double -strict $after]} { return "-" }
+    return [format %+.1f%% [expr {100.0 * ($after - $before) / $before}]]
+}
+
+# One figure of CELL in a compare result, scaled, or "error"
 proc uxel::report::fig {cmp cellname key scale fmt} {
     if {![dict exists $cmp cells $cellname status] || [dict get $cmp cells $cellname status] ne "ok"} {
         return error
@@ -43,8 +85,29 @@ proc uxel::report::toggle_fig {tg key} {
     return [format %.1f [expr {[dict get $tg $key] / 1e6}]]
 }
 
-# The hand estimate of the toggle rate (uxel::toggle::estimate) from a cell's
-# comparison figures, in MHz, or "error".
+proc uxel::report::vdd_off_fig {vo key scale fmt} {
+    if {[dict get $vo status] ne "ok" || ![dict exists $vo $key]} { return error }
+    return [format $fmt [expr {[lindex [dict get $vo $key] 0] * $scale}]]
+}
+
+# The control's worst VDDH current over the ramps of a supply-off result
+proc uxel::report::control_fig {vo} {
+    if {[dict get $vo status] ne "ok" || ![dict exists $vo runs]} { return error }
+    set worst 0.0
+    foreach r [dict get $vo runs] { set worst [expr {max($worst, [dict get [lindex $r 1] control_ivddh])}] }
+    return [format %.4g [expr {$worst * 1e9}]]
+}
+
+proc uxel::report::hand_fig {vo} {
+    if {[dict get $vo status] ne "ok" || ![dict exists $vo runs]} { return error }
+    set out {}
+    foreach r [dict get $vo runs] {
+        lassign $r ramp f
+        lappend out [format "%.3f" [dict get $f hand_ratio]]
+    }
+    return [join $out " / "]
+}
+
 proc uxel::report::estimate_fig {cmp cellname} {
     if {![dict exists $cmp cells $cellname status] || [dict get $cmp cells $cellname status] ne "ok"} {
         return error
@@ -53,129 +116,297 @@ proc uxel::report::estimate_fig {cmp cellname} {
     return [format %.1f [expr {$f / 1e6}]]
 }
 
-proc uxel::report::row {label values} {
-    return "| $label | [join $values { | }] |"
+proc uxel::report::row {values} {
+    return "| [join $values { | }] |"
 }
 
+# ---- Report ----------------------------------------------------------------
+
+# Reads the results in BENCHDIR (CORNER/compare.result, toggle_CELL.result,
+# vdd_off_CELL.result). Returns {text failures}.
 proc uxel::report::build {benchdir command} {
-    variable corner_keys
+    variable before_file
+    variable before_cell
+    variable kit_up
+    set corners [uxel::bench::corner_names]
+    set ups [uxel::registry::names up-shifter]
+    set downs [uxel::registry::names down-shifter]
     set failures {}
+    set runs {}
+    set ids [dict create]
+
+    # a run's reference, numbered in order of first use
+    set ref {{r} {
+        upvar runs runs ids ids
+        if {![dict exists $r run command]} { return "-" }
+        set key [dict get $r run]
+        if {![dict exists $ids $key]} {
+            dict set ids $key "R[expr {[dict size $ids] + 1}]"
+            lappend runs $key
+        }
+        return [dict get $ids $key]
+    }}
+
     set cmp [dict create]
     set tg [dict create]
+    set vo [dict create]
     set sources [dict create]
-    foreach ck $corner_keys {
-        set path [file join $benchdir $ck compare.result]
-        set r [load $path]
+    foreach ck $corners {
+        set r [load [file join $benchdir $ck compare.result]]
         dict set cmp $ck $r
         if {[dict get $r status] ne "ok"} {
             if {[dict exists $r errors]} {
-                foreach e [dict get $r errors] { lappend failures "compare at $ck: $e" }
+                foreach e [dict get $r errors] { lappend failures "comparison at $ck: $e" }
             } else {
-                lappend failures "compare at $ck: [dict get $r message]"
+                lappend failures "comparison at $ck: [dict get $r message]"
             }
         }
-        if {[dict exists $r netlists]} {
-            dict for {n s} [dict get $r netlists] { dict set sources $n $s }
-        }
-        foreach cell $uxel::toggle::shifters {
-            set path [file join $benchdir $ck toggle_$cell.result]
-            set t [load $path]
+        if {[dict exists $r netlists]} { dict for {n s} [dict get $r netlists] { dict set sources $n $s } }
+        foreach cell [concat $ups $kit_up $downs] {
+            set t [load [file join $benchdir $ck toggle_$cell.result]]
             if {[dict get $t status] eq "ok"} {
                 dict set t next [expr {[dict get $t rate] + [dict get $t resolution]}]
             } else {
                 lappend failures "toggle rate of $cell at $ck: [dict get $t message]"
             }
+            if {[dict exists $t netlist]} { dict set sources $cell [dict get $t netlist] }
             dict set tg $ck $cell $t
         }
-    }
-    set L {}
-    lappend L "<!-- Generated by `make bench` (benches/report.tcl, from the runs in build/bench/); `make performance` copies it to docs/performance.md, a generated file committed with its generator (benches/). Do not edit. -->"
-    lappend L "# uxel performance beside the kit's cells" ""
-    lappend L "Run: `$command`, [uxel::bench::git_line], [clock format [clock seconds] -gmt 1 -format {%Y-%m-%d %H:%M UTC}]." ""
-    set nl {}
-    dict for {n s} $sources {
-        lassign $s src mtime
-        if {[dict get [uxel::bench::cell $n] kit]} {
-            lappend nl "$n: $src (kit)"
-        } else {
-            set rel [string map [list "$uxel::bench::root/" ""] $src]
-            lappend nl "$n: $rel (written $mtime)"
+        foreach cell $ups {
+            set v [load [file join $benchdir $ck vdd_off_$cell.result]]
+            if {[dict get $v status] ne "ok"} { lappend failures "supply-off bench of $cell at $ck: [dict get $v message]" }
+            dict set vo $ck $cell $v
         }
     }
-    lappend L "Netlists: [join $nl {; }]." ""
-    set hdr "| figure |"
-    set sep "|---|"
-    foreach ck $corner_keys {
-        append hdr " $ck uxel_lsup_x1 | $ck sg13g2_LevelUp | uxel / kit |"
-        append sep "---|---|---|"
+    if {[catch {read_before $before_file} before]} {
+        lappend failures "before figures: $before"
+        set before ""
     }
-    lappend L "## Up-shifters: uxel_lsup_x1 beside sg13g2_LevelUp" "" $hdr $sep
+
+    set L {}
+    lappend L "<!-- Generated by `$command` with benches/report.tcl from the bench results in build/bench/; do not edit. -->"
+    lappend L "# uxel performance beside the kit's cells" ""
+    lappend L "Every figure below is an ngspice run on the extracted netlist of the cell, at the two corners\
+of the locked specification. Each row names its runs (section 7). The kit's cells are\
+simulated from the kit's own netlists."
+
+    # up-shifters
+    set hdr [list figure]
+    set sep [list ---]
+    foreach ck $corners {
+        lappend hdr "$ck $before_cell" "$ck $kit_up" "uxel / kit"
+        lappend sep --- --- ---
+    }
+    lappend hdr runs
+    lappend sep ---
+    lappend L "" "## 1. Up-shifter" "" "The table sets uxel_lsup_x1 beside the kit's sg13g2_LevelUp, both into 10 fF." "" [row $hdr] [row $sep]
     foreach {label key scale fmt} {
-        "delay rise, IN 50 % to OUT 50 % (ns)" delay_rise 1e9 %.3f
-        "delay fall, IN 50 % to OUT 50 % (ns)" delay_fall 1e9 %.3f
-        "slew rise, OUT 20-80 % (ns)" slew_rise 1e9 %.3f
-        "slew fall, OUT 20-80 % (ns)" slew_fall 1e9 %.3f
-        "VDDH energy per cycle (fJ)" energy 1e15 %.1f
+        "delay rise, IN 50 % to OUT 50 % (ns)"         delay_rise  1e9  %.3f
+        "delay fall, IN 50 % to OUT 50 % (ns)"         delay_fall  1e9  %.3f
+        "slew rise, OUT 20-80 % (ns)"                  slew_rise   1e9  %.3f
+        "slew fall, OUT 20-80 % (ns)"                  slew_fall   1e9  %.3f
+        "VDDH energy per cycle (fJ)"                   energy      1e15 %.1f
         "of it VDDH leakage over the 10 ns cycle (fJ)" leak_energy 1e15 %.2g
     } {
-        set vals {}
-        foreach ck $corner_keys {
-            set a [fig [dict get $cmp $ck] uxel_lsup_x1 $key $scale $fmt]
-            set b [fig [dict get $cmp $ck] sg13g2_LevelUp $key $scale $fmt]
+        set vals [list $label]
+        set rs {}
+        foreach ck $corners {
+            set c [dict get $cmp $ck]
+            set a [fig $c $before_cell $key $scale $fmt]
+            set b [fig $c $kit_up $key $scale $fmt]
             lappend vals $a $b [if {$key eq "leak_energy"} { string cat - } else { ratio $a $b }]
+            lappend rs [apply $ref $c]
         }
-        lappend L [row $label $vals]
+        lappend vals [join [lsort -unique $rs] ", "]
+        lappend L [row $vals]
     }
     foreach {label key} {
-        "toggle rate, last reached (MHz)" rate
+        "toggle rate, last reached (MHz)"  rate
         "next probe up, not reached (MHz)" next
     } {
-        set vals {}
-        foreach ck $corner_keys {
-            set a [toggle_fig [dict get $tg $ck uxel_lsup_x1] $key]
-            set b [toggle_fig [dict get $tg $ck sg13g2_LevelUp] $key]
+        set vals [list $label]
+        set rs {}
+        foreach ck $corners {
+            set a [toggle_fig [dict get $tg $ck $before_cell] $key]
+            set b [toggle_fig [dict get $tg $ck $kit_up] $key]
             lappend vals $a $b [if {$key eq "rate"} { ratio $a $b } else { string cat - }]
+            lappend rs [apply $ref [dict get $tg $ck $before_cell]] [apply $ref [dict get $tg $ck $kit_up]]
         }
-        lappend L [row $label $vals]
+        lappend vals [join $rs ", "]
+        lappend L [row $vals]
     }
-    set vals {}
-    foreach ck $corner_keys {
-        set a [estimate_fig [dict get $cmp $ck] uxel_lsup_x1]
-        set b [estimate_fig [dict get $cmp $ck] sg13g2_LevelUp]
+    set vals [list "hand estimate of the toggle rate (MHz)"]
+    set rs {}
+    foreach ck $corners {
+        set a [estimate_fig [dict get $cmp $ck] $before_cell]
+        set b [estimate_fig [dict get $cmp $ck] $kit_up]
         lappend vals $a $b [ratio $a $b]
+        lappend rs [apply $ref [dict get $cmp $ck]]
     }
-    lappend L [row "hand estimate of the toggle rate from delay and slew (MHz)" $vals]
-    set hdr "| figure |"
-    foreach ck $corner_keys {
-        append hdr " $ck uxel_isoand_x1 | $ck sg13g2_and2_1 | uxel / kit |"
+    lappend vals [join $rs ", "]
+    lappend L [row $vals]
+
+    # down-shifters
+    set hdr [list figure]
+    set sep [list ---]
+    foreach ck $corners { lappend hdr $ck; lappend sep --- }
+    lappend hdr runs
+    lappend sep ---
+    lappend L "" "## 2. Down-shifter" "" "The kit has no core down-shifter of its own, so the table holds uxel's alone,\
+into 10 fF, with IN driven from 0 V to VDDH." "" [row $hdr] [row $sep]
+    foreach cell $downs {
+        foreach {label key} [list "$cell toggle rate, last reached (MHz)" rate "$cell next probe up, not reached (MHz)" next] {
+            set vals [list $label]
+            set rs {}
+            foreach ck $corners {
+                lappend vals [toggle_fig [dict get $tg $ck $cell] $key]
+                lappend rs [apply $ref [dict get $tg $ck $cell]]
+            }
+            lappend vals [join $rs ", "]
+            lappend L [row $vals]
+        }
     }
-    lappend L "" "## Isolation AND: uxel_isoand_x1 beside sg13g2_and2_1 (A to Y and A to X; ISO low, B high)" "" $hdr $sep
+
+    # isolation
+    set hdr [list figure]
+    set sep [list ---]
+    foreach ck $corners {
+        lappend hdr "$ck uxel_isoand_x1" "$ck sg13g2_and2_1" "uxel / kit"
+        lappend sep --- --- ---
+    }
+    lappend hdr runs
+    lappend sep ---
+    lappend L "" "## 3. Isolation AND" "" "The table sets uxel_isoand_x1 (A to Y, ISO low) beside the kit's sg13g2_and2_1\
+(A to X, B high), both into 10 fF." "" [row $hdr] [row $sep]
     foreach {label key} {
         "delay rise, A 50 % to Y 50 % (ns)" delay_rise
         "delay fall, A 50 % to Y 50 % (ns)" delay_fall
-        "slew rise, Y 20-80 % (ns)" slew_rise
-        "slew fall, Y 20-80 % (ns)" slew_fall
+        "slew rise, Y 20-80 % (ns)"         slew_rise
+        "slew fall, Y 20-80 % (ns)"         slew_fall
     } {
-        set vals {}
-        foreach ck $corner_keys {
+        set vals [list $label]
+        set rs {}
+        foreach ck $corners {
             set a [fig [dict get $cmp $ck] uxel_isoand_x1 $key 1e9 %.3f]
             set b [fig [dict get $cmp $ck] sg13g2_and2_1 $key 1e9 %.3f]
             lappend vals $a $b [ratio $a $b]
+            lappend rs [apply $ref [dict get $cmp $ck]]
         }
-        lappend L [row $label $vals]
+        lappend vals [join [lsort -unique $rs] ", "]
+        lappend L [row $vals]
     }
-    lappend L "" "## How" ""
-    foreach ck $corner_keys {
+
+    # supply off
+    set hdr [list figure]
+    set sep [list ---]
+    foreach ck $corners { lappend hdr $ck; lappend sep --- }
+    lappend hdr runs
+    lappend sep ---
+    lappend L "" "## 4. Core supply off" "" "With VDD and IN at 0 V, VDDH ramps in 10 ns and, in a second run, in 1 us, then holds\
+for 1 ms. Each figure is the worse of the two runs. The specification allows 1 nA and 0.1 of VDDH." \
+        "" [row $hdr] [row $sep]
+    foreach cell $ups {
+        foreach {label key scale fmt} [list \
+            "$cell VDDH current (nA)"                       ivddh     1e9 %.4g \
+            "$cell OUT from the nearer rail (of VDDH)"      rail_dist 1   %.4f] {
+            set vals [list $label]
+            set rs {}
+            foreach ck $corners {
+                lappend vals [vdd_off_fig [dict get $vo $ck $cell] $key $scale $fmt]
+                lappend rs [apply $ref [dict get $vo $ck $cell]]
+            }
+            lappend vals [join $rs ", "]
+            lappend L [row $vals]
+        }
+        foreach {label proc} [list "$kit_up beside it, VDDH current (nA)" control_fig \
+            "$cell hand value / run, 10 ns / 1 us ramp" hand_fig] {
+            set vals [list $label]
+            set rs {}
+            foreach ck $corners {
+                lappend vals [$proc [dict get $vo $ck $cell]]
+                lappend rs [apply $ref [dict get $vo $ck $cell]]
+            }
+            lappend vals [join $rs ", "]
+            lappend L [row $vals]
+        }
+    }
+
+    # cost of the supply-off change
+    lappend L "" "## 5. Cost of the supply-off change" ""
+    if {$before eq ""} {
+        lappend L "The figures before the change could not be read (see section 8)."
+    } else {
+        lappend L "The table compares $before_cell with the figures it had before the supply-off\
+change ([dict get $before run], kept in benches/lsup_x1_before_supply_off.txt) and those above." \
+            "" [row {corner figure before after change runs}] [row {--- --- --- --- --- ---}]
+        foreach ck $corners {
+            set c [dict get $cmp $ck]
+            set t [dict get $tg $ck $before_cell]
+            foreach {label key} {
+                "delay rise (ns)"            delay_rise
+                "delay fall (ns)"            delay_fall
+                "toggle rate (MHz)"          toggle_rate
+                "VDDH energy per cycle (fJ)" energy
+            } {
+                set b [dict get $before figures $ck $key]
+                switch -- $key {
+                    toggle_rate { set a [toggle_fig $t rate]; set r [apply $ref $t] }
+                    energy      { set a [fig $c $before_cell energy 1e15 %.1f]; set r [apply $ref $c] }
+                    default     { set a [fig $c $before_cell $key 1e9 %.3f]; set r [apply $ref $c] }
+                }
+                lappend L [row [list $ck $label $b $a [change $b $a] $r]]
+            }
+        }
+    }
+
+    # conditions
+    lappend L "" "## 6. Conditions" ""
+    lappend L "The corners are those of signoff/uxel.limits.toml:" ""
+    lappend L [row {corner models VDD VDDH temperature}] [row {--- --- --- --- ---}]
+    foreach ck $corners {
         set c [uxel::bench::corner $ck]
-        lappend L "- $ck: [dict get $c name], [dict get $c lib], VDD [format %.2f [dict get $c vdd]] V, VDDH [format %.2f [dict get $c vddh]] V, [dict get $c temp] C (the specification's corner)."
+        lappend L [row [list $ck [dict get $c lib] "[format %.2f [dict get $c vdd]] V" \
+            "[format %.2f [dict get $c vddh]] V" "[format %g [dict get $c temp]] C"]]
     }
-    lappend L \
-        "- Comparison (benches/compare.tcl): one ngspice run a corner with all four cells, each with its own input, a straight ramp from 0 V to its own input rail with a 20-80 % slew of 0.100 ns, period 10 ns, and a 10 fF load. Delays and slews on cycle 2 of 4; delays from IN at VDD/2 to OUT at half its own rail (VDDH/2 for the up-shifters, VDD/2 for the AND cells)." \
-        "- VDDH energy per cycle: each up-shifter has its own VDDH source; the integral of its current over cycles 2 to 4 (whole cycles, settled to settled), times VDDH, divided by 3. Leakage is not taken out: the figure holds the VDDH leakage over one 10 ns cycle, listed in the next row (mean VDDH current late in the high and the low half-cycle, times VDDH, times 10 ns)." \
-        "- Hand estimate (uxel::toggle::estimate): the rate at which a half period equals, for the slower edge, the delay plus half the output's 10-90 % transition (t1090 = t2080 / 0.6 * 0.8), i.e. the input turns just when OUT has passed 90 % or 10 %. tests/toggle.test holds the measured rate of uxel_lsup_x1 at typical to 0.6x to 1.6x of it (a listed miss: see tests/cases/toggle_listed_misses.txt)." \
-        "- Cross-checks of the measurement (tests/bench.test, run by make test): the same bench code on the kit's sg13g2_and2_1 at typical gives delays and slews within 25 % of the kit's own Liberty table at the same input slew and load (libreal-1, libreal-2), with rise and fall in the table's order; the VDDH energy of an ideal switch charging 30 fF comes within 3 % of C x VDDH^2 (ereal-1)." \
-        "- Toggle rate (benches/toggle.tcl, design review R9): the highest square-wave rate at which OUT swings from <= 10 % to >= 90 % of VDDH in every cycle 4 to $uxel::toggle::ncycles (MAX and MIN .meas a cycle), with exactly one rise and one fall through VDDH/2 in each input cycle (counted from the wrdata waveform). Load 10 fF: there is no Liberty yet, so 10 fF stands in for its mid load. Bisection from [format %.0f [expr {$uxel::toggle::lo_default / 1e6}]] MHz (must be reached) to [format %.0f [expr {$uxel::toggle::hi_default / 1e6}]] MHz (must not be reached), $uxel::toggle::nbisect_default probes after the two ends; resolution [format %.2f [expr {($uxel::toggle::hi_default - $uxel::toggle::lo_default) / 2.0**$uxel::toggle::nbisect_default / 1e6}]] MHz."
-    lappend L "" "## Failures" ""
+    lappend L "" \
+        "Inputs are straight ramps from 0 V to the input's own rail, 20-80 % in 0.100 ns. Delays run from\
+the input at half its rail to the output at half its own. The comparison runs every cell of\
+sections 1 and 3 in one deck with a 10 ns period and measures cycle 2 of 4. The VDDH energy\
+per cycle is the integral of the cell's own VDDH current over cycles 2 to 4, times VDDH,\
+divided by 3; leakage stays in and is listed beside it." "" \
+        "The toggle rate is the highest square-wave rate at which OUT swings from <= 10 % to >= 90 %\
+of its own rail in every cycle 4 to $uxel::toggle::ncycles, with one rise and one fall through 50 %\
+in each input cycle. A bisection of $uxel::toggle::nbisect_default probes runs after both ends of\
+[format %.0f [expr {$uxel::toggle::lo_default / 1e6}]] to [format %.0f [expr {$uxel::toggle::hi_default / 1e6}]] MHz\
+have been tried. A second simulation with a step ten times finer, read from its raw file, must\
+find [format %.2f $uxel::toggle::check_under]x the rate reached and [format %.2f $uxel::toggle::check_over]x\
+not reached. The hand estimate takes the half period as the slower edge's delay plus half its\
+10-90 % transition." "" \
+        "The supply-off bench caps the step at [format %g [expr {$uxel::vdd_off::tmax * 1e9}]] ns and\
+integrates with gear. Its figures are the greatest VDDH current and OUT's greatest distance\
+from the nearer rail over the last [format %g [expr {$uxel::vdd_off::window * 1e6}]] us. The kit's\
+sg13g2_LevelUp in the same decks must draw below 1 nA. The hand value sums the currents of the\
+devices that span the settled state's cut between high and low nodes, each from a DC run of\
+the device alone at its end voltages, and must lie within\
+[join $uxel::vdd_off::hand_band { to }] of the run."
+
+    # netlists and runs
+    lappend L "" "## 7. Runs" "" "The netlists simulated were these:" "" [row {cell netlist written}] [row {--- --- ---}]
+    foreach n [lsort [dict keys $sources]] {
+        lassign [dict get $sources $n] src mtime
+        if {[dict get [uxel::bench::cell $n] kit]} {
+            lappend L [row [list $n [uxel::bench::kit_name $src] "kit"]]
+        } else {
+            lappend L [row [list $n [string map [list "$uxel::bench::root/" ""] $src] $mtime]]
+        }
+    }
+    lappend L "" "Each figure names its runs by the references below. Every run was started by `$command`." ""
+    lappend L [row {run command commit date}] [row {--- --- --- ---}]
+    foreach key $runs {
+        lappend L [row [list [dict get $ids $key] "`[dict get $key command]`" [dict get $key commit] [dict get $key date]]]
+    }
+
+    lappend L "" "## 8. Failures" ""
     if {[llength $failures] == 0} {
         lappend L "None: every run above passed."
     } else {
@@ -183,6 +414,8 @@ proc uxel::report::build {benchdir command} {
     }
     return [list "[join $L \n]\n" $failures]
 }
+
+# ---- Command line ----------------------------------------------------------
 
 proc uxel::report::main {argv} {
     if {[llength $argv] != 2} {

@@ -1,62 +1,40 @@
-# uxel toggle-rate bench (design review R9 and its second review): for an
-# up-shifter at a corner, the highest square-wave rate at which OUT still swings
-# from <= 10 % to >= 90 % of VDDH in every cycle from the fourth on.
-#
-# Load: 10 fF. The rule asks for the Liberty's mid load; there is no Liberty yet,
-# so 10 fF stands in for it.
-#
-# A probe is one ngspice run at one rate: NCYCLES + 1 periods of a square wave
-# (0 V to VDD, 20-80 % edges of 0.100 ns, as in the comparison bench), time step
-# period / 200. The probe's judgement (proc judge) reads:
-#   (a) swing: a MAX and a MIN .meas over each cycle 4 .. NCYCLES separately
-#       (windows always return a value; no .meas WHEN, which fails above the
-#       limit); every one of these cycles needs MIN <= 10 % and MAX >= 90 % of VDDH;
-#   (b) crossings: from the waveform ngspice writes (wrdata), exactly one rise and
-#       one fall of OUT through 50 % of VDDH in each input cycle 4 .. NCYCLES. The
-#       windows are the input's cycles, all shifted by one offset that puts their
-#       edges in the widest gap between the crossings' phases, so no crossing sits
-#       on a window edge. A latch that answers every second pulse, or a swing that
-#       shrinks cycle by cycle, leaves a window without its crossings.
-# A probe has three outcomes: reached, not_reached, error. A garbled or cut file,
-# a missing or failed .meas, an unparsed line, a non-zero ngspice exit or "error"
-# in its output is an error, never "not reached".
-#
-# The search (proc search) takes the probe as a command prefix. It tries the low
-# end of the range first (it must be reached) and the high end (it must not be
-# reached), then bisects a fixed count of probes, and returns the last reached
-# rate and the resolution (the width of the last interval). An error in any probe,
-# or a range that misses on either side, ends the search as a failure.
-#
-# Usage: tclsh benches/toggle.tcl CORNER CELL OUTDIR ?-netlist CELL=PATH?
-#        ?-range LO_HZ HI_HZ? ?-probes N?
-# runs in OUTDIR/toggle_CELL/ (one folder a worker), writes
-# OUTDIR/toggle_CELL.result, prints the probes and the figure; exit 1 on failure.
+# ============================================================================
+# toggle.tcl: toggle-rate bench of a level shifter
+# ============================================================================
 
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 namespace eval uxel::toggle {
-    variable shifters {uxel_lsup_x1 sg13g2_LevelUp}
-    variable ncycles 20
-    variable first_cycle 4
+    variable ncycles           20
+    variable first_cycle       4
     variable points_per_period 200
-    # Range and probe count: 50 MHz to 2.5 GHz (at 2.5 GHz the 0.167 ns ramps
-    # still leave a flat top of 0.033 ns), 12 bisection probes after the two ends:
-    # resolution (2.5 GHz - 50 MHz) / 2^12 = 0.60 MHz.
-    variable lo_default 50e6
-    variable hi_default 2.5e9
-    variable nbisect_default 12
+
+    # At 3 GHz the half period equals the input ramp (0.167 ns), so the deck has
+    # no rate above that. 2.9 GHz still leaves a flat top of 6 ps. 12 bisection
+    # probes after the two ends: resolution (2.9 GHz - 50 MHz) / 2^12 = 0.70 MHz.
+    variable lo_default        50e6
+    variable hi_default        2.9e9
+    variable nbisect_default   12
+
+    # Second simulation: its own deck, ten times finer step, read from the raw file
+    variable check_points_per_period 2000
+    variable check_under             0.98
+    variable check_over              1.02
 }
 
-proc uxel::toggle::sci {x} { return [format %.9e $x] }
+# ---- Decks -----------------------------------------------------------------
 
-# The probe deck: CELL at CORNER, square wave at RATE (Hz), waveform to DATFILE.
-proc uxel::toggle::deck {cellname corner_key netlist rate datfile {ncycles {}}} {
+# A probe deck: CELL at CORNER, square wave at RATE (Hz). The waveform goes to
+# OUTFILE, by wrdata (KIND wrdata, with a MAX and MIN .meas a cycle) or as an
+# ASCII raw file (KIND raw, no .meas) at POINTS steps a period.
+proc uxel::toggle::deck {cellname corner netlist rate outfile {kind wrdata} {points {}} {ncycles {}}} {
     variable first_cycle
     variable points_per_period
     if {$ncycles eq ""} { set ncycles $uxel::toggle::ncycles }
-    set c [uxel::bench::corner $corner_key]
+    if {$points eq ""} { set points $points_per_period }
+    set c [uxel::bench::corner $corner]
     set cc [uxel::bench::cell $cellname]
-    if {[dict get $cc out_rail] ne "vddh"} { error "$cellname is no up-shifter" }
+    if {[dict get $cc role] ni {up-shifter down-shifter}} { error "$cellname is no level shifter" }
     if {![string is double -strict $rate] || $rate <= 0} { error "rate '$rate' is not a positive number" }
     set T [expr {1.0 / $rate}]
     set tr [uxel::bench::ramp_time]
@@ -64,23 +42,34 @@ proc uxel::toggle::deck {cellname corner_key netlist rate datfile {ncycles {}}} 
     if {$pw <= 0} {
         error "rate [format %.4g $rate] Hz: half period [format %.4g [expr {$T/2}]] s is not longer than the input ramp [format %.4g $tr] s"
     }
-    set vdd [dict get $c vdd]
-    set vddh [dict get $c vddh]
-    set L [list "* uxel toggle probe: $cellname at [dict get $c name], [format %.6g $rate] Hz, load 10 fF"]
-    lappend L {*}[uxel::bench::model_lines $corner_key]
+    set vin [uxel::bench::rail_volts $corner [dict get $cc rails IN]]
+    set sci uxel::bench::sci
+    set L [list "* uxel toggle probe: $cellname at [dict get $c name], [format %.6g $rate] Hz"]
+    lappend L [uxel::bench::header $corner]
     lappend L ".include $netlist"
-    lappend L "VDD vdd 0 $vdd" "VDDH vddh 0 $vddh" "VSS vss 0 0"
-    lappend L "VIN in 0 PULSE(0 $vdd 0 [sci $tr] [sci $tr] [sci $pw] [sci $T])"
+    lappend L "VDD vdd 0 [dict get $c vdd]" "VDDH vddh 0 [dict get $c vddh]" "VSS vss 0 0"
+    lappend L "VIN in 0 PULSE(0 $vin 0 [$sci $tr] [$sci $tr] [$sci $pw] [$sci $T])"
     lappend L [uxel::bench::instance X1 $cellname [dict create IN in OUT out VDD vdd VDDH vddh VSS vss]]
-    lappend L "CL out 0 [sci $uxel::bench::cload]"
-    lappend L ".tran [sci [expr {$T / $points_per_period}]] [sci [expr {($ncycles + 1) * $T}]]"
-    for {set k $first_cycle} {$k <= $ncycles} {incr k} {
-        set from [sci [expr {($k - 1) * $T}]]
-        set to [sci [expr {$k * $T}]]
-        lappend L [format ".meas tran max_c%02d MAX v(out) FROM=%s TO=%s" $k $from $to]
-        lappend L [format ".meas tran min_c%02d MIN v(out) FROM=%s TO=%s" $k $from $to]
+    lappend L "CL out 0 [$sci [uxel::bench::load $cellname]]"
+    set step [$sci [expr {$T / $points}]]
+    set stop [$sci [expr {($ncycles + 1) * $T}]]
+    switch -- $kind {
+        wrdata {
+            lappend L ".tran $step $stop"
+            for {set k $first_cycle} {$k <= $ncycles} {incr k} {
+                set from [$sci [expr {($k - 1) * $T}]]
+                set to [$sci [expr {$k * $T}]]
+                lappend L [format ".meas tran max_c%02d MAX v(out) FROM=%s TO=%s" $k $from $to]
+                lappend L [format ".meas tran min_c%02d MIN v(out) FROM=%s TO=%s" $k $from $to]
+            }
+            lappend L [uxel::bench::control [list "wrdata $outfile v(out)"]]
+        }
+        raw {
+            lappend L ".tran $step $stop 0 $step"
+            lappend L [uxel::bench::control [list "set filetype=ascii" "write $outfile v(out)"]]
+        }
+        default { error "deck kind '$kind'" }
     }
-    lappend L [uxel::bench::control [list "wrdata $datfile v(out)"]]
     return "[join $L \n]\n"
 }
 
@@ -93,8 +82,10 @@ proc uxel::toggle::measure_names {ncycles} {
     return $names
 }
 
-# The waveform ngspice's wrdata writes: lines of exactly two numbers, time and
-# v(out), time never going back. Anything else fails.
+# ---- Waveforms -------------------------------------------------------------
+
+# The waveform wrdata writes: lines of exactly two numbers, time and v(out),
+# time never going back. Anything else fails.
 proc uxel::toggle::parse_wave {text} {
     set t {}
     set v {}
@@ -114,6 +105,96 @@ proc uxel::toggle::parse_wave {text} {
     }
     if {[llength $t] < 2} { error "waveform: fewer than 2 points" }
     return [list $t $v]
+}
+
+# An ASCII raw file of one transient with the variables time and v(out): the
+# header, then each point's index and its two values. A header line not known, a
+# count that does not match, a point out of order or a garbled number fails.
+proc uxel::toggle::parse_raw {text} {
+    set lines [split $text \n]
+    set i 0
+    set head [dict create]
+    while {$i < [llength $lines]} {
+        set line [lindex $lines $i]
+        incr i
+        if {$line eq "Variables:"} { break }
+        if {![regexp {^(Title|Date|Command|Plotname|Flags|Option|No\. Variables|No\. Points):\s*(.*)$} $line -> k v]} {
+            error "raw file line $i: '$line' is no header line"
+        }
+        dict set head $k [string trim $v]
+    }
+    foreach k {Plotname Flags {No. Variables} {No. Points}} {
+        if {![dict exists $head $k]} { error "raw file: header '$k' missing" }
+    }
+    if {[dict get $head Plotname] ne "Transient Analysis"} { error "raw file: plot '[dict get $head Plotname]', not a transient" }
+    if {[dict get $head Flags] ne "real"} { error "raw file: flags '[dict get $head Flags]', not real" }
+    set nvar [dict get $head {No. Variables}]
+    set npts [dict get $head {No. Points}]
+    if {$nvar ne "2"} { error "raw file: $nvar variables, not 2 (time, v(out))" }
+    if {![string is integer -strict $npts] || $npts < 2} { error "raw file: point count '$npts'" }
+    foreach want {{0 time} {1 v(out)}} {
+        set fields [regexp -all -inline {\S+} [lindex $lines $i]]
+        incr i
+        if {[lrange $fields 0 1] ne $want} { error "raw file line $i: variable '[lindex $lines $i-1]', want '$want'" }
+    }
+    if {[lindex $lines $i] ne "Values:"} { error "raw file line [expr {$i + 1}]: no 'Values:'" }
+    incr i
+    set t {}
+    set v {}
+    set last -inf
+    for {set p 0} {$p < $npts} {incr p} {
+        while {$i < [llength $lines] && [string trim [lindex $lines $i]] eq ""} { incr i }
+        set a [regexp -all -inline {\S+} [lindex $lines $i]]
+        set b [regexp -all -inline {\S+} [lindex $lines $i+1]]
+        set where "raw file point $p (line [expr {$i + 1}])"
+        if {$i + 1 >= [llength $lines] || [llength $a] != 2 || [llength $b] != 1} { error "$where: cut or garbled" }
+        if {[lindex $a 0] ne $p} { error "$where: index '[lindex $a 0]'" }
+        set tt [uxel::bench::number [lindex $a 1] "$where, time"]
+        set vv [uxel::bench::number [lindex $b 0] "$where, v(out)"]
+        if {$tt < $last} { error "$where: time goes back" }
+        set last $tt
+        lappend t $tt
+        lappend v $vv
+        incr i 2
+    }
+    foreach line [lrange $lines $i end] {
+        if {[string trim $line] ne ""} { error "raw file: text after point [expr {$npts - 1}]: '$line'" }
+    }
+    return [list $t $v]
+}
+
+# The value of the wave at T, by linear interpolation
+proc uxel::toggle::value_at {t v at} {
+    set n [llength $t]
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $t $i] >= $at} {
+            set t0 [lindex $t $i-1]
+            set t1 [lindex $t $i]
+            if {$t1 == $t0} { return [lindex $v $i] }
+            return [expr {[lindex $v $i-1] + ([lindex $v $i] - [lindex $v $i-1]) * ($at - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "value_at: $at s is past the wave"
+}
+
+# MAX and MIN of the wave over each cycle 4 .. NCYCLES of PERIOD, from its samples
+# and its values at the cycle's ends
+proc uxel::toggle::cycle_extremes {t v period ncycles} {
+    variable first_cycle
+    set out [dict create]
+    for {set k $first_cycle} {$k <= $ncycles} {incr k} {
+        set a [expr {($k - 1) * $period}]
+        set b [expr {$k * $period}]
+        set mx [value_at $t $v $a]
+        set mn $mx
+        foreach x [list [value_at $t $v $b]] { set mx [expr {max($mx, $x)}]; set mn [expr {min($mn, $x)}] }
+        foreach tt $t vv $v {
+            if {$tt > $a && $tt < $b} { set mx [expr {max($mx, $vv)}]; set mn [expr {min($mn, $vv)}] }
+        }
+        dict set out [format max_c%02d $k] $mx
+        dict set out [format min_c%02d $k] $mn
+    }
+    return $out
 }
 
 # Crossings through TH: a list of {time rise|fall}; a sample counts as high from
@@ -157,24 +238,20 @@ proc uxel::toggle::window_offset {times T} {
     return $off
 }
 
-# The judgement of one probe: the ngspice output LOG and the wrdata text DAT of a
-# run at PERIOD (s) with NCYCLES cycles at a VDDH of VDDH (V). Returns a dict:
-#   outcome     reached | not_reached
-#   reason      why not, or "" when reached
-#   worst_max, worst_max_cycle   the least MAX of cycles 4..N and its cycle
-#   worst_min, worst_min_cycle   the greatest MIN of cycles 4..N and its cycle
-# Ties in a worst go to the earlier cycle. Garbled or missing input raises an error.
-proc uxel::toggle::judge {log dat vddh period ncycles} {
+# ---- Judgement -------------------------------------------------------------
+
+# One probe judged from the extremes M (max_cNN, min_cNN) and the wave T, V of a
+# run at PERIOD with NCYCLES cycles, OUT's rail at VRAIL volts. Returns a dict:
+# outcome (reached, not_reached), reason, worst_max and worst_min with their
+# cycles (ties to the earlier cycle), crossings.
+#
+# Swing: every cycle 4 .. NCYCLES needs MIN <= 10 % and MAX >= 90 % of the rail.
+# Crossings: exactly one rise and one fall through 50 % in each input cycle. The
+# windows are the input's cycles, all shifted by one offset into the widest gap
+# between the crossings' phases, so no crossing sits on a window edge. A latch
+# that answers every second pulse leaves a window without its crossings.
+proc uxel::toggle::judge_cycles {m t v vrail period ncycles} {
     variable first_cycle
-    foreach {what x} [list VDDH $vddh period $period] {
-        if {![string is double -strict $x] || $x <= 0} { error "judge: $what '$x' is not a positive number" }
-    }
-    if {![string is integer -strict $ncycles] || $ncycles < $first_cycle} {
-        error "judge: ncycles '$ncycles' is not a whole number from $first_cycle up"
-    }
-    uxel::bench::check_log $log
-    set m [uxel::bench::parse_measures $log [measure_names $ncycles]]
-    lassign [parse_wave $dat] t v
     set T $period
     set tstart [expr {($first_cycle - 1) * $T}]
     set tend [expr {($ncycles + 1) * $T}]
@@ -182,8 +259,8 @@ proc uxel::toggle::judge {log dat vddh period ncycles} {
     if {[lindex $t end] < $tend * (1 - 1e-6)} {
         error "waveform ends at [lindex $t end] s, before [format %.6e $tend] s (cut?)"
     }
-    set lo_lim [expr {0.1 * $vddh}]
-    set hi_lim [expr {0.9 * $vddh}]
+    set lo_lim [expr {0.1 * $vrail}]
+    set hi_lim [expr {0.9 * $vrail}]
     set swing {}
     set wmax {}
     set wmin {}
@@ -195,8 +272,9 @@ proc uxel::toggle::judge {log dat vddh period ncycles} {
         if {$mx < $hi_lim} { lappend swing [format "cycle %d: MAX %.4f V < %.4f V" $k $mx $hi_lim] }
         if {$mn > $lo_lim} { lappend swing [format "cycle %d: MIN %.4f V > %.4f V" $k $mn $lo_lim] }
     }
-    # Crossings through 50 %, counted in windows one input cycle long.
-    set th [expr {0.5 * $vddh}]
+
+    # crossings through 50 %
+    set th [expr {0.5 * $vrail}]
     set xs {}
     foreach x [crossings $t $v $th] {
         if {[lindex $x 0] >= $tstart && [lindex $x 0] < $tend} { lappend xs $x }
@@ -216,7 +294,8 @@ proc uxel::toggle::judge {log dat vddh period ncycles} {
             lappend count [format "cycle %d: %d rise(s) and %d fall(s) through %.3f V" $k $nr $nf $th]
         }
     }
-    # The reason: the first three failing cycles of each rule.
+
+    # first three failing cycles of each rule
     set reasons [concat [lrange $swing 0 2] [lrange $count 0 2]]
     set outcome [expr {[llength $reasons] == 0 ? "reached" : "not_reached"}]
     return [dict create outcome $outcome reason [join $reasons "; "] \
@@ -225,17 +304,55 @@ proc uxel::toggle::judge {log dat vddh period ncycles} {
         crossings [llength $xs]]
 }
 
-# The real probe: CELL at CORNER in DIR (the worker's folder) with the netlist
-# NETLIST, at RATE (Hz). Returns {reached DETAIL}, {not_reached DETAIL} or
-# {error MESSAGE}.
-proc uxel::toggle::probe {cellname corner_key dir netlist rate} {
+proc uxel::toggle::check_args {vrail period ncycles} {
+    variable first_cycle
+    foreach {what x} [list rail $vrail period $period] {
+        if {![string is double -strict $x] || $x <= 0} { error "judge: $what '$x' is not a positive number" }
+    }
+    if {![string is integer -strict $ncycles] || $ncycles < $first_cycle} {
+        error "judge: ncycles '$ncycles' is not a whole number from $first_cycle up"
+    }
+}
+
+# A probe from the ngspice output LOG (its .meas lines) and wrdata text DAT
+proc uxel::toggle::judge {log dat vrail period ncycles} {
+    check_args $vrail $period $ncycles
+    uxel::bench::check_log $log
+    set m [uxel::bench::parse_measures $log [measure_names $ncycles]]
+    lassign [parse_wave $dat] t v
+    return [judge_cycles $m $t $v $vrail $period $ncycles]
+}
+
+# A probe of the second simulation: the output LOG and the raw file RAW only,
+# extremes from the samples
+proc uxel::toggle::judge_raw {log raw vrail period ncycles} {
+    check_args $vrail $period $ncycles
+    uxel::bench::check_log $log
+    uxel::bench::parse_measures $log {}
+    lassign [parse_raw $raw] t v
+    return [judge_cycles [cycle_extremes $t $v $period $ncycles] $t $v $vrail $period $ncycles]
+}
+
+# ---- Probes ----------------------------------------------------------------
+
+# One probe of CELL at CORNER in DIR with NETLIST, KIND wrdata (the search) or
+# raw (the second simulation), at RATE (Hz). Returns {reached DETAIL},
+# {not_reached DETAIL} or {error MESSAGE}.
+proc uxel::toggle::probe {cellname corner dir netlist kind rate} {
     variable ncycles
-    set name [format "f%011.0fHz" $rate]
+    variable check_points_per_period
     set failed [catch {
-        set vddh [dict get [uxel::bench::corner $corner_key] vddh]
-        set log [uxel::bench::run_ngspice $dir $name [deck $cellname $corner_key $netlist $rate $name.dat]]
-        set dat [uxel::bench::read_file [file join $dir $name.dat]]
-        judge $log $dat $vddh [expr {1.0 / $rate}] $ncycles
+        set vrail [uxel::bench::rail_volts $corner [uxel::bench::out_rail $cellname]]
+        if {$kind eq "raw"} {
+            set name [format "check%011.0fHz" $rate]
+            set deck [deck $cellname $corner $netlist $rate $name.raw raw $check_points_per_period]
+            set log [uxel::bench::run_ngspice $dir $name $deck]
+            judge_raw $log [uxel::bench::read_file [file join $dir $name.raw]] $vrail [expr {1.0 / $rate}] $ncycles
+        } else {
+            set name [format "f%011.0fHz" $rate]
+            set log [uxel::bench::run_ngspice $dir $name [deck $cellname $corner $netlist $rate $name.dat]]
+            judge $log [uxel::bench::read_file [file join $dir $name.dat]] $vrail [expr {1.0 / $rate}] $ncycles
+        }
     } j]
     if {$failed} { return [list error $j] }
     return [list [dict get $j outcome] $j]
@@ -252,13 +369,13 @@ proc uxel::toggle::call_probe {probe rate} {
     return $r
 }
 
-# Bisection: the probe command PROBE (called with a rate in Hz appended), the range
-# LO .. HI (Hz) and NBISECT probes after the two ends. Returns a dict
-#   rate        the last reached rate (Hz)
-#   resolution  the width of the last interval (Hz)
-#   probes      a list of {rate outcome detail} in the order run
-# and raises an error if an end misses or a probe errs; its error code is
-# {UXEL_SEARCH PROBES} with the probes run so far.
+# ---- Search ----------------------------------------------------------------
+
+# Bisection with the probe command PROBE (a rate in Hz appended) over LO .. HI,
+# NBISECT probes after the two ends. Returns a dict: rate (the last reached),
+# resolution (the last interval), probes ({rate outcome detail} in the order run).
+# An end that misses or a probe error raises an error with the code
+# {UXEL_SEARCH PROBES}, so a range end is never returned as the figure.
 proc uxel::toggle::search {probe lo hi nbisect} {
     foreach {what x} [list low $lo high $hi] {
         if {![string is double -strict $x] || $x <= 0} { error "search: $what end '$x' is not a positive rate" }
@@ -295,16 +412,35 @@ proc uxel::toggle::search {probe lo hi nbisect} {
     return [dict create rate $lo resolution [expr {$hi - $lo}] probes $log]
 }
 
-# Hand estimate from the comparison bench's figures (s): the rate at which a half
-# period equals, for the slower edge, the delay plus half the output's 10-90 %
-# transition, i.e. the time from the input's 50 % crossing until the output has
-# passed 90 % (rising) or 10 % (falling):
-#     t1090 = t2080 * 0.8 / 0.6                       (a straight edge)
-#     f_est = 1 / (2 * max(d_rise + t1090_rise / 2, d_fall + t1090_fall / 2))
-# At that rate the input turns just when the output has finished its swing; it
-# ignores that the next edge needs the cell's own delay to reach OUT, so the rate
-# the probes find can be higher, and it ignores internal nodes that settle after
-# OUT, which can make it lower.
+# The second simulation at RATE x 0.98 and RATE x 1.02 with the probe command
+# PROBE: the first must be reached and the second not. Returns a dict: agree (0
+# or 1), reason, under and over ({rate outcome detail} each).
+proc uxel::toggle::crosscheck {probe rate} {
+    variable check_under
+    variable check_over
+    set out [dict create agree 1 reason ""]
+    set bad {}
+    foreach {key f want} [list under $check_under reached over $check_over not_reached] {
+        set r [expr {$rate * $f}]
+        set p [call_probe $probe $r]
+        dict set out $key [list $r {*}$p]
+        if {[lindex $p 0] eq "error"} {
+            lappend bad "second simulation at [format %.6g $r] Hz: [lindex $p 1]"
+        } elseif {[lindex $p 0] ne $want} {
+            lappend bad "second simulation at ${f}x ([format %.6g $r] Hz) is [lindex $p 0], the search says $want"
+        }
+    }
+    if {[llength $bad] > 0} { dict set out agree 0; dict set out reason [join $bad "; "] }
+    return $out
+}
+
+# ---- Hand estimate ---------------------------------------------------------
+
+# The rate at which a half period equals, for the slower edge, the delay plus
+# half the output's 10-90 % transition (the input turns just as OUT has passed
+# 90 % or 10 %). For a straight edge t1090 = t2080 * 0.8 / 0.6. It ignores that
+# the next edge needs the cell's own delay again before OUT turns, which lets the
+# measured rate lie higher, and internal nodes that settle after OUT.
 proc uxel::toggle::estimate {fig} {
     set worst 0.0
     foreach e {rise fall} {
@@ -319,79 +455,108 @@ proc uxel::toggle::estimate {fig} {
     return [expr {1.0 / (2.0 * $worst)}]
 }
 
-proc uxel::toggle::main {argv} {
-    variable lo_default
-    variable hi_default
-    variable nbisect_default
-    if {[llength $argv] < 3} {
-        puts stderr "usage: tclsh benches/toggle.tcl CORNER CELL OUTDIR ?-netlist CELL=PATH? ?-range LO HI? ?-probes N?"
-        return 2
-    }
-    lassign $argv corner_key cellname dir
-    set lo $lo_default
-    set hi $hi_default
-    set nb $nbisect_default
-    set rest [lrange $argv 3 end]
-    while {[llength $rest] > 0} {
-        set rest [lassign $rest opt]
-        switch -- $opt {
-            -netlist {
-                set rest [lassign $rest val]
-                if {![regexp {^([^=]+)=(.+)$} $val -> cn path]} { puts stderr "toggle: bad -netlist '$val'"; return 2 }
-                uxel::bench::set_netlist $cn $path
-            }
-            -range { set rest [lassign $rest lo hi] }
-            -probes { set rest [lassign $rest nb] }
-            default { puts stderr "toggle: unknown option '$opt'"; return 2 }
-        }
-    }
-    set c [uxel::bench::corner $corner_key]
-    if {$cellname ni $uxel::toggle::shifters} { error "toggle: '$cellname' is not one of $uxel::toggle::shifters" }
-    set resfile [file join $dir toggle_$cellname.result]
-    file delete -force $resfile
-    set wdir [file join $dir toggle_$cellname]
-    set result [dict create corner $corner_key cell $cellname lo $lo hi $hi nbisect $nb ncycles $uxel::toggle::ncycles]
-    set failed [catch {
-        lassign [uxel::bench::stage_netlist $cellname $wdir] netlist src mtime
-        dict set result netlist [list $src $mtime]
-        search [list uxel::toggle::probe $cellname $corner_key $wdir $netlist] $lo $hi $nb
-    } s opts]
-    puts "toggle rate of $cellname at [dict get $c name], load 10 fF (no Liberty yet: 10 fF stands in for its mid load)"
-    if {$failed} {
-        set code [dict get $opts -errorcode]
-        set probes [expr {[lindex $code 0] eq "UXEL_SEARCH" ? [lindex $code 1] : {}}]
-    } else {
-        set probes [dict get $s probes]
-    }
-    puts "| probe | rate (MHz) | outcome | worst MAX (V, cycle) | worst MIN (V, cycle) | reason |"
-    puts "|---|---|---|---|---|---|"
+# ---- Command line ----------------------------------------------------------
+
+proc uxel::toggle::usage {} {
+    return "usage: tclsh benches/toggle.tcl CELL ?-corner NAME -dir DIR? ?-netlist PATH? ?-range LO_HZ HI_HZ? ?-probes N?\n\
+(without -corner it runs under signoff, from the SIGNOFF_* variables)"
+}
+
+proc uxel::toggle::probe_table {probes} {
+    set L [list "| probe | rate (MHz) | outcome | worst MAX (V, cycle) | worst MIN (V, cycle) | reason |" "|---|---|---|---|---|---|"]
     set i 0
     foreach p $probes {
         lassign $p rate outcome detail
         incr i
         if {$outcome eq "error"} {
-            puts [format "| %d | %.3f | error | | | %s |" $i [expr {$rate / 1e6}] $detail]
+            lappend L [format "| %d | %.3f | error | | | %s |" $i [expr {$rate / 1e6}] $detail]
             continue
         }
-        puts [format "| %d | %.3f | %s | %.3f (%d) | %.3f (%d) | %s |" $i [expr {$rate / 1e6}] $outcome \
+        lappend L [format "| %d | %.3f | %s | %.3f (%d) | %.3f (%d) | %s |" $i [expr {$rate / 1e6}] $outcome \
             [dict get $detail worst_max] [dict get $detail worst_max_cycle] \
             [dict get $detail worst_min] [dict get $detail worst_min_cycle] [dict get $detail reason]]
     }
+    return [join $L \n]
+}
+
+# Returns the exit status: 0 with the figure printed, 1 on any failure, 2 on a
+# bad command line.
+proc uxel::toggle::main {argv} {
+    variable lo_default
+    variable hi_default
+    variable nbisect_default
+    variable ncycles
+    set rest [lassign $argv cellname]
+    if {$cellname eq "" || [string match -* $cellname]} { puts stderr [usage]; return 2 }
+    set opts [dict create -corner "" -dir "" -netlist "" -range [list $lo_default $hi_default] -probes $nbisect_default]
+    while {[llength $rest] > 0} {
+        set rest [lassign $rest opt]
+        if {![dict exists $opts $opt]} { puts stderr "toggle: unknown option '$opt'\n[usage]"; return 2 }
+        if {$opt eq "-range"} {
+            if {[llength $rest] < 2} { puts stderr [usage]; return 2 }
+            set rest [lassign $rest lo hi]
+            dict set opts -range [list $lo $hi]
+        } else {
+            if {[llength $rest] < 1} { puts stderr [usage]; return 2 }
+            set rest [lassign $rest val]
+            dict set opts $opt $val
+        }
+    }
+    lassign [dict get $opts -range] lo hi
+    set nb [dict get $opts -probes]
+    set result [dict create cell $cellname lo $lo hi $hi nbisect $nb ncycles $ncycles status error]
+    set resfile ""
+    set failed [catch {
+        if {[dict get $opts -corner] eq ""} {
+            set corner [uxel::bench::signoff_corner]
+            set dir $::env(SIGNOFF_DIR)
+            if {![dict get [uxel::bench::cell $cellname] kit]} { uxel::bench::set_netlist $cellname $::env(SIGNOFF_NETLIST) }
+        } else {
+            set corner [dict get $opts -corner]
+            uxel::bench::corner $corner
+            set dir [dict get $opts -dir]
+            if {$dir eq ""} { error "-corner needs -dir" }
+        }
+        if {[dict get $opts -netlist] ne ""} { uxel::bench::set_netlist $cellname [dict get $opts -netlist] }
+        dict set result corner $corner
+        dict set result run [uxel::bench::run_record "tclsh benches/toggle.tcl [join $argv]"]
+        set resfile [file join $dir toggle_$cellname.result]
+        file delete -force $resfile
+        set wdir [file join $dir toggle_$cellname]
+        set c [uxel::bench::cell $cellname]
+        puts "toggle rate of $cellname at $corner, input 0 V to [dict get $c rails IN], OUT on [dict get $c rails OUT],\
+load [format %.0f [expr {[uxel::bench::load $cellname] * 1e15}]] fF"
+        lassign [uxel::bench::stage_netlist $cellname $wdir] netlist src mtime
+        dict set result netlist [list $src $mtime]
+        set probe [list uxel::toggle::probe $cellname $corner $wdir $netlist]
+        if {[catch {search [linsert $probe end wrdata] $lo $hi $nb} s o]} {
+            set code [dict get $o -errorcode]
+            if {[lindex $code 0] eq "UXEL_SEARCH"} { puts [probe_table [lindex $code 1]] }
+            error $s
+        }
+        puts [probe_table [dict get $s probes]]
+        set x [crosscheck [linsert $probe end raw] [dict get $s rate]]
+        puts "second simulation (step period / $uxel::toggle::check_points_per_period, raw file):"
+        puts [probe_table [list [dict get $x under] [dict get $x over]]]
+        dict set result crosscheck [dict create agree [dict get $x agree] \
+            under [lrange [dict get $x under] 0 1] over [lrange [dict get $x over] 0 1]]
+        if {![dict get $x agree]} { error "the second simulation disagrees: [dict get $x reason]" }
+        dict set result rate [dict get $s rate]
+        dict set result resolution [dict get $s resolution]
+        dict set result probes [llength [dict get $s probes]]
+        dict set result status ok
+    } msg]
     if {$failed} {
-        dict set result status error
-        dict set result message $s
-        uxel::bench::write_result $resfile $result
-        puts "ERROR: $s"
-        puts "toggle $cellname at $corner_key: FAILED"
+        dict set result message $msg
+        if {$resfile ne ""} { uxel::bench::write_result $resfile $result }
+        puts "ERROR: $msg"
+        puts "toggle $cellname: FAILED"
         return 1
     }
-    dict set result status ok
-    dict set result rate [dict get $s rate]
-    dict set result resolution [dict get $s resolution]
-    dict set result probes [llength [dict get $s probes]]
     uxel::bench::write_result $resfile $result
-    puts [format "toggle rate %.1f MHz (resolution %.2f MHz)" [expr {[dict get $s rate] / 1e6}] [expr {[dict get $s resolution] / 1e6}]]
-    puts "toggle $cellname at $corner_key: ok"
+    puts [format "toggle rate %.1f MHz, resolution %.2f MHz; second simulation agrees" \
+        [expr {[dict get $result rate] / 1e6}] [expr {[dict get $result resolution] / 1e6}]]
+    puts [format "rate_mhz = %.2f" [expr {[dict get $result rate] / 1e6}]]
     return 0
 }
 

@@ -1,15 +1,16 @@
-# tcltest cases for benches/toggle.tcl: the judgement of one probe, the bisection
-# with fake probes, the deck, the hand estimate, and real ngspice runs of the
-# extracted uxel_lsup_x1 at typical.
-# No waveform and no netlist is kept for these tests. The judgement's inputs, the
-# ngspice output and the wrdata waveform of a probe, are built below from analytic
-# waves; the real runs use build/extracted/uxel_lsup_x1.spice (see "Real ngspice").
+# ============================================================================
+# toggle.test: toggle-rate bench, judgement, search and cross-check
+# ============================================================================
 package require tcltest 2
 namespace import -force ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root benches toggle.tcl]
 source [file join $root benches compare.tcl]
+source [file join $root tests listed_misses.tcl]
+
+set typ typ_1p20V_3p30V_25C
+set slow slow_1p08V_3p00V_125C
 
 proc tcase {name} { return [uxel::bench::read_file [file join $::cases $name]] }
 
@@ -18,8 +19,9 @@ proc fails {script pattern} {
     if {![string match $pattern $e]} { return "wrong error: $e" }
     return ok
 }
-
 # ---- Synthetic probes ---------------------------------------------------------
+# No waveform is kept for these tests. The judgement's inputs, the ngspice output
+# and the wrdata waveform of a probe, are built here from analytic waves.
 # A probe's two texts, built from an analytic OUT wave: a list of vertices
 # {t v t v ...}, straight between them. Times in the wave are in periods of the
 # probe: in cycle k (from 1) the input rises at k - 1 and falls at k - 0.5. The
@@ -447,8 +449,8 @@ test garbled-14 {a waveform that starts after cycle 4 has begun} {
 test judge-args-1 {ncycles 4 is the least} {
     fails {judge_real $real_log $real_dat 3} "*ncycles '3'*"
 } ok
-test judge-args-2 {a garbled VDDH} {
-    fails {judge_real $real_log $real_dat 5 3,3} "*VDDH '3,3'*"
+test judge-args-2 {a garbled rail voltage} {
+    fails {judge_real $real_log $real_dat 5 3,3} "*rail '3,3' is not a positive number*"
 } ok
 
 # ---- The search, with fake probes ----------------------------------------------
@@ -525,29 +527,179 @@ test search-15 {a garbled end} {
     fails {search_fake {fake 1e9} 50MHz 2.5e9 12} "*low end '50MHz'*"
 } ok
 
+# ---- The judgement: one per mille each side, on either rail -----------------------
+# Judge a synthetic wave (levels in V) against an output rail of VRAIL volts.
+proc judge_rail {pts vrail {nc 20}} {
+    lassign [probe_texts $pts 1e-9 $nc] log dat
+    return [dict get [uxel::toggle::judge $log $dat $vrail 1e-9 $nc] outcome]
+}
+proc with_cycle_rail {c lo hi vrail} {
+    set l [levels 21 0.0 $vrail]
+    lset l [expr {$c - 1}] [list $lo $hi]
+    return $l
+}
+test edge-1 {MAX at 90.1 % of VDDH in cycle 12: reached} {
+    judge_rail [wave [with_cycle_rail 12 0.0 [expr {0.901 * 3.3}] 3.3]] 3.3
+} reached
+test edge-2 {MAX at 89.9 % of VDDH in cycle 12: not reached} {
+    judge_rail [wave [with_cycle_rail 12 0.0 [expr {0.899 * 3.3}] 3.3]] 3.3
+} not_reached
+test edge-3 {MIN at 9.9 % of VDDH in cycle 12: reached} {
+    judge_rail [wave [with_cycle_rail 12 [expr {0.099 * 3.3}] 3.3 3.3]] 3.3
+} reached
+test edge-4 {MIN at 10.1 % of VDDH in cycle 12: not reached} {
+    judge_rail [wave [with_cycle_rail 12 [expr {0.101 * 3.3}] 3.3 3.3]] 3.3
+} not_reached
+test edge-5 {a down-shifter's OUT on VDD (1.2 V): MAX at 90.1 % reached, at 89.9 % not} {
+    list [judge_rail [wave [with_cycle_rail 12 0.0 [expr {0.901 * 1.2}] 1.2]] 1.2] \
+        [judge_rail [wave [with_cycle_rail 12 0.0 [expr {0.899 * 1.2}] 1.2]] 1.2]
+} {reached not_reached}
+test edge-6 {a down-shifter's OUT on VDD: MIN at 9.9 % reached, at 10.1 % not} {
+    list [judge_rail [wave [with_cycle_rail 12 [expr {0.099 * 1.2}] 1.2 1.2]] 1.2] \
+        [judge_rail [wave [with_cycle_rail 12 [expr {0.101 * 1.2}] 1.2 1.2]] 1.2]
+} {reached not_reached}
+test edge-7 {a full 1.2 V swing judged against a 3.3 V rail is not reached} {
+    judge_rail [wave [levels 21 0.0 1.2]] 3.3
+} not_reached
+
+# ---- The second simulation's raw file -------------------------------------------
+# The ASCII raw file ngspice writes for time and v(out), the wave sampled as
+# wrdata above (every STEP periods and every vertex). PERIOD in s.
+proc rawtext {pts period {step 0.005}} {
+    set pairs {}
+    foreach line [split [string trim [wrdata $pts $period $step] \n] \n] {
+        lappend pairs [regexp -all -inline {\S+} $line]
+    }
+    set text "Title: * uxel toggle probe: a synthetic wave\nDate: Sat Dec 19 22:57:32  2026\n"
+    append text "Command: ngspice-45, Build Thu Jan  1 00:00:01 UTC 1970\nPlotname: Transient Analysis\nFlags: real\n"
+    append text "No. Variables: 2\nNo. Points: [llength $pairs]\nVariables:\n\t0\ttime\ttime\n\t1\tv(out)\tvoltage\nValues:\n"
+    set i 0
+    foreach p $pairs {
+        append text " $i\t[format %.15e [lindex $p 0]]\n\t[format %.15e [lindex $p 1]]\n\n"
+        incr i
+    }
+    return $text
+}
+set raw_log "Circuit: * uxel toggle probe\n\nNo. of Data Rows : 4200\nASCII raw file \"check.raw\"\nngspice-45 done\n"
+proc judge_raw_wave {pts {vrail 3.3} {nc 20}} {
+    return [uxel::toggle::judge_raw $::raw_log [rawtext $pts 1e-9] $vrail 1e-9 $nc]
+}
+set raw_full [rawtext [wave [levels 21 0.0 3.3]] 1e-9]
+proc raw_edit {from to} {
+    global raw_full
+    set i [string first $from $raw_full]
+    if {$i < 0} { error "raw_edit: no '$from'" }
+    return [string replace $raw_full $i [expr {$i + [string length $from] - 1}] $to]
+}
+test raw-1 {a raw file reads to the same points as the wrdata text of the wave} -body {
+    set pts [wave [levels 6 0.0 3.3]]
+    lassign [uxel::toggle::parse_raw [rawtext $pts 1e-9]] t v
+    lassign [uxel::toggle::parse_wave [wrdata $pts 1e-9]] t2 v2
+    list [llength $t] [expr {$t eq $t2}] [expr {[lmap x $v {format %.6f $x}] eq [lmap x $v2 {format %.6f $x}]}]
+} -result {1201 1 1}
+test raw-2 {a full swing in every cycle, judged from the raw file: reached} {
+    dict get [judge_raw_wave [wave [levels 21 0.0 3.3]]] outcome
+} reached
+test raw-3 {MAX at 89.9 % and 90.1 % in cycle 12, from the raw file} {
+    list [dict get [judge_raw_wave [wave [with_cycle 12 0.0 [expr {0.899 * 3.3}]]]] outcome] \
+        [dict get [judge_raw_wave [wave [with_cycle 12 0.0 [expr {0.901 * 3.3}]]]] outcome]
+} {not_reached reached}
+test raw-4 {every second pulse dropped, from the raw file: not reached on the crossings} -body {
+    set l {}
+    for {set k 1} {$k <= 21} {incr k} { lappend l [expr {$k % 2 ? {3.3 3.3} : {0.0 3.3}}] }
+    set j [judge_raw_wave [wave $l 0.3]]
+    list [dict get $j outcome] [regexp {cycle \d+: [01] rise\(s\) and [01] fall\(s\)} [dict get $j reason]]
+} -result {not_reached 1}
+test raw-5 {a point count one over the points written fails} {
+    set n [regexp -inline {No\. Points: (\d+)} $raw_full]
+    fails {uxel::toggle::parse_raw [raw_edit [lindex $n 0] "No. Points: [expr {[lindex $n 1] + 1}]"]} "*cut or garbled*"
+} ok
+test raw-6 {a point count one under fails on the text after it} {
+    set n [regexp -inline {No\. Points: (\d+)} $raw_full]
+    fails {uxel::toggle::parse_raw [raw_edit [lindex $n 0] "No. Points: [expr {[lindex $n 1] - 1}]"]} "*text after point*"
+} ok
+test raw-7 {a garbled value fails} {
+    fails {uxel::toggle::parse_raw [raw_edit "\n\t3.300000000000000e+00\n" "\n\t3.3000000000000O0e+00\n"]} "*v(out): '3.3000000000000O0e+00' is not a number*"
+} ok
+test raw-8 {another variable than v(out) fails} {
+    fails {uxel::toggle::parse_raw [raw_edit "\t1\tv(out)\tvoltage" "\t1\tv(in)\tvoltage"]} "*variable*want '1 v(out)'*"
+} ok
+test raw-9 {an unknown header line fails} {
+    fails {uxel::toggle::parse_raw [raw_edit "Flags: real\n" "Flags: real\nBinary:\n"]} "*'Binary:' is no header line*"
+} ok
+test raw-10 {complex values fail} {
+    fails {uxel::toggle::parse_raw [raw_edit "Flags: real" "Flags: complex"]} "*flags 'complex', not real*"
+} ok
+test raw-11 {a point index out of order fails} {
+    fails {uxel::toggle::parse_raw [raw_edit "\n 2\t" "\n 3\t"]} "*point 2*index '3'*"
+} ok
+test raw-12 {an empty file fails} {
+    fails {uxel::toggle::parse_raw ""} "*header 'Plotname' missing*"
+} ok
+test raw-13 {a measure line in the second simulation's output fails} {
+    fails {uxel::toggle::judge_raw "max_c04 = 3.3\n$raw_log" $raw_full 3.3 1e-9 20} "*'max_c04' was not asked for*"
+} ok
+test raw-14 {a raw file that ends before the last cycle fails} {
+    set i [string first "\n 2000\t" $raw_full]
+    fails {uxel::toggle::judge_raw $raw_log [string range $raw_full 0 $i] 3.3 1e-9 20} "*cut or garbled*"
+} ok
+
+# ---- The cross-check, with fake probes -------------------------------------------
+test xcheck-1 {a rate the probes agree with: 0.98x reached, 1.02x not} -body {
+    set x [uxel::toggle::crosscheck {fake 1.0e9} 1.0e9]
+    list [dict get $x agree] [lindex [dict get $x under] 1] [lindex [dict get $x over] 1] [format %.4g [lindex [dict get $x over] 0]]
+} -result {1 reached not_reached 1.02e+09}
+test xcheck-2 {a search that stopped at half the rate: 1.02x is reached, they disagree} -body {
+    set x [uxel::toggle::crosscheck {fake 1.0e9} 0.5e9]
+    list [dict get $x agree] [string match "*1.02x*is reached, the search says not_reached*" [dict get $x reason]]
+} -result {0 1}
+test xcheck-3 {a search that overshot: 0.98x is not reached, they disagree} -body {
+    set x [uxel::toggle::crosscheck {fake 1.0e9} 1.1e9]
+    list [dict get $x agree] [string match "*0.98x*is not_reached, the search says reached*" [dict get $x reason]]
+} -result {0 1}
+test xcheck-4 {the limit 1 % over the rate found: agree; 3 % over: 1.02x reached, disagree} {
+    list [dict get [uxel::toggle::crosscheck {fake 1.01e9} 1.0e9] agree] [dict get [uxel::toggle::crosscheck {fake 1.03e9} 1.0e9] agree]
+} {1 0}
+test xcheck-5 {an error in the second simulation is a disagreement} -body {
+    set ::fake_rates {}
+    set x [uxel::toggle::crosscheck {fake_err 1} 1.0e9]
+    list [dict get $x agree] [string match "*second simulation at*ngspice exited*" [dict get $x reason]]
+} -result {0 1}
+
 # ---- The deck -------------------------------------------------------------------
 # The deck only names the netlist; these cases need no file there.
 set netlist_path [file join $root build extracted uxel_lsup_x1.spice]
 test deck-1 {per-cycle MAX and MIN for cycles 4 to 20, never WHEN} -body {
-    set d [uxel::toggle::deck uxel_lsup_x1 typical $netlist_path 1e9 p.dat]
+    set d [uxel::toggle::deck uxel_lsup_x1 $typ $netlist_path 1e9 p.dat]
     list [regexp -all {\.meas tran max_c\d\d MAX v\(out\)} $d] [regexp -all {\.meas tran min_c\d\d MIN v\(out\)} $d] \
         [regexp -nocase {WHEN} $d] [regexp {max_c04 MAX v\(out\) FROM=3\.0+e-09 TO=4\.0+e-09} $d] \
-        [regexp {\.tran 5\.0+e-12 2\.10+e-08} $d]
-} -result {17 17 0 1 1}
+        [regexp {\.tran 5\.0+e-12 2\.10+e-08\n} $d] [regexp {wrdata p\.dat v\(out\)} $d]
+} -result {17 17 0 1 1 1}
 test deck-2 {a half period just longer than the input ramp (2.99 GHz) is a deck} {
-    string match "*PULSE*" [uxel::toggle::deck uxel_lsup_x1 typical $netlist_path 2.99e9 p.dat]
+    string match "*PULSE*" [uxel::toggle::deck uxel_lsup_x1 $typ $netlist_path 2.99e9 p.dat]
 } 1
 test deck-3 {a half period just shorter than the input ramp (3.01 GHz) fails} {
-    fails {uxel::toggle::deck uxel_lsup_x1 typical $netlist_path 3.01e9 p.dat} "*is not longer than the input ramp*"
+    fails {uxel::toggle::deck uxel_lsup_x1 $typ $netlist_path 3.01e9 p.dat} "*is not longer than the input ramp*"
 } ok
-test deck-4 {no toggle deck for a cell that is no up-shifter} {
-    fails {uxel::toggle::deck sg13g2_and2_1 typical $netlist_path 1e9 p.dat} "*no up-shifter*"
+test deck-4 {no toggle deck for a cell that is no level shifter} {
+    fails {uxel::toggle::deck sg13g2_and2_1 $typ $netlist_path 1e9 p.dat} "*no level shifter*"
 } ok
 test deck-5 {the slow corner's models, temperature and rails} -body {
-    set d [uxel::toggle::deck sg13g2_LevelUp slow $netlist_path 1e9 p.dat]
-    list [regexp {\.lib cornerMOShv\.lib mos_ss} $d] [regexp {\.temp 125} $d] [regexp {VDDH vddh 0 3\.00} $d] \
+    set d [uxel::toggle::deck sg13g2_LevelUp $slow $netlist_path 1e9 p.dat]
+    list [regexp {cornerMOShv\.lib mos_ss} $d] [regexp {\.temp 125} $d] [regexp {VDDH vddh 0 3\.0} $d] \
         [regexp {X1 vdd vddh vss in out sg13g2_LevelUp} $d] [regexp {set num_threads=1} $d]
 } -result {1 1 1 1 1}
+test deck-6 {the down-shifter: IN from 0 V to VDDH, no VDDH port} -body {
+    set d [uxel::toggle::deck uxel_lsdn_x1 $typ $netlist_path 1e9 p.dat]
+    list [regexp {VIN in 0 PULSE\(0 3\.3 0 } $d] [regexp {\nX1 in out vdd vss uxel_lsdn_x1\n} $d] [regexp {CL out 0 1\.0+e-14} $d]
+} -result {1 1 1}
+test deck-7 {the second simulation's deck: ten times the steps, a maximum step, an ASCII raw file, no .meas} -body {
+    set d [uxel::toggle::deck uxel_lsup_x1 $typ $netlist_path 1e9 c.raw raw 2000]
+    list [regexp {\.tran 5\.0+e-13 2\.10+e-08 0 5\.0+e-13\n} $d] [regexp {set filetype=ascii\nwrite c\.raw v\(out\)} $d] [regexp {\.meas} $d]
+} -result {1 1 0}
+test deck-8 {a deck kind not known fails} {
+    fails {uxel::toggle::deck uxel_lsup_x1 $typ $netlist_path 1e9 c.raw binary} "*deck kind 'binary'*"
+} ok
 
 # ---- The hand estimate ----------------------------------------------------------
 test estimate-1 {the formula on round numbers} {
@@ -567,19 +719,67 @@ test estimate-5 {a missing figure fails} {
     fails {uxel::toggle::estimate {delay_rise 0.4e-9 slew_rise 0.15e-9 delay_fall 0.4e-9}} "*slew_fall*"
 } ok
 
-# ---- Real ngspice: the extracted uxel_lsup_x1 at typical ------------------------
-# The netlist is the build's, build/extracted/uxel_lsup_x1.spice, as
-# 'signoff extract signoff/uxel.toml uxel_lsup_x1' writes it from the layout in
-# build/gds (make cells; make check builds it before the tests). When the file is
-# missing, the first test that needs it runs that command from the repository's
-# root. If the command fails or writes no file, every test that needs the netlist
-# fails with the command's output; none passes or drops out.
-proc extracted_netlist {} {
+# ---- Listed misses ----------------------------------------------------------------
+# A listed-miss file of one line, ngspice-2 at FIGURE with TOLERANCE.
+proc listed_file {figure tol} {
+    set path [file join $::root build tests runs toggle listed [format "l%s_%s.txt" $figure $tol]]
+    uxel::bench::write_file $path "# name  figure  tolerance  reason\nngspice-2  $figure  $tol  the hand estimate\n"
+    return $path
+}
+test listed-1 {ratio 3.0 where 1.72 is listed fails} {
+    string match "ngspice-2 leaves its listed figure 1.72 +- 10 %: now 3*" \
+        [uxel::listed::verdict [listed_file 1.72 0.10] ngspice-2 0 3.0 "ratio 3.0"]
+} 1
+test listed-2 {ratio 0.3 where 1.72 is listed fails} {
+    string match "ngspice-2 leaves its listed figure*now 0.3*" [uxel::listed::verdict [listed_file 1.72 0.10] ngspice-2 0 0.3 "ratio 0.3"]
+} 1
+test listed-3 {ratio 1.75 where 1.72 is listed: a listed miss, no failure} {
+    uxel::listed::verdict [listed_file 1.72 0.10] ngspice-2 0 1.75 "ratio 1.75"
+} ok
+test listed-4 {just inside and just outside 10 % of 1.72 (1.891, 1.893)} {
+    list [uxel::listed::verdict [listed_file 1.72 0.10] ngspice-2 0 1.891 x] \
+        [string match "*leaves*" [uxel::listed::verdict [listed_file 1.72 0.10] ngspice-2 0 1.893 x]]
+} {ok 1}
+test listed-5 {a listed test back in its band fails until its line is taken off} {
+    string match "*is a listed miss but passes*take it off*" [uxel::listed::verdict [listed_file 1.72 0.10] ngspice-2 1 1.2 "ratio 1.2"]
+} 1
+test listed-6 {a test not listed: in band ok, out of band fails} {
+    list [uxel::listed::verdict [listed_file 1.72 0.10] other 1 1.0 x] [uxel::listed::verdict [listed_file 1.72 0.10] other 0 3.0 x]
+} {ok {out of band: x}}
+test listed-7 {a line without its tolerance fails} -body {
+    set path [file join $root build tests runs toggle listed bad1.txt]
+    uxel::bench::write_file $path "ngspice-2  1.72  the hand estimate\n"
+    fails {uxel::listed::read $path} "*tolerance 'the' is not a number*"
+} -result ok
+test listed-8 {a tolerance of 1 or more fails} -body {
+    set path [file join $root build tests runs toggle listed bad2.txt]
+    uxel::bench::write_file $path "ngspice-2  1.72  1.5  the hand estimate\n"
+    fails {uxel::listed::read $path} "*tolerance 1.5 is not a fraction*"
+} -result ok
+test listed-9 {a name listed twice fails} -body {
+    set path [file join $root build tests runs toggle listed bad3.txt]
+    uxel::bench::write_file $path "ngspice-2  1.72  0.1  a\nngspice-2  1.8  0.1  b\n"
+    fails {uxel::listed::read $path} "*ngspice-2 listed twice*"
+} -result ok
+test listed-10 {a missing list fails} {
+    fails {uxel::listed::verdict [file join $cases no_such_list.txt] ngspice-2 1 1.0 x} "*no_such_list.txt missing*"
+} ok
+test listed-11 {the committed list reads} {
+    dict keys [uxel::listed::read [file join $cases toggle_listed_misses.txt]]
+} ngspice-2
+
+# ---- Real ngspice: the extracted cells ------------------------------------------
+# Netlists are the build's, build/extracted/CELL.spice, as 'make extract' writes
+# them (make test and make check build them first). When one is missing, the
+# first test that needs it runs 'signoff extract signoff/uxel.toml CELL' from the
+# repository's root; if that writes no file, every test that needs it fails with
+# the command's output.
+proc extracted_netlist {{cell uxel_lsup_x1}} {
     global root extract_error
-    set path [file join $root build extracted uxel_lsup_x1.spice]
-    if {[info exists extract_error]} { error $extract_error }
+    set path [file join $root build extracted $cell.spice]
+    if {[info exists extract_error($cell)]} { error $extract_error($cell) }
     if {[file isfile $path]} { return $path }
-    set cmd [list signoff extract signoff/uxel.toml uxel_lsup_x1]
+    set cmd [list signoff extract signoff/uxel.toml $cell]
     set here [pwd]
     cd $root
     try {
@@ -588,56 +788,126 @@ proc extracted_netlist {} {
         cd $here
     }
     if {$rc || ![file isfile $path]} {
-        set extract_error "$path missing, and '[join $cmd]' (run in $root) did not write it: [string trim $out]"
-        error $extract_error
+        set extract_error($cell) "$path missing, and '[join $cmd]' (run in $root) did not write it: [string trim $out]"
+        error $extract_error($cell)
     }
     return $path
 }
 
-# Run folders under build/tests/runs (kept for a look after a failure).
+# Run folders under build/tests/runs (kept for a look after a failure)
 set rundir [file join $root build tests runs toggle]
-file delete -force $rundir
+file delete -force [file join $rundir probe] [file join $rundir search] [file join $rundir compare] \
+    [file join $rundir xreal] [file join $rundir main]
+
 test ngspice-1 {one real probe of the extracted uxel_lsup_x1 at typical, 1 GHz: reached} -body {
-    set r [uxel::toggle::probe uxel_lsup_x1 typical [file join $rundir probe] [extracted_netlist] 1e9]
+    set r [uxel::toggle::probe uxel_lsup_x1 $typ [file join $rundir probe] [extracted_netlist] wrdata 1e9]
     list [lindex $r 0] [expr {[dict get [lindex $r 1] worst_max] > 3.2}] [expr {[dict get [lindex $r 1] worst_min] < 0.1}] \
         [expr {[dict get [lindex $r 1] crossings] >= 34}]
 } -result {reached 1 1 1}
 
-# Listed misses: tests that stay in and run, print as a miss and do not fail, with
-# the reason in tests/cases/toggle_listed_misses.txt. A listed test that passes
-# fails, so the list is kept true.
-proc listed_miss {name} {
-    foreach line [split [tcase toggle_listed_misses.txt] \n] {
-        if {[regexp {^(\S+)\s+(.*)$} $line -> n why] && $n eq $name} { return $why }
+# The bench's search of uxel_lsup_x1 at typical, once, kept for the tests below
+proc lsup_search {} {
+    global lsup_search_result rundir typ
+    if {![info exists lsup_search_result]} {
+        set probe [list uxel::toggle::probe uxel_lsup_x1 $typ [file join $rundir search] [extracted_netlist] wrdata]
+        set lsup_search_result [uxel::toggle::search $probe $uxel::toggle::lo_default $uxel::toggle::hi_default $uxel::toggle::nbisect_default]
     }
-    return ""
-}
-proc band_verdict {name inband detail} {
-    set why [listed_miss $name]
-    if {$inband && $why eq ""} { return ok }
-    if {$inband} { return "$name is a listed miss but passes ($detail): take it off tests/cases/toggle_listed_misses.txt" }
-    if {$why eq ""} { return "out of band: $detail" }
-    puts "LISTED MISS $name: $detail ($why)"
-    return ok
+    return $lsup_search_result
 }
 
 # The measured toggle rate against the hand estimate from the measured delay and
 # slew (uxel::toggle::estimate): it must lie within 0.6x to 1.6x, a band that a
 # factor of 2 either way leaves.
 test ngspice-2 {the toggle rate of uxel_lsup_x1 at typical lies within 0.6x to 1.6x of the hand estimate} -body {
-    set nl [extracted_netlist]
-    uxel::bench::set_netlist uxel_lsup_x1 $nl
-    uxel::bench::set_netlist uxel_isoand_x1 [file join $cases bench_isoand_standin.spice]
-    set cmp [uxel::compare::run typical [file join $rundir compare]]
-    set fig [dict get $cmp cells uxel_lsup_x1 figures]
-    set est [uxel::toggle::estimate $fig]
-    set s [uxel::toggle::search [list uxel::toggle::probe uxel_lsup_x1 typical [file join $rundir search] $nl] 50e6 2.5e9 8]
+    uxel::bench::set_netlist uxel_lsup_x1 [extracted_netlist]
+    uxel::bench::set_netlist uxel_isoand_x1 [extracted_netlist uxel_isoand_x1]
+    set cmp [uxel::compare::run $typ [file join $rundir compare]]
+    set est [uxel::toggle::estimate [dict get $cmp cells uxel_lsup_x1 figures]]
+    set s [lsup_search]
     set ratio [expr {[dict get $s rate] / $est}]
-    band_verdict ngspice-2 [expr {$ratio >= 0.6 && $ratio <= 1.6}] \
+    uxel::listed::verdict [file join $cases toggle_listed_misses.txt] ngspice-2 [expr {$ratio >= 0.6 && $ratio <= 1.6}] $ratio \
         [format "measured %.0f MHz (resolution %.1f MHz), estimate %.0f MHz, ratio %.2f" \
             [expr {[dict get $s rate] / 1e6}] [expr {[dict get $s resolution] / 1e6}] [expr {$est / 1e6}] $ratio]
 } -cleanup {
-    set uxel::bench::netlist_override [dict create]
+    uxel::bench::clear_netlists
 } -result ok
+
+# The second simulation on the real cell: at the search's rate it agrees; at a
+# rate 10 % under it (a search stopping short) its 1.02x point is reached.
+test xreal-1 {the second simulation agrees with the search on uxel_lsup_x1 at typical} -body {
+    set s [lsup_search]
+    set x [uxel::toggle::crosscheck [list uxel::toggle::probe uxel_lsup_x1 $typ [file join $rundir xreal] [extracted_netlist] raw] [dict get $s rate]]
+    list [dict get $x agree] [dict get $x reason]
+} -result {1 {}}
+test xreal-2 {a rate 10 % under the search's is caught by the second simulation} -body {
+    set s [lsup_search]
+    set x [uxel::toggle::crosscheck [list uxel::toggle::probe uxel_lsup_x1 $typ [file join $rundir xreal] [extracted_netlist] raw] \
+        [expr {0.9 * [dict get $s rate]}]]
+    list [dict get $x agree] [string match "*1.02x*is reached*" [dict get $x reason]]
+} -result {0 1}
+
+# ---- The bench's command line, real runs -------------------------------------------
+# Runs benches/toggle.tcl as make bench and signoff do; returns {status output}.
+proc toggle_cmd {args} {
+    global root
+    set rc [catch {exec env PDK_ROOT=[uxel::bench::pdk_root] tclsh [file join $root benches toggle.tcl] {*}$args 2>@1} out opts]
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error $out }
+        return [list [lindex $code 2] $out]
+    }
+    return [list 0 $out]
+}
+test main-1 {a missing netlist ends the bench with status 1, naming it, and no figure} -body {
+    lassign [toggle_cmd uxel_lsup_x1 -corner $typ -dir [file join $rundir main m1] -netlist [file join $cases no_such_netlist.spice]] rc out
+    list $rc [string match "*ERROR: *no_such_netlist.spice missing*" $out] [regexp {rate_mhz\s*=} $out]
+} -result {1 1 0}
+test main-2 {an ngspice error ends the bench with status 1, quoting ngspice} -body {
+    set bad [file join $rundir main garbled.spice]
+    uxel::bench::write_file $bad [string map {sg13_hv_nmos sg13_hv_nmosx} [uxel::bench::read_file [extracted_netlist uxel_lsdn_x1]]]
+    lassign [toggle_cmd uxel_lsdn_x1 -corner $typ -dir [file join $rundir main m2] -netlist $bad] rc out
+    list $rc [string match "*ERROR: search failed: probe at the low end*ngspice*" $out] [regexp {rate_mhz\s*=} $out]
+} -result {1 1 0}
+test main-3 {the range's high end reached (1 GHz, uxel_lsdn_x1 at typical): status 1, no end as the figure} -body {
+    lassign [toggle_cmd uxel_lsdn_x1 -corner $typ -dir [file join $rundir main m3] -range 50e6 1e9 -probes 1] rc out
+    list $rc [string match "*the range misses: the high end 1e+09 Hz is reached*" $out] [regexp {rate_mhz\s*=} $out]
+} -result {1 1 0}
+test main-4 {the range's low end not reached (2 GHz, uxel_lsdn_x1 at typical): status 1, no figure} -body {
+    lassign [toggle_cmd uxel_lsdn_x1 -corner $typ -dir [file join $rundir main m4] -range 2e9 2.9e9 -probes 1] rc out
+    list $rc [string match "*the range misses: the low end 2e+09 Hz is not reached*" $out] [regexp {rate_mhz\s*=} $out]
+} -result {1 1 0}
+test main-5 {without -corner and outside signoff: status 1, naming the variable} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+    try {
+        lassign [toggle_cmd uxel_lsdn_x1] rc out
+    } finally {
+        array set ::env $saved
+    }
+    list $rc [string match "*SIGNOFF_CORNER is not set*" $out]
+} -result {1 1}
+test main-6 {a bad option: status 2} -body {
+    lindex [toggle_cmd uxel_lsdn_x1 -corners $typ] 0
+} -result 2
+test main-7 {under signoff: uxel_lsdn_x1 at typical prints its figure, between 900 MHz and 2.9 GHz} -body {
+    set dir [file join $rundir main m7]
+    file mkdir $dir
+    set header [file join $dir header.spice]
+    uxel::bench::write_file $header "[uxel::bench::header $typ]\n"
+    set c [uxel::bench::corner $typ]
+    set saved [array get ::env SIGNOFF_*]
+    array set ::env [list SIGNOFF_CORNER $typ SIGNOFF_PROCESS [dict get $c process] SIGNOFF_VDD [dict get $c vdd] \
+        SIGNOFF_VDDH [dict get $c vddh] SIGNOFF_TEMP 25 SIGNOFF_HEADER $header SIGNOFF_DIR $dir \
+        SIGNOFF_NETLIST [extracted_netlist uxel_lsdn_x1]]
+    try {
+        lassign [toggle_cmd uxel_lsdn_x1] rc out
+    } finally {
+        foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+        array set ::env $saved
+    }
+    set n [regexp -all -line {^rate_mhz = ([0-9.]+)$} $out -> mhz]
+    list $rc $n [expr {$mhz > 900 && $mhz < 2900}] [regexp "\\.include [string map {. \\.} $header]" \
+        [uxel::bench::read_file [lindex [glob [file join $dir toggle_uxel_lsdn_x1 f*.cir]] 0]]]
+} -result {0 1 1 1}
 
 cleanupTests

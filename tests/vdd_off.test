@@ -1,0 +1,374 @@
+# ============================================================================
+# vdd_off.test: core-supply-off bench, control and hand value
+# ============================================================================
+package require tcltest 2
+namespace import -force ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+set cases [file join $root tests cases]
+source [file join $root benches vdd_off.tcl]
+
+set typ typ_1p20V_3p30V_25C
+set slow slow_1p08V_3p00V_125C
+
+proc fails {script pattern} {
+    if {![catch {uplevel 1 $script} e]} { return "no error" }
+    if {![string match $pattern $e]} { return "wrong error: $e" }
+    return ok
+}
+
+# Netlists are the build's, build/extracted/CELL.spice, as 'make extract' writes
+# them (make test and make check build them first). When one is missing, the
+# first test that needs it runs 'signoff extract signoff/uxel.toml CELL' from the
+# repository's root; if that writes no file, every test that needs it fails with
+# the command's output.
+proc extracted_netlist {{cell uxel_lsup_x1}} {
+    global root extract_error
+    set path [file join $root build extracted $cell.spice]
+    if {[info exists extract_error($cell)]} { error $extract_error($cell) }
+    if {[file isfile $path]} { return $path }
+    set cmd [list signoff extract signoff/uxel.toml $cell]
+    set here [pwd]
+    cd $root
+    try {
+        set rc [catch {exec env PDK_ROOT=[uxel::bench::pdk_root] PDK=ihp-sg13g2 {*}$cmd < /dev/null 2>@1} out]
+    } finally {
+        cd $here
+    }
+    if {$rc || ![file isfile $path]} {
+        set extract_error($cell) "$path missing, and '[join $cmd]' (run in $root) did not write it: [string trim $out]"
+        error $extract_error($cell)
+    }
+    return $path
+}
+set rundir [file join $root build tests runs vdd_off]
+file delete -force $rundir
+
+# ---- Figures of one ramp -----------------------------------------------------------
+# Measures of one ramp: the cell's and the control's current and OUT over the last
+# window, all at one value each, with changes from ARGS
+proc ramp_measures {iu vu ik args} {
+    set m [dict create iu_max $iu iu_min $iu vu_max $vu vu_min $vu ik_max $ik ik_min $ik vk_max 0.0 vk_min 0.0 \
+        iu_end $iu vu_end $vu n_a 3.3 n_b 0.0 n_x2 0.0 n_y1 0.0]
+    foreach {k v} $args { dict set m $k $v }
+    return $m
+}
+test fig-1 {the VDDH current is a magnitude: the greater of MAX and MIN over the window} {
+    list [dict get [uxel::vdd_off::figures [ramp_measures -1e-12 0.0 0.0 iu_min -2e-12] 3.3] ivddh] \
+        [dict get [uxel::vdd_off::figures [ramp_measures 1e-12 0.0 0.0 iu_max 3e-12] 3.3] ivddh]
+} {2e-12 3e-12}
+test fig-2 {OUT at 89.9 % of VDDH is 0.101 from the nearer rail, at 90.1 % 0.099} {
+    list [format %.4f [dict get [uxel::vdd_off::figures [ramp_measures 0 [expr {0.899 * 3.3}] 0] 3.3] rail_dist]] \
+        [format %.4f [dict get [uxel::vdd_off::figures [ramp_measures 0 [expr {0.901 * 3.3}] 0] 3.3] rail_dist]]
+} {0.1010 0.0990}
+test fig-3 {OUT at 10.1 % of VDDH is 0.101 from the nearer rail, at 9.9 % 0.099} {
+    list [format %.4f [dict get [uxel::vdd_off::figures [ramp_measures 0 [expr {0.101 * 3.0}] 0] 3.0] rail_dist]] \
+        [format %.4f [dict get [uxel::vdd_off::figures [ramp_measures 0 [expr {0.099 * 3.0}] 0] 3.0] rail_dist]]
+} {0.1010 0.0990}
+test fig-4 {OUT that moves over the window counts its worst point} {
+    format %.4f [dict get [uxel::vdd_off::figures [ramp_measures 0 0.0 0 vu_max [expr {0.2 * 3.3}]] 3.3] rail_dist]
+} 0.2000
+test fig-5 {OUT a little past a rail is that far from it} {
+    format %.4f [dict get [uxel::vdd_off::figures [ramp_measures 0 -0.033 0] 3.3] rail_dist]
+} 0.0100
+test fig-6 {OUT swinging from rail to rail over the window is a whole VDDH from a rail} {
+    format %.4f [dict get [uxel::vdd_off::figures [ramp_measures 0 0.0 0 vu_max 3.3] 3.3] rail_dist]
+} 1.0000
+
+# The worse of two ramps, both orders and a tie
+proc two_ramps {f1 f2} { return [list [list 1e-08 $f1] [list 1e-06 $f2]] }
+test worst-1 {the 10 ns ramp's current greater} {
+    uxel::vdd_off::worst [two_ramps {ivddh 3e-12 rail_dist 0.01} {ivddh 2e-12 rail_dist 0.02}] ivddh
+} {3e-12 1e-08}
+test worst-2 {the 1 us ramp's current greater} {
+    uxel::vdd_off::worst [two_ramps {ivddh 2e-12 rail_dist 0.01} {ivddh 3e-12 rail_dist 0.02}] ivddh
+} {3e-12 1e-06}
+test worst-3 {the rail distance of each ramp in both orders} {
+    list [uxel::vdd_off::worst [two_ramps {rail_dist 0.05} {rail_dist 0.02}] rail_dist] \
+        [uxel::vdd_off::worst [two_ramps {rail_dist 0.02} {rail_dist 0.05}] rail_dist]
+} {{0.05 1e-08} {0.05 1e-06}}
+test worst-4 {a tie goes to the first ramp} {
+    uxel::vdd_off::worst [two_ramps {ivddh 2e-12} {ivddh 2e-12}] ivddh
+} {2e-12 1e-08}
+
+# ---- The control ----------------------------------------------------------------------
+test control-1 {the kit's LevelUp at 0.99 nA in both ramps passes} {
+    uxel::vdd_off::check_control [two_ramps {control_ivddh 0.99e-9} {control_ivddh 0.99e-9}]
+} {}
+test control-2 {1.01 nA after the 10 ns ramp fails, naming the control and the ramp} {
+    fails {uxel::vdd_off::check_control [two_ramps {control_ivddh 1.01e-9} {control_ivddh 0.99e-9}]} \
+        "*not sound: control sg13g2_LevelUp draws 1.01 nA from VDDH after the 1e-08 s ramp*"
+} ok
+test control-3 {1.01 nA after the 1 us ramp fails} {
+    fails {uxel::vdd_off::check_control [two_ramps {control_ivddh 0.99e-9} {control_ivddh 1.01e-9}]} "*after the 1e-06 s ramp*"
+} ok
+test control-4 {a control reading that is no number fails} {
+    fails {uxel::vdd_off::check_control [two_ramps {control_ivddh nan} {control_ivddh 1e-12}]} "*control sg13g2_LevelUp: 'nan' is not a number after the 1e-08 s ramp*"
+} ok
+
+# ---- The hand value ---------------------------------------------------------------------
+set lsup_text [uxel::bench::read_file [extracted_netlist]]
+
+# The netlist with the first line matching the regular expression RE changed by SUB
+proc netlist_with {re sub} {
+    set text $::lsup_text
+    if {![regsub -line $re $text $sub text]} { error "netlist_with: no line matches '$re'" }
+    return $text
+}
+test dev-1 {the extracted uxel_lsup_x1: its ports, its MOS devices, the latch nodes among the inner ones} -body {
+    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs
+    set inner [uxel::vdd_off::inner_nodes $devs $ports]
+    list $ports [expr {[llength $devs] >= 11}] [expr {"a" in $inner && "b" in $inner}] \
+        [lsort -unique [lmap d $devs {regexp -inline {^sg13_(?:lv|hv)_(?:n|p)mos$} [dict get $d model]}]]
+} -result {{IN OUT VDD VDDH VSS} 1 1 {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}}
+test dev-2 {a resistor in the netlist fails: the hand value would leave out its current} {
+    fails {uxel::vdd_off::devices [netlist_with {^(Cw0 .*)$} "R0 IN VDD 1k\n\\1"] uxel_lsup_x1} \
+        "*element 'R0 IN VDD 1k' is not handled by the hand value*"
+} ok
+test dev-3 {a subcircuit call that is no sg13 MOS device fails} {
+    fails {uxel::vdd_off::devices [netlist_with {sg13_lv_pmos} sg13g2_inv_1] uxel_lsup_x1} "*is no sg13 MOS device*"
+} ok
+test dev-4 {another cell's name finds no subcircuit} {
+    fails {uxel::vdd_off::devices $lsup_text uxel_lsup_x2} "*subcircuit uxel_lsup_x2 not found whole*"
+} ok
+test dev-5 {a parameter that does not parse fails} {
+    fails {uxel::vdd_off::devices [netlist_with { l=} { l }] uxel_lsup_x1} "*parameter 'l' of X* does not parse*"
+} ok
+test dev-6 {a cut netlist fails} {
+    fails {uxel::vdd_off::devices [netlist_with {^\.ends.*$} ""] uxel_lsup_x1} "*not found whole*"
+} ok
+
+# A latch of four devices as the extraction writes them (a known answer for the
+# cut, not a cell): pull-downs MN1 (A) and MN2 (B), cross-coupled MP1 (A) and MP2 (B)
+set latch {
+    {name MN1 nodes {A G1 VSS VSS} model sg13_hv_nmos params {w=1.5u l=0.45u}}
+    {name MN2 nodes {B G2 VSS VSS} model sg13_hv_nmos params {w=2u l=0.45u}}
+    {name MP1 nodes {VDDH B A VDDH} model sg13_hv_pmos params {w=0.3u l=0.4u}}
+    {name MP2 nodes {VDDH A B VDDH} model sg13_hv_pmos params {w=0.15u l=0.4u}}
+}
+set state_a_high {a 3.3 b 0.0 g1 0.0 g2 0.0 vss 0.0 vddh 3.3}
+set state_a_low  {a 0.0 b 3.3 g1 0.0 g2 0.0 vss 0.0 vddh 3.3}
+test cut-1 {A high: A's pull-down, and both PMOS by a gate or drain on B} {
+    lmap d [uxel::vdd_off::cut_devices $latch $state_a_high 3.3] { list [dict get $d name] [dict get $d sides] }
+} {{MN1 {1 0 0 0}} {MP1 {1 0 1 1}} {MP2 {1 1 0 1}}}
+test cut-2 {A low: B's pull-down instead} {
+    lmap d [uxel::vdd_off::cut_devices $latch $state_a_low 3.3] { dict get $d name }
+} {MN2 MP1 MP2}
+test cut-3 {a node a hair over VDDH / 2 is high, a hair under low} {
+    list [lmap d [uxel::vdd_off::cut_devices $latch [dict replace $state_a_low a 1.651] 3.3] { dict get $d name }] \
+        [lmap d [uxel::vdd_off::cut_devices $latch [dict replace $state_a_low a 1.649] 3.3] { dict get $d name }]
+} {{MN1 MN2} {MN2 MP1 MP2}}
+test cut-4 {a node without its voltage fails} {
+    fails {uxel::vdd_off::cut_devices $latch [dict remove $state_a_high g2] 3.3} "*no voltage of node g2*"
+} ok
+test cut-5 {the real netlist: a device is in the cut exactly when it has terminals on both sides} -body {
+    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs
+    set v [dict create vddh 3.3 vdd 0.0 vss 0.0 in 0.0 out 0.0]
+    foreach n [uxel::vdd_off::inner_nodes $devs $ports] { dict set v $n 0.0 }
+    dict set v a 3.3
+    set cut [lmap d [uxel::vdd_off::cut_devices $devs $v 3.3] { dict get $d name }]
+    set bad {}
+    foreach d $devs {
+        set sides [lmap n [dict get $d nodes] { expr {[dict get $v [string tolower $n]] > 1.65} }]
+        if {((1 in $sides) && (0 in $sides)) != ([dict get $d name] in $cut)} { lappend bad [dict get $d name] }
+    }
+    list [expr {[llength $cut] > 0}] $bad
+} -result {1 {}}
+test cut-6 {node voltages from a run's figures: ports from the sources and OUT's measure} -body {
+    set f [dict create out_end 0.01 nodes {a 3.3 b 0.0 x2 0.0 y1 0.0}]
+    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs
+    set v [uxel::vdd_off::node_volts uxel_lsup_x1 $ports $f 3.3]
+    list [dict get $v out] [dict get $v vddh] [dict get $v vdd] [dict get $v in] [dict get $v a]
+} -result {0.01 3.3 0.0 0.0 3.3}
+
+# The printed currents of a hand deck: every source of the cut devices at VALUE
+proc hand_log {cut value {drop {}} {twice {}}} {
+    set L [list "Circuit: * hand" "No. of Data Rows : 1"]
+    set k 0
+    foreach d $cut {
+        incr k
+        foreach t {d g s b} {
+            if {"v$k$t" ne $drop} { lappend L "i(v$k$t) = $value" }
+            if {"v$k$t" eq $twice} { lappend L "i(v$k$t) = $value" }
+        }
+    }
+    lappend L "ngspice-45 done"
+    return [join $L \n]
+}
+set cut_high [uxel::vdd_off::cut_devices $latch $state_a_high 3.3]
+test hand-1 {the sum takes each device's current into its terminals on high nodes} -body {
+    # Every source reads -1 pA, so 1 pA flows into the device at each high terminal:
+    # MN1 one, MP1 three, MP2 three.
+    lassign [uxel::vdd_off::hand_sum [hand_log $cut_high -1e-12] $cut_high] total rows
+    list [format %.3g $total] $rows
+} -result {7e-12 {{MN1 sg13_hv_nmos 1.5u 0.45u 1e-12} {MP1 sg13_hv_pmos 0.3u 0.4u 3e-12} {MP2 sg13_hv_pmos 0.15u 0.4u 3e-12}}}
+test hand-2 {a current missing fails} {
+    fails {uxel::vdd_off::hand_sum [hand_log $cut_high -1e-12 v3g] $cut_high} "*current of v3g missing*"
+} ok
+test hand-3 {a current printed twice fails} {
+    fails {uxel::vdd_off::hand_sum [hand_log $cut_high -1e-12 {} v2d] $cut_high} "*v2d printed twice*"
+} ok
+test hand-4 {a garbled current fails} {
+    fails {uxel::vdd_off::hand_sum [hand_log $cut_high -1e-1x] $cut_high} "*'-1e-1x' is not a number*"
+} ok
+test hand-5 {an ngspice error in the hand run fails} {
+    fails {uxel::vdd_off::hand_sum "Error: no such model\n[hand_log $cut_high -1e-12]" $cut_high} "*Error: no such model*"
+} ok
+test hand-6 {the hand deck: each device on its own four sources, the run's models, one thread} -body {
+    set d [uxel::vdd_off::hand_deck $typ $cut_high $state_a_high]
+    list [regexp -all -line {^V\d+[dgsb] n\d+[dgsb] 0 } $d] [regexp -line {^XD1 n1d n1g n1s n1b sg13_hv_nmos w=1\.5u l=0\.45u$} $d] \
+        [regexp -line {^V1d n1d 0 3\.30+e\+00$} $d] [regexp {cornerMOShv\.lib mos_tt} $d] [regexp {set num_threads=1\nop\n} $d] \
+        [regexp -all {print i\(v\d+[dgsb]\)} $d]
+} -result {12 1 1 1 1 12}
+
+# Band 0.8 to 1.25: the run and the sum agree to a fraction of a per cent when the
+# cell has settled, and a factor of 2 either way lies outside
+test band-1 {1.24x and 0.81x pass} {
+    list [lindex [uxel::vdd_off::hand_verdict 1.24e-12 1e-12] 0] [lindex [uxel::vdd_off::hand_verdict 0.81e-12 1e-12] 0]
+} {ok ok}
+test band-2 {1.26x and 0.79x fail} {
+    list [lindex [uxel::vdd_off::hand_verdict 1.26e-12 1e-12] 0] [lindex [uxel::vdd_off::hand_verdict 0.79e-12 1e-12] 0]
+} {fail fail}
+test band-3 {a factor of 2 either way fails} {
+    list [uxel::vdd_off::hand_verdict 2e-12 1e-12] [uxel::vdd_off::hand_verdict 0.5e-12 1e-12]
+} {{fail 2.0} {fail 0.5}}
+test band-4 {a run current not above 0 fails} {
+    list [uxel::vdd_off::hand_verdict 1e-12 0.0] [uxel::vdd_off::hand_verdict 1e-12 -1e-12]
+} {{fail -} {fail -}}
+
+# ---- The deck ----------------------------------------------------------------------
+test deck-1 {the deck: gear, a 10 ns step cap for the whole run, the ramp, 1 ms hold, the control beside the cell} -body {
+    set d [uxel::vdd_off::deck uxel_lsup_x1 $typ /x/cell.spice /kit/io.spi 1e-6 {a b}]
+    list [regexp -line {^\.options method=gear abstol=1e-15$} $d] \
+        [regexp -line {^\.tran 1\.0+e-08 1\.0010+e-03 0 1\.0+e-08$} $d] \
+        [regexp -all -line {^VH[UK] vh[uk] 0 PWL\(0 0 1\.0+e-06 3\.3\)$} $d] \
+        [regexp -line {^XU in outu vdd vhu vss uxel_lsup_x1$} $d] [regexp -line {^XK vdd vhk vss in outk sg13g2_LevelUp$} $d] \
+        [regexp -all -line {^V(DD vdd|SS vss|IN in) 0 0$} $d] [regexp -line {^\.meas tran n_a FIND v\(xu\.a\) AT=1\.000990*e-03$} $d] \
+        [regexp -line {^\.meas tran iu_max MAX i\(VHU\) FROM=9\.910+e-04 TO=1\.0010+e-03$} $d] [regexp -nocase {WHEN} $d]
+} -result {1 1 2 1 1 3 1 1 0}
+test deck-2 {the slow corner: mos_ss and VDDH 3.0 V} -body {
+    set d [uxel::vdd_off::deck uxel_lsup_x1 $slow /x/cell.spice /kit/io.spi 1e-8 {}]
+    list [regexp {cornerMOShv\.lib mos_ss} $d] [regexp -all {PWL\(0 0 1\.0+e-08 3\.0\)} $d]
+} -result {1 2}
+test deck-3 {measure names: the window's extremes of both cells, the end state, each inner node} {
+    uxel::vdd_off::measure_names {a b}
+} {iu_max iu_min vu_max vu_min ik_max ik_min vk_max vk_min iu_end vu_end n_a n_b}
+
+# ---- A real run: the extracted uxel_lsup_x1 at typical --------------------------------
+# The whole bench (both ramps, 1 ms hold) on the build's netlist, once. Its
+# figures are the cell's, which these tests do not judge; they judge the bench.
+proc real_run {} {
+    global real_result rundir typ
+    if {![info exists real_result]} {
+        uxel::bench::set_netlist uxel_lsup_x1 [extracted_netlist]
+        try {
+            set real_result [uxel::vdd_off::run uxel_lsup_x1 $typ [file join $rundir real]]
+        } finally {
+            uxel::bench::clear_netlists
+        }
+    }
+    return $real_result
+}
+test real-1 {both ramps ran; the control draws below 1 nA; the hand value lies within its band} -body {
+    set r [real_run]
+    set out {}
+    foreach run [dict get $r runs] {
+        lassign $run ramp f
+        lappend out [format %g $ramp] [expr {[dict get $f control_ivddh] < 1e-9}] [dict get $f hand_verdict] [expr {[dict get $f ivddh] > 0}]
+    }
+    uxel::vdd_off::check_control [dict get $r runs]
+    set out
+} -result {1e-08 1 ok 1 1e-06 1 ok 1}
+test real-2 {the worst figures are those of a ramp} -body {
+    set r [real_run]
+    set ramps [lmap x [dict get $r runs] {lindex $x 0}]
+    list [expr {[lindex [dict get $r ivddh] 1] in $ramps}] [expr {[lindex [dict get $r rail_dist] 1] in $ramps}]
+} -result {1 1}
+test real-3 {the run's current doubled leaves the hand value's band} -body {
+    set f [lindex [dict get [real_run] runs] 0 1]
+    lindex [uxel::vdd_off::hand_verdict [dict get $f hand] [expr {2 * [dict get $f iend]}]] 0
+} -result fail
+
+# The real run's output, changed: the bench's parsing must refuse it
+proc real_log {} {
+    real_run
+    return [uxel::bench::read_file [file join $::rundir real ramp1e-08s.log]]
+}
+proc real_names {} {
+    lassign [uxel::vdd_off::devices $::lsup_text uxel_lsup_x1] ports devs
+    return [uxel::vdd_off::measure_names [uxel::vdd_off::inner_nodes $devs $ports]]
+}
+test garbled-1 {the real output parses, every measure once} -body {
+    expr {[dict size [uxel::bench::parse_measures [real_log] [real_names]]] == [llength [real_names]]}
+} -result 1
+test garbled-2 {a garbled current fails} -body {
+    set log [real_log]
+    if {![regsub -line {^(iu_max\s*=\s*)\S+} $log {\1-3.6e-O5} log]} { error "no iu_max line" }
+    fails {uxel::bench::parse_measures $log [real_names]} "*measure iu_max: '-3.6e-O5' is not a number*"
+} -result ok
+test garbled-3 {a missing node voltage fails} -body {
+    set log [real_log]
+    if {![regsub -line {^n_b\s*=.*$} $log {} log]} { error "no n_b line" }
+    fails {uxel::bench::parse_measures $log [real_names]} "*measure missing: n_b*"
+} -result ok
+test garbled-4 {a failed measure fails} -body {
+    fails {uxel::bench::check_log "[real_log]\n .meas tran iu_end find i(vhu) at=1.00099e-03 failed!\n"} "*failed!*"
+} -result ok
+
+# ---- The bench's command line --------------------------------------------------------
+# Runs SCRIPT (benches/vdd_off.tcl or a copy) as make bench and signoff do;
+# returns {status output}.
+proc vdd_off_cmd {script args} {
+    set rc [catch {exec env PDK_ROOT=[uxel::bench::pdk_root] tclsh $script {*}$args 2>@1} out opts]
+    if {$rc} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} { error $out }
+        return [list [lindex $code 2] $out]
+    }
+    return [list 0 $out]
+}
+set bench_script [file join $root benches vdd_off.tcl]
+test main-1 {a missing netlist: status 1, naming it, no figure} -body {
+    lassign [vdd_off_cmd $bench_script uxel_lsup_x1 -corner $typ -dir [file join $rundir m1] -netlist [file join $cases no_such.spice]] rc out
+    list $rc [string match "*ERROR: *no_such.spice missing*" $out] [regexp {ivddh_na\s*=|rail_dist_frac\s*=} $out]
+} -result {1 1 0}
+test main-2 {an ngspice error: status 1, quoting ngspice} -body {
+    set bad [file join $rundir m2 garbled.spice]
+    uxel::bench::write_file $bad [netlist_with {^(Cw0 \S+ \S+) \S+$} {\1 cnomodel}]
+    lassign [vdd_off_cmd $bench_script uxel_lsup_x1 -corner $typ -dir [file join $rundir m2] -netlist $bad] rc out
+    list $rc [string match "*ERROR: ngspice*" $out] [regexp {ivddh_na\s*=} $out]
+} -result {1 1 0}
+test main-3 {a cell that is no up-shifter: status 1} -body {
+    lassign [vdd_off_cmd $bench_script uxel_lsdn_x1 -corner $typ -dir [file join $rundir m3]] rc out
+    list $rc [string match "*uxel_lsdn_x1 is no up-shifter*" $out]
+} -result {1 1}
+test main-4 {outside signoff without -corner: status 1, naming the variable} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach k [array names ::env SIGNOFF_*] { unset ::env($k) }
+    try {
+        lassign [vdd_off_cmd $bench_script uxel_lsup_x1] rc out
+    } finally {
+        array set ::env $saved
+    }
+    list $rc [string match "*SIGNOFF_CORNER is not set*" $out]
+} -result {1 1}
+test main-5 {a bad option: status 2} {
+    lindex [vdd_off_cmd $bench_script uxel_lsup_x1 -corner] 0
+} 2
+
+# A copy of the benches with the fault patch applied (tests/faults), run on the
+# build's netlist
+test fault-1 {trap with a 1 us step cap: the kit's LevelUp draws over 1 nA and the bench fails, naming it} -body {
+    set copy [file join $rundir fault]
+    file delete -force $copy
+    file mkdir [file join $copy cells] [file join $copy signoff]
+    file copy [file join $root benches] [file join $copy benches]
+    file copy [file join $root cells registry.tcl] [file join $copy cells]
+    file copy [file join $root signoff uxel.limits.toml] [file join $copy signoff]
+    exec patch -d $copy -p1 -i [file join $root tests faults vdd_off_trap_long_step.patch]
+    lassign [vdd_off_cmd [file join $copy benches vdd_off.tcl] uxel_lsup_x1 -corner $typ -dir [file join $copy run] \
+        -netlist [extracted_netlist]] rc out
+    list $rc [string match "*method trap*" $out] [string match "*ERROR: the bench is not sound: control sg13g2_LevelUp draws*" $out] \
+        [regexp {ivddh_na\s*=} $out]
+} -result {1 1 1 0}
+
+cleanupTests
