@@ -1,68 +1,118 @@
-# benches
+# uxel benches
 
-Benches that set uxel cells beside the kit's cells, at the specification's two corners.
-Plain Tcl 8.6 drives ngspice in batch mode (`ngspice -b`), one thread a run.
+The benches simulate the extracted uxel cells with ngspice, beside the kit's own cells where the
+kit has a peer, at the corners of the locked specification. They are Tcl 8.6 scripts that run
+ngspice in batch mode, one thread and one folder a run.
 
-| file | what |
+## 1. Files
+
+The benches are made of these files:
+
+| file | contents |
 |---|---|
-| common.tcl | corners, cells and netlists, one ngspice run in its own folder, strict reading of its output |
+| common.tcl | corners, cells, deck header, ngspice runs, strict reading of ngspice's output |
 | compare.tcl | uxel_lsup_x1 beside sg13g2_LevelUp, uxel_isoand_x1 beside sg13g2_and2_1: delays, slews, VDDH energy per cycle |
-| toggle.tcl | toggle rate of an up-shifter (design review R9): probe, judgement, bisection, hand estimate |
-| report.tcl | build/bench/performance.md from the results |
+| toggle.tcl | toggle rate of a level shifter, with its second simulation and hand estimate |
+| vdd_off.tcl | core supply off: VDDH current and OUT's distance from a rail, with the kit's control and a hand value |
+| report.tcl | docs/performance.md from the results |
+| lsup_x1_before_supply_off.txt | figures of uxel_lsup_x1 before its supply-off keepers, read by the report |
 
-## Commands
+## 2. Running
 
-    make bench          # both corners into build/bench/CORNER/, then build/bench/performance.md
-    make performance    # make bench, then copies build/bench/performance.md to docs/performance.md
-    make bench-compare-typical            # one comparison run
-    make bench-toggle-slow-uxel_lsup_x1   # one toggle-rate search
-    make test           # includes tests/bench.test and tests/toggle.test
+Under signoff, the command benches of signoff/uxel.toml run once a corner and print the figures
+that the locked [[spec]] rows judge:
 
-`make bench` runs at most 3 ngspice processes at once (`-j3` in its sub-make).
-It fails if any run fails; the report is still written and lists the failures.
+| bench | command | figures |
+|---|---|---|
+| toggle_lsup_x1 | `tclsh benches/toggle.tcl uxel_lsup_x1` | rate_mhz |
+| toggle_lsdn_x1 | `tclsh benches/toggle.tcl uxel_lsdn_x1` | rate_mhz |
+| vdd_off_lsup_x1 | `tclsh benches/vdd_off.tcl uxel_lsup_x1` | ivddh_na, rail_dist_frac |
 
-## Corners
+`signoff sim signoff/uxel.toml BENCH --corner NAME` runs one of them, and `signoff run
+signoff/uxel.toml --only spec -j 2` all of them. Outside signoff the same scripts take `-corner
+NAME -dir DIR`, and `-netlist PATH` in place of the build's netlist.
 
-| key | name | models | VDD | VDDH | temperature |
-|---|---|---|---|---|---|
-| typical | typ_1p20V_3p30V_25C | mos_tt | 1.20 V | 3.30 V | 25 C |
-| slow | slow_1p08V_3p00V_125C | mos_ss | 1.08 V | 3.00 V | 125 C |
+`make bench` runs the comparison, the toggle rate of every shifter and of sg13g2_LevelUp, and
+the supply-off bench of every up-shifter at every corner, at most two at once, into
+build/bench/CORNER/, and writes build/bench/performance.md. `make performance` copies that
+report to docs/performance.md. One run is `make bench-compare-CORNER`,
+`make bench-toggle-CORNER-CELL` or `make bench-vddoff-CORNER-CELL`.
 
-## Netlists
+## 3. Corners, netlists and decks
 
-Our cells: `build/extracted/CELL.spice`, as `signoff extract signoff/uxel.toml CELL` writes it
-(after `make cells cdl`). The benches do not extract; they copy the file into the run
-folder once, at the start of a run. A missing file is an error row, and the run fails.
-Until `build/extracted/uxel_isoand_x1.spice` exists, `make bench` fails for that cell.
-Kit cells: included from the kit, never copied.
+The corners are read from the [[corner]] tables of signoff/uxel.limits.toml (name, process, vdd,
+temp, params.vddh); a key, value or line there that the reader does not know fails. The MOS
+model section follows the process (tt gives mos_tt, ss gives mos_ss). Every deck starts with
+the header of its corner, written by one procedure: under signoff it includes
+`$SIGNOFF_HEADER` after checking its MOS sections, temperature and supplies, and elsewhere it
+writes the same lines from the lock.
 
-## Comparison (compare.tcl)
+Our cells' ports and rails come from cells/registry.tcl; a pin named ISO is held low and EN
+high while the data input is measured. The netlists are the build's, build/extracted/CELL.spice
+(`make extract`), or `$SIGNOFF_NETLIST` under signoff. The kit's peers are defined in
+common.tcl and simulated from the kit's own files under `$PDK_ROOT`. Each input is a straight
+ramp to its own rail, 20-80 % in 0.100 ns, and each load is 10 fF a unit of drive.
 
-- One ngspice run a corner, all four cells, each with its own input source.
-- Input: a straight ramp, 0 V to the input's own rail, 20-80 % in 0.100 ns; period 10 ns.
-- Load: 10 fF on each output. ISO held low, B held high.
-- Delay: input at VDD/2 to output at half its own rail (VDDH/2 or VDD/2), cycle 2 of 4.
-- Slew: output 20-80 %.
-- VDDH energy per cycle: each up-shifter has its own VDDH source. The integral of its
-  current over cycles 2 to 4, times VDDH, divided by 3. Leakage stays in; its share over
-  one 10 ns cycle is listed beside it.
+## 4. Toggle rate
 
-## Toggle rate (toggle.tcl)
+The toggle rate is the highest rate of a 50 % square wave on the input at which OUT swings from
+<= 10 % to >= 90 % of its own rail in every cycle 4 to 20, with exactly one rise and one fall
+through 50 % in each input cycle. A MAX and a MIN `.meas` are read over each cycle, and the
+crossings are counted from the `wrdata` waveform. A probe is reached, not reached or an error,
+and an error ends the search as a failure.
 
-- Load: 10 fF. There is no Liberty yet, so 10 fF stands in for its mid load.
-- A probe: 21 periods of a square wave, time step period / 200.
-- Reached: in every cycle 4 to 20, MIN <= 10 % and MAX >= 90 % of VDDH (a MAX and a MIN
-  `.meas` over each cycle; never `.meas ... WHEN`), and exactly one rise and one fall
-  through 50 % (counted from the `wrdata` waveform).
-- Three outcomes a probe: reached, not_reached, error. An error ends the search as a failure.
-- Search: 50 MHz must be reached and 2.5 GHz must not, both tried first.
-  Then 12 bisection probes; resolution 0.60 MHz.
-- The search takes the probe as a command prefix; tests pass fake probes.
+The search tries 50 MHz, which must be reached, and 2.9 GHz, which must not, then bisects with
+12 probes (resolution 0.70 MHz). The input ramp fills the half period at 3 GHz, so no rate above
+that can be asked of any cell. A range end is never the figure: a range that misses on either
+side fails. The range holds both shifters with room, as this run of `signoff run
+signoff/uxel.toml --only spec -j 2` at git 725f833 shows:
 
-## Hand estimate
+| cell | typ_1p20V_3p30V_25C | slow_1p08V_3p00V_125C |
+|---|---|---|
+| uxel_lsup_x1 | 1417.9 MHz | 732.6 MHz |
+| uxel_lsdn_x1 | 1450.0 MHz | 983.8 MHz |
 
-`uxel::toggle::estimate`: the rate at which a half period equals, for the slower edge,
-the delay plus half the output's 10-90 % transition (t1090 = t2080 / 0.6 * 0.8).
-tests/toggle.test ngspice-2 holds the measured rate of uxel_lsup_x1 at typical to 0.6x to
-1.6x of it. It is a listed miss (tests/cases/toggle_listed_misses.txt): the measured rate
-is 1.7x the estimate.
+Above its rate the down-shifter holds OUT high, with MIN near VDD in every cycle. Its input
+stage trips near 0.57 V (architecture section 5), so its inner node can rise only in the short
+part of each cycle that IN spends below that.
+
+The found rate gets a second simulation, its own deck with a step ten times finer (period /
+2000) and an ASCII raw file read by toggle.tcl: 0.98x the rate must be reached and 1.02x not,
+or the bench fails. The hand estimate (the half period as the slower edge's delay plus half
+its 10-90 % transition) stays a listed miss of tests/toggle.test at 1.72x.
+
+## 5. Core supply off
+
+VDD, IN and any EN are held at 0 V while VDDH ramps to its corner value in 10 ns and, in a
+second run, in 1 us, then holds for 1 ms. The figures are the greatest VDDH current (nA) and
+OUT's greatest distance from the nearer rail (of VDDH) over the last 10 us, each the worse of
+the two runs.
+
+The step is capped at 10 ns for the whole run, and the runs integrate with gear. In the planning
+runs the trapezoidal rule left the VDDH current ringing by +-1.6 uA from step to step and once
+held the kit's LevelUp at its midpoint at 111 uA. The kit's sg13g2_LevelUp runs beside the
+cell with its own VDDH source and must draw below 1 nA, or the bench fails. abstol is 1 fA,
+since the default 1 pA is the size of a sound cell's current.
+
+The hand value takes the settled state and splits the cell's nodes into high (above VDDH / 2)
+and low ones. Every device with terminals on both sides is run alone in DC at its end voltages,
+with its sizes from the extracted netlist, and the currents out of its high terminals are
+summed. By KCL this sum is the VDDH current of a settled cell, so it must lie within 0.8 to 1.25
+of the run's; a factor of 2 either way fails the bench.
+
+## 6. Failures
+
+A bench that can't decide exits non-zero, names the cause and prints no figure. That covers a
+missing netlist or tool, an ngspice error or non-zero exit, a warning, a missing, repeated or
+garbled `.meas` line, a cut or garbled waveform or raw file, a range end reached or missed, a
+second simulation that disagrees, a control at or above 1 nA and a hand value out of its band.
+`make bench` still writes its report, with the failures in its last section.
+
+## 7. Tests
+
+tests/bench.test, tests/toggle.test and tests/vdd_off.test hold the benches' tests, run by `make
+test` on the build's extracted netlists. A test that stays failing is a listed miss in
+tests/cases/toggle_listed_misses.txt or bench_listed_misses.txt, with its figure and a
+tolerance: it fails when its figure leaves the tolerance, and when it passes.
+tests/faults/vdd_off_trap_long_step.patch is a deliberate bug that vdd_off.test plants in a copy
+of benches/ to show that the control catches it.
