@@ -123,7 +123,8 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - Keepers MKA and MKB (hv NMOS 0.30/0.45) make the latch a full CMOS latch on VDDH,
        which rests at the rails with VDD off.
      - spec rows lsup_x1_vdd_off_current and lsup_x1_vdd_off_rail (bench
-       vdd_off_lsup_x1)
+       vdd_off_lsup_x1); hand value ``tests/vdd_off.test`` hand-1 to hand-6, real-1,
+       real-3
    * - S2
      - The kit's run_lvs.py in strict port mode fails every logic cell: the device
        generators' own labels merge into the top net names.
@@ -156,14 +157,15 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - medium
      - A listed miss records its figure and tolerance and fails when the run leaves it;
        the toggle rate is checked by a second simulation with a finer step.
-     - ``tests/listed_misses.tcl`` and its tests; ``tests/toggle.test`` second-simulation
-       cases
+     - ``tests/toggle.test`` listed-1 to listed-11, raw-1 to raw-14, xcheck-5, xreal-1,
+       xreal-2; every run of the toggle benches repeats the second simulation
    * - S7
      - Tests simulated a hand-written isoand stand-in; benches typed the locked corners.
      - medium
      - Tests use build/extracted; benches read the corners from the locked file or from
        signoff's variables.
-     - ``tests/bench.test``; signoff spec
+     - ``tests/bench.test`` corner-1 to corner-14, header-1, header-2, signoff-3; signoff
+       spec
    * - S8
      - Adding a cell touched about ten places that no document listed.
      - low
@@ -176,7 +178,8 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - high
      - The bench caps the step at 10 ns throughout and runs the kit's sg13g2_LevelUp as a
        control that must read below 1 nA.
-     - bench vdd_off_lsup_x1 and ``tests/vdd_off.test``
+     - bench vdd_off_lsup_x1; ``tests/vdd_off.test`` control-1 to control-4, real-1,
+       fault-1
    * - S10
      - Locked toggle limits sit just above the kit; sizes chosen from a DC node voltage
        miss them at slow.

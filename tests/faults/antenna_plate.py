@@ -1,8 +1,8 @@
-# Deliberate test bug, planted by tests/kitdeck.test in a copy of the built
+# Deliberate test bug, planted in a copy of the built uxel_isoand_x1 GDS by tests/kitdeck.test and by signoff's faults check.
 # ============================================================================
 # antenna_plate.py: Metal1 plate on input A
 # ============================================================================
-# uxel_isoand_x1 GDS. A Metal1 wire runs from input A's Metal1 out past the left
+# A Metal1 wire runs from input A's Metal1 out past the left
 # edge to a 20 x 20 um Metal1 plate. Net A reaches only gates (0.169 um2), so its
 # Metal1 area ratio far exceeds Ant.b's 200 and the kit's antenna rules must flag it.
 # Run: $PYTHON_EXE tests/faults/antenna_plate.py IN.gds OUT.gds
