@@ -2,10 +2,13 @@
 # Makefile: uxel cells, views, tests and sign-off
 # ============================================================================
 
-SHELL := /bin/bash
+# ---- Setup ------------------------------------------------------------------
+
+SHELL    := /bin/bash
 PDK_ROOT ?= /opt/pdk
+
 # The kit is fixed (the environment may name another one).
-PDK := ihp-sg13g2
+PDK      := ihp-sg13g2
 export PDK_ROOT PDK
 
 # The cell list comes from the registry; a broken registry stops make here.
@@ -13,10 +16,13 @@ CELLS := $(shell tclsh cells/registry.tcl names || echo REGISTRY_ERROR)
 ifneq ($(filter REGISTRY_ERROR,$(CELLS)),)
 $(error cells/registry.tcl does not load: run 'tclsh cells/registry.tcl names')
 endif
-B := build
-MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+
+B        := build
+MAGICRC  := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 UXEL_SRC := tech/uxel_template.tcl cells/registry.tcl $(wildcard tcl/uxel/*.tcl)
+
+# ---- Cells and views --------------------------------------------------------
 
 .PHONY: all cells cdl extract views test check clean
 .SECONDEXPANSION:
@@ -77,11 +83,9 @@ check:
 clean:
 	rm -rf $(B)
 
-# ---- Benches --------------------------------------------------------------------
-# make bench        comparison with the kit's cells, toggle rates and supply-off runs at
-#                   every corner of signoff/uxel.limits.toml into build/bench/CORNER/, then
-#                   build/bench/performance.md (benches/README.md)
-# make performance  make bench, then copies the report to docs/performance.md
+# ---- Benches ----------------------------------------------------------------
+
+# corners from signoff/uxel.limits.toml, shifters from the registry
 BENCH_CORNERS := $(shell tclsh benches/common.tcl corners 2>/dev/null || echo BENCH_ERROR)
 BENCH_UP      := $(shell tclsh cells/registry.tcl names up-shifter)
 BENCH_DOWN    := $(shell tclsh cells/registry.tcl names down-shifter)
@@ -126,12 +130,9 @@ performance: bench
 	@mkdir -p docs
 	cp $(B)/bench/performance.md docs/performance.md
 
-# ---- Kit LVS and antenna rules (issue 4) -------------------------------------
-# make kitlvs   the kit's run_lvs.py (strict port mode, --combine_devices) on each cell with
-#               devices, against cdl/CELL.cdl, in build/kitlvs/CELL/; fails on any mismatch
-# make antenna  the kit's run_drc.py --antenna_only on every cell, in build/antenna/CELL/;
-#               fails on any marker
-# One target a cell, so make -j2 runs two at once; each prints a one-line verdict.
+# ---- Kit LVS and antenna rules -----------------------------------------------
+
+# One target a cell, each printing a one-line verdict.
 KITLVS_CELLS := $(shell tclsh cells/registry.tcl devices || echo REGISTRY_ERROR)
 ifneq ($(filter REGISTRY_ERROR,$(KITLVS_CELLS)),)
 $(error cells/registry.tcl does not load: run 'tclsh cells/registry.tcl devices')
