@@ -64,13 +64,13 @@ and an error ends the search as a failure.
 The search tries 50 MHz, which must be reached, and 2.9 GHz, which must not, then bisects with
 12 probes (resolution 0.70 MHz). The input ramp fills the half period at 3 GHz, so no rate above
 that can be asked of any cell. A range end is never the figure: a range that misses on either
-side fails. The range holds both shifters with room, as this run of `signoff run
-signoff/uxel.toml --only spec -j 2` at git 725f833 shows:
+side fails. The range holds both shifters with room, as this run of `make bench` at git
+46fd5ba (docs/performance.md) shows:
 
 | cell | typ_1p20V_3p30V_25C | slow_1p08V_3p00V_125C |
 |---|---|---|
-| uxel_lsup_x1 | 1417.9 MHz | 732.6 MHz |
-| uxel_lsdn_x1 | 1450.0 MHz | 983.8 MHz |
+| uxel_lsup_x1 | 1159.1 MHz | 645.6 MHz |
+| uxel_lsdn_x1 | 1447.9 MHz | 982.4 MHz |
 
 Above its rate the down-shifter holds OUT high, with MIN near VDD in every cycle. Its input
 stage trips near 0.57 V (architecture section 5), so its inner node can rise only in the short
@@ -79,7 +79,7 @@ part of each cycle that IN spends below that.
 The found rate gets a second simulation, its own deck with a step ten times finer (period /
 2000) and an ASCII raw file read by toggle.tcl: 0.98x the rate must be reached and 1.02x not,
 or the bench fails. The hand estimate (the half period as the slower edge's delay plus half
-its 10-90 % transition) stays a listed miss of tests/toggle.test at 1.72x.
+its 10-90 % transition) stays a listed miss of tests/toggle.test, recorded at 1.64x.
 
 ## 5. Core supply off
 

@@ -88,24 +88,24 @@ The netlists simulated were these:
 | --- | --- | --- |
 | sg13g2_LevelUp | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi | kit |
 | sg13g2_and2_1 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice | kit |
-| uxel_isoand_x1 | build/extracted/uxel_isoand_x1.spice | 2026-12-19 23:38:32 UTC |
-| uxel_lsdn_x1 | build/extracted/uxel_lsdn_x1.spice | 2026-12-19 23:38:32 UTC |
-| uxel_lsup_x1 | build/extracted/uxel_lsup_x1.spice | 2026-12-19 23:38:32 UTC |
+| uxel_isoand_x1 | build/extracted/uxel_isoand_x1.spice | 2026-12-19 23:48:56 UTC |
+| uxel_lsdn_x1 | build/extracted/uxel_lsdn_x1.spice | 2026-12-19 23:48:56 UTC |
+| uxel_lsup_x1 | build/extracted/uxel_lsup_x1.spice | 2026-12-19 23:48:56 UTC |
 
 Each figure names its runs by the references below. Every run was started by `make bench`.
 
 | run | command | commit | date |
 | --- | --- | --- | --- |
-| R1 | `tclsh benches/compare.tcl typ_1p20V_3p30V_25C build/bench/typ_1p20V_3p30V_25C` | git 9328c0b | 2026-12-19 23:43 UTC |
-| R2 | `tclsh benches/compare.tcl slow_1p08V_3p00V_125C build/bench/slow_1p08V_3p00V_125C` | git 9328c0b (uncommitted changes) | 2026-12-19 23:45 UTC |
-| R3 | `tclsh benches/toggle.tcl uxel_lsup_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 9328c0b | 2026-12-19 23:43 UTC |
-| R4 | `tclsh benches/toggle.tcl sg13g2_LevelUp -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 9328c0b | 2026-12-19 23:43 UTC |
-| R5 | `tclsh benches/toggle.tcl uxel_lsup_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 9328c0b (uncommitted changes) | 2026-12-19 23:45 UTC |
-| R6 | `tclsh benches/toggle.tcl sg13g2_LevelUp -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 9328c0b (uncommitted changes) | 2026-12-19 23:46 UTC |
-| R7 | `tclsh benches/toggle.tcl uxel_lsdn_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 9328c0b (uncommitted changes) | 2026-12-19 23:44 UTC |
-| R8 | `tclsh benches/toggle.tcl uxel_lsdn_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 9328c0b (uncommitted changes) | 2026-12-19 23:46 UTC |
-| R9 | `tclsh benches/vdd_off.tcl uxel_lsup_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 9328c0b (uncommitted changes) | 2026-12-19 23:44 UTC |
-| R10 | `tclsh benches/vdd_off.tcl uxel_lsup_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 9328c0b (uncommitted changes) | 2026-12-19 23:46 UTC |
+| R1 | `tclsh benches/compare.tcl typ_1p20V_3p30V_25C build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:49 UTC |
+| R2 | `tclsh benches/compare.tcl slow_1p08V_3p00V_125C build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:50 UTC |
+| R3 | `tclsh benches/toggle.tcl uxel_lsup_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:48 UTC |
+| R4 | `tclsh benches/toggle.tcl sg13g2_LevelUp -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:49 UTC |
+| R5 | `tclsh benches/toggle.tcl uxel_lsup_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:50 UTC |
+| R6 | `tclsh benches/toggle.tcl sg13g2_LevelUp -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:51 UTC |
+| R7 | `tclsh benches/toggle.tcl uxel_lsdn_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:49 UTC |
+| R8 | `tclsh benches/toggle.tcl uxel_lsdn_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:51 UTC |
+| R9 | `tclsh benches/vdd_off.tcl uxel_lsup_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:49 UTC |
+| R10 | `tclsh benches/vdd_off.tcl uxel_lsup_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:51 UTC |
 
 ## 8. Failures
 
