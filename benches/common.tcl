@@ -170,6 +170,34 @@ proc uxel::bench::signoff_corner {} {
     return [dict get $c name]
 }
 
+# Corner and run folder of a command bench for CELLNAME: signoff's variables when
+# OPTS has no -corner (the cell's netlist is then signoff's), else -corner and
+# -dir; -netlist replaces the netlist in both. Returns {corner dir}.
+proc uxel::bench::bench_place {cellname opts} {
+    if {[dict get $opts -corner] eq ""} {
+        set corner [signoff_corner]
+        set dir $::env(SIGNOFF_DIR)
+        if {![dict get [cell $cellname] kit]} { set_netlist $cellname $::env(SIGNOFF_NETLIST) }
+    } else {
+        set corner [dict get $opts -corner]
+        corner $corner
+        set dir [dict get $opts -dir]
+        if {$dir eq ""} { error "-corner needs -dir" }
+    }
+    if {[dict get $opts -netlist] ne ""} { set_netlist $cellname [dict get $opts -netlist] }
+    return [list $corner $dir]
+}
+
+# The end of a failed bench: RESULT with the message MSG goes to RESFILE (when the
+# run got that far), and the bench exits 1 naming the cause.
+proc uxel::bench::bench_failed {result resfile msg what} {
+    dict set result message $msg
+    if {$resfile ne ""} { write_result $resfile $result }
+    puts "ERROR: $msg"
+    puts "$what: FAILED"
+    return 1
+}
+
 proc uxel::bench::pdk_root {} {
     if {[info exists ::env(PDK_ROOT)] && $::env(PDK_ROOT) ne ""} { return $::env(PDK_ROOT) }
     return /opt/pdk

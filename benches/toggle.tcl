@@ -507,17 +507,7 @@ proc uxel::toggle::main {argv} {
     set result [dict create cell $cellname lo $lo hi $hi nbisect $nb ncycles $ncycles status error]
     set resfile ""
     set failed [catch {
-        if {[dict get $opts -corner] eq ""} {
-            set corner [uxel::bench::signoff_corner]
-            set dir $::env(SIGNOFF_DIR)
-            if {![dict get [uxel::bench::cell $cellname] kit]} { uxel::bench::set_netlist $cellname $::env(SIGNOFF_NETLIST) }
-        } else {
-            set corner [dict get $opts -corner]
-            uxel::bench::corner $corner
-            set dir [dict get $opts -dir]
-            if {$dir eq ""} { error "-corner needs -dir" }
-        }
-        if {[dict get $opts -netlist] ne ""} { uxel::bench::set_netlist $cellname [dict get $opts -netlist] }
+        lassign [uxel::bench::bench_place $cellname $opts] corner dir
         dict set result corner $corner
         dict set result run [uxel::bench::run_record "tclsh benches/toggle.tcl [join $argv]"]
         set resfile [file join $dir toggle_$cellname.result]
@@ -546,13 +536,7 @@ load [format %.0f [expr {[uxel::bench::load $cellname] * 1e15}]] fF"
         dict set result probes [llength [dict get $s probes]]
         dict set result status ok
     } msg]
-    if {$failed} {
-        dict set result message $msg
-        if {$resfile ne ""} { uxel::bench::write_result $resfile $result }
-        puts "ERROR: $msg"
-        puts "toggle $cellname: FAILED"
-        return 1
-    }
+    if {$failed} { return [uxel::bench::bench_failed $result $resfile $msg "toggle $cellname"] }
     uxel::bench::write_result $resfile $result
     puts [format "toggle rate %.1f MHz, resolution %.2f MHz; second simulation agrees" \
         [expr {[dict get $result rate] / 1e6}] [expr {[dict get $result resolution] / 1e6}]]

@@ -382,17 +382,7 @@ proc uxel::vdd_off::main {argv} {
     set result [dict create cell $cellname status error]
     set resfile ""
     set failed [catch {
-        if {[dict get $opts -corner] eq ""} {
-            set corner [uxel::bench::signoff_corner]
-            set dir $::env(SIGNOFF_DIR)
-            uxel::bench::set_netlist $cellname $::env(SIGNOFF_NETLIST)
-        } else {
-            set corner [dict get $opts -corner]
-            uxel::bench::corner $corner
-            set dir [dict get $opts -dir]
-            if {$dir eq ""} { error "-corner needs -dir" }
-        }
-        if {[dict get $opts -netlist] ne ""} { uxel::bench::set_netlist $cellname [dict get $opts -netlist] }
+        lassign [uxel::bench::bench_place $cellname $opts] corner dir
         dict set result corner $corner
         dict set result run [uxel::bench::run_record "tclsh benches/vdd_off.tcl [join $argv]"]
         set resfile [file join $dir vdd_off_$cellname.result]
@@ -420,13 +410,7 @@ proc uxel::vdd_off::main {argv} {
         dict set result rail_dist [dict get $r rail_dist]
         dict set result status ok
     } msg]
-    if {$failed} {
-        dict set result message $msg
-        if {$resfile ne ""} { uxel::bench::write_result $resfile $result }
-        puts "ERROR: $msg"
-        puts "vdd_off $cellname: FAILED"
-        return 1
-    }
+    if {$failed} { return [uxel::bench::bench_failed $result $resfile $msg "vdd_off $cellname"] }
     uxel::bench::write_result $resfile $result
     lassign [dict get $result ivddh] i iramp
     lassign [dict get $result rail_dist] d dramp
