@@ -71,12 +71,12 @@ test: extract
 
 # Each stage prints its wall time; a failing stage ends make check with its status.
 stage = s=$$(date +%s); rc=0; $(1) || rc=$$?; \
-	echo "==== stage $(2): $$(( $$(date +%s) - s )) s wall"; exit $$rc
+	echo "==== stage $(2): $$(( $$(date +%s) - s )) s wall"
 
 check:
-	@$(call stage,$(MAKE) --no-print-directory all,build)
-	@$(call stage,$(MAKE) --no-print-directory test,test)
-	@$(call stage,$(MAKE) --no-print-directory kitlvs antenna,kit decks)
+	@$(call stage,$(MAKE) --no-print-directory all,build); exit $$rc
+	@$(call stage,$(MAKE) --no-print-directory test,test); exit $$rc
+	@$(call stage,$(MAKE) --no-print-directory kitlvs antenna,kit decks); exit $$rc
 	@$(call stage,signoff run signoff/uxel.toml,signoff); \
 	  echo "---- signoff/pending ----"; cat signoff/pending; exit $$rc
 
