@@ -1,6 +1,9 @@
-* Ideal VDDH switch: a test input only, for the bench's VDDH energy per cycle
-* (tests/bench.test, ereal-*). It takes the place of uxel_lsup_x1 (same ports), so
-* the bench's own deck, measures and parsing run on a circuit whose answer is known.
+* ============================================================================
+* bench_ideal_vddh_switch.spice: ideal VDDH switch of known energy
+* ============================================================================
+* A test input for the bench's VDDH energy per cycle (tests/bench.test, ereal-*).
+* It takes the place of uxel_lsup_x1 (same ports), so the bench's own deck,
+* measures and parsing run on a circuit whose answer is known.
 * IN above 0.80 V: SUP joins OUT to VDDH through 2 kOhm. IN below 0.40 V: SDN joins
 * OUT to VSS through 2 kOhm. Between them both are open (1 TOhm), so no current
 * flows from VDDH to VSS through the cell. No MOS device.
