@@ -130,6 +130,12 @@ proc uxel::report::row {values} {
     return "| [join $values { | }] |"
 }
 
+# Header and rule of a table: figure, COLUMNS, runs
+proc uxel::report::head {columns} {
+    set names [concat figure $columns runs]
+    return [list [row $names] [row [lrepeat [llength $names] ---]]]
+}
+
 # ---- Report ----------------------------------------------------------------
 
 # Reads the results in BENCHDIR (CORNER/compare.result, toggle_CELL.result,
@@ -201,15 +207,9 @@ of the locked specification. Each row names its runs (section 7). The kit's cell
 simulated from the kit's own netlists."
 
     # up-shifters
-    set hdr [list figure]
-    set sep [list ---]
-    foreach ck $corners {
-        lappend hdr "$ck $before_cell" "$ck $kit_up" "uxel / kit"
-        lappend sep --- --- ---
-    }
-    lappend hdr runs
-    lappend sep ---
-    lappend L "" "## 1. Up-shifter" "" "The table sets uxel_lsup_x1 beside the kit's sg13g2_LevelUp, both into 10 fF." "" [row $hdr] [row $sep]
+    set columns {}
+    foreach ck $corners { lappend columns "$ck $before_cell" "$ck $kit_up" "uxel / kit" }
+    lappend L "" "## 1. Up-shifter" "" "The table sets uxel_lsup_x1 beside the kit's sg13g2_LevelUp, both into 10 fF." "" {*}[head $columns]
     foreach {label key scale fmt} {
         "delay rise, IN 50 % to OUT 50 % (ns)"         delay_rise  1e9  %.3f
         "delay fall, IN 50 % to OUT 50 % (ns)"         delay_fall  1e9  %.3f
@@ -257,13 +257,9 @@ simulated from the kit's own netlists."
     lappend L [row $vals]
 
     # down-shifters
-    set hdr [list figure]
-    set sep [list ---]
-    foreach ck $corners { lappend hdr $ck; lappend sep --- }
-    lappend hdr runs
-    lappend sep ---
+    set columns $corners
     lappend L "" "## 2. Down-shifter" "" "The kit has no core down-shifter of its own, so the table holds uxel's alone,\
-into 10 fF, with IN driven from 0 V to VDDH." "" [row $hdr] [row $sep]
+into 10 fF, with IN driven from 0 V to VDDH." "" {*}[head $columns]
     foreach cell $downs {
         foreach {label key} [list "$cell toggle rate, last reached (MHz)" rate "$cell next probe up, not reached (MHz)" next] {
             set vals [list $label]
@@ -278,16 +274,10 @@ into 10 fF, with IN driven from 0 V to VDDH." "" [row $hdr] [row $sep]
     }
 
     # isolation
-    set hdr [list figure]
-    set sep [list ---]
-    foreach ck $corners {
-        lappend hdr "$ck uxel_isoand_x1" "$ck sg13g2_and2_1" "uxel / kit"
-        lappend sep --- --- ---
-    }
-    lappend hdr runs
-    lappend sep ---
+    set columns {}
+    foreach ck $corners { lappend columns "$ck uxel_isoand_x1" "$ck sg13g2_and2_1" "uxel / kit" }
     lappend L "" "## 3. Isolation AND" "" "The table sets uxel_isoand_x1 (A to Y, ISO low) beside the kit's sg13g2_and2_1\
-(A to X, B high), both into 10 fF." "" [row $hdr] [row $sep]
+(A to X, B high), both into 10 fF." "" {*}[head $columns]
     foreach {label key} {
         "delay rise, A 50 % to Y 50 % (ns)" delay_rise
         "delay fall, A 50 % to Y 50 % (ns)" delay_fall
@@ -307,14 +297,10 @@ into 10 fF, with IN driven from 0 V to VDDH." "" [row $hdr] [row $sep]
     }
 
     # supply off
-    set hdr [list figure]
-    set sep [list ---]
-    foreach ck $corners { lappend hdr $ck; lappend sep --- }
-    lappend hdr runs
-    lappend sep ---
+    set columns $corners
     lappend L "" "## 4. Core supply off" "" "With VDD and IN at 0 V, VDDH ramps in 10 ns and, in a second run, in 1 us, then holds\
 for 1 ms. Each figure is the worse of the two runs. The specification allows 1 nA and 0.1 of VDDH." \
-        "" [row $hdr] [row $sep]
+        "" {*}[head $columns]
     foreach cell $ups {
         foreach {label key scale fmt} [list \
             "$cell VDDH current (nA)"                       ivddh     1e9 nA \
