@@ -64,6 +64,39 @@ views: cells cdl
 	@mkdir -p cdl lef
 	for c in $(CELLS); do cp $(B)/cdl/$$c.cdl cdl/$$c.cdl; cp $(B)/lef/$$c.lef lef/$$c.lef; done
 
+# ---- Characterisation -------------------------------------------------------
+
+# Corners from signoff/uxel.limits.toml; cells with devices from the registry.
+CORNERS := $(shell tclsh benches/common.tcl corners 2>/dev/null || echo CORNER_ERROR)
+ifneq ($(filter CORNER_ERROR,$(CORNERS)),)
+$(error signoff/uxel.limits.toml gives no corners: run 'tclsh benches/common.tcl corners')
+endif
+CHAR_CELLS := $(shell tclsh cells/registry.tcl devices || echo REGISTRY_ERROR)
+CHAR_SRC   := char/char.tcl benches/common.tcl cells/registry.tcl signoff/uxel.limits.toml
+LIBS       := $(foreach c,$(CORNERS),$(B)/lib/uxel_$(c).lib)
+
+.PHONY: lib libs
+libs: $(LIBS)
+
+# One process a cell and corner, in its own folder; its output is printed when it ends.
+define char_rule
+$(B)/char/$(1)/$(2)/$(2).char: $(B)/extracted/.stamp $(CHAR_SRC)
+	@mkdir -p $(B)/char/$(1)/$(2)
+	@tclsh char/char.tcl $(2) $(1) -dir $(B)/char/$(1)/$(2) > $(B)/char/$(1)/$(2)/char.out 2>&1; \
+	  rc=$$$$?; cat $(B)/char/$(1)/$(2)/char.out; exit $$$$rc
+endef
+$(foreach c,$(CORNERS),$(foreach s,$(CHAR_CELLS),$(eval $(call char_rule,$(c),$(s)))))
+
+$(B)/lib/uxel_%.lib: $(foreach s,$(CHAR_CELLS),$(B)/char/%/$(s)/$(s).char) char/liberty.tcl $(foreach c,$(CELLS),lef/$(c).lef)
+	@mkdir -p $(B)/lib
+	@tclsh char/liberty.tcl $* $@ $(B)/char/$*
+
+# The committed Liberty changes only once every corner is built.
+lib: $(LIBS)
+	@mkdir -p lib
+	@for f in $(LIBS); do cp $$f lib/$$(basename $$f).tmp; done
+	@for f in $(LIBS); do mv lib/$$(basename $$f).tmp lib/$$(basename $$f); echo "lib/$$(basename $$f)"; done
+
 test: extract
 	tclsh tests/all.tcl
 
@@ -86,7 +119,7 @@ clean:
 # ---- Benches ----------------------------------------------------------------
 
 # corners from signoff/uxel.limits.toml, shifters from the registry
-BENCH_CORNERS := $(shell tclsh benches/common.tcl corners 2>/dev/null || echo BENCH_ERROR)
+BENCH_CORNERS := $(CORNERS)
 BENCH_UP      := $(shell tclsh cells/registry.tcl names up-shifter)
 BENCH_DOWN    := $(shell tclsh cells/registry.tcl names down-shifter)
 BENCH_KIT     := sg13g2_LevelUp
@@ -99,7 +132,6 @@ BENCH_RUNS    := $(foreach c,$(BENCH_CORNERS),bench-compare-$(c) \
 # Results of an earlier run are removed first, so the report reads this run's only.
 # At most two ngspice runs at once.
 bench: extract
-	@if [ -n "$(filter BENCH_ERROR,$(BENCH_CORNERS))" ]; then tclsh benches/common.tcl corners; exit 1; fi
 	@mkdir -p $(B)/bench
 	@rm -f $(B)/bench/*/*.result $(B)/bench/performance.md
 	@s=$$(date +%s); rc=0; \

@@ -9,57 +9,63 @@ namespace eval uxel::registry {
     # role: up-shifter, down-shifter, isolation, tap or fill. ports: the order of
     # the LEF, CDL and signoff's [[cell]]. rails: the supply domain each signal pin
     # swings in, VDD or VDDH (a down-shifter's IN is driven from VDDH though the
-    # cell has no VDDH port). edges: left and right side edge (K or H).
+    # cell has no VDDH port). edges: left and right side edge (K or H). functions:
+    # each output's Liberty function, in & | ^ ! and parentheses.
     variable cells {
         uxel_lsup_x1 {
-            role     up-shifter
-            ports    {IN OUT VDD VDDH VSS}
-            inputs   {IN}
-            outputs  {OUT}
-            supplies {VDD VDDH VSS}
-            rails    {IN VDD OUT VDDH}
-            edges    {K H}
+            role      up-shifter
+            ports     {IN OUT VDD VDDH VSS}
+            inputs    {IN}
+            outputs   {OUT}
+            supplies  {VDD VDDH VSS}
+            rails     {IN VDD OUT VDDH}
+            edges     {K H}
+            functions {OUT IN}
         }
         uxel_lsdn_x1 {
-            role     down-shifter
-            ports    {IN OUT VDD VSS}
-            inputs   {IN}
-            outputs  {OUT}
-            supplies {VDD VSS}
-            rails    {IN VDDH OUT VDD}
-            edges    {K K}
+            role      down-shifter
+            ports     {IN OUT VDD VSS}
+            inputs    {IN}
+            outputs   {OUT}
+            supplies  {VDD VSS}
+            rails     {IN VDDH OUT VDD}
+            edges     {K K}
+            functions {OUT IN}
         }
         uxel_isoand_x1 {
-            role     isolation
-            ports    {A ISO Y VDD VSS}
-            inputs   {A ISO}
-            outputs  {Y}
-            supplies {VDD VSS}
-            rails    {A VDD ISO VDD Y VDD}
-            edges    {K K}
+            role      isolation
+            ports     {A ISO Y VDD VSS}
+            inputs    {A ISO}
+            outputs   {Y}
+            supplies  {VDD VSS}
+            rails     {A VDD ISO VDD Y VDD}
+            edges     {K K}
+            functions {Y {A & !ISO}}
         }
         uxel_tapdh {
-            role     tap
-            ports    {VDD VSS}
-            inputs   {}
-            outputs  {}
-            supplies {VDD VSS}
-            rails    {}
-            edges    {K K}
+            role      tap
+            ports     {VDD VSS}
+            inputs    {}
+            outputs   {}
+            supplies  {VDD VSS}
+            rails     {}
+            edges     {K K}
+            functions {}
         }
         uxel_filldh {
-            role     fill
-            ports    {VDD VSS}
-            inputs   {}
-            outputs  {}
-            supplies {VDD VSS}
-            rails    {}
-            edges    {K K}
+            role      fill
+            ports     {VDD VSS}
+            inputs    {}
+            outputs   {}
+            supplies  {VDD VSS}
+            rails     {}
+            edges     {K K}
+            functions {}
         }
     }
 
     variable roles {up-shifter down-shifter isolation tap fill}
-    variable keys {role ports inputs outputs supplies rails edges}
+    variable keys {role ports inputs outputs supplies rails edges functions}
 }
 
 proc uxel::registry::names {args} {
@@ -89,8 +95,34 @@ proc uxel::registry::with_devices {} {
     return [names up-shifter down-shifter isolation]
 }
 
+# ---- Functions -------------------------------------------------------------
+
+# The pin names of a Liberty function; any character outside names, & | ^ ! and
+# parentheses fails.
+proc uxel::registry::function_inputs {function} {
+    if {![regexp {^[A-Za-z0-9_&|^!() ]+$} $function]} {
+        error "function '$function' holds a character other than names, & | ^ ! ( )"
+    }
+    return [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]]
+}
+
+# FUNCTION's value (0 or 1) with the pins set as VALUES (pin -> 0 or 1).
+proc uxel::registry::evaluate {function values} {
+    set e $function
+    foreach p [lsort -decreasing [function_inputs $function]] {
+        if {![dict exists $values $p]} { error "function '$function': no value for $p" }
+        set v [dict get $values $p]
+        if {$v ni {0 1}} { error "function '$function': $p is '$v', not 0 or 1" }
+        regsub -all "\\m$p\\M" $e $v e
+    }
+    return [expr $e]
+}
+
+# ---- Checks ----------------------------------------------------------------
+
 # Every entry holds every key once; signal pins and supplies are ports; each
-# signal pin swings in VDD or VDDH; edges are two of K and H.
+# signal pin swings in VDD or VDDH; edges are two of K and H; each output has a
+# function of the inputs, and each input is read by one.
 proc uxel::registry::validate {} {
     variable cells
     variable keys
@@ -118,6 +150,18 @@ proc uxel::registry::validate {} {
         }
         if {[llength $edges] != 2 || [lindex $edges 0] ni {K H} || [lindex $edges 1] ni {K H}} {
             error "registry entry $name: edges '$edges' are not two of K and H"
+        }
+        if {[catch {dict size $functions}] || [lsort [dict keys $functions]] ne [lsort $outputs]} {
+            error "registry entry $name: functions '$functions' do not give each output once"
+        }
+        dict for {out f} $functions {
+            set used [function_inputs $f]
+            foreach p $used {
+                if {$p ni $inputs} { error "registry entry $name: function of $out reads $p, not an input" }
+            }
+            foreach p $inputs {
+                if {$p ni $used} { error "registry entry $name: input $p is not in any function" }
+            }
         }
     }
 }
