@@ -108,6 +108,7 @@ stage = s=$$(date +%s); rc=0; $(1) || rc=$$?; \
 
 check:
 	@$(call stage,$(MAKE) --no-print-directory all,build); exit $$rc
+	@$(call stage,$(MAKE) --no-print-directory libs,characterisation); exit $$rc
 	@$(call stage,$(MAKE) --no-print-directory test,test); exit $$rc
 	@$(call stage,$(MAKE) --no-print-directory kitlvs antenna,kit decks); exit $$rc
 	@$(call stage,signoff run signoff/uxel.toml,signoff); \
