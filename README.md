@@ -58,7 +58,7 @@ what it can and names any tool that is missing.
 Two commands build and check everything.
 
     make          # every cell and view: layouts, GDS, LEF, CDL and extracted netlists
-    make check    # make, the tcltest suites, make kitlvs and make antenna, signoff run, signoff/pending
+    make check    # make, make libs, the tcltest suites, make kitlvs and make antenna, signoff run, signoff/pending
 
 The targets below make one view or run each. Built files go to `build/`.
 
@@ -68,6 +68,8 @@ The targets below make one view or run each. Built files go to `build/`.
 | `make cdl` | CDL from each hand-drawn schematic (xschem) |
 | `make extract` | netlists with parasitics from `signoff extract`, in `build/extracted/` |
 | `make views` | copies the rebuilt CDL and LEF over `cdl/` and `lef/` |
+| `make libs` | characterises every cell with devices at both locked corners into `build/lib/` (`char/`) |
+| `make lib` | `make libs`, then copies both Liberty files over `lib/`, only when every cell and corner passed |
 | `make test` | the tcltest suites (`tests/*.test`); it builds `make extract` first, so the layouts, CDL and extracted netlists are current |
 | `make kitlvs` | the kit's `run_lvs.py --combine_devices`, strict port mode, on each cell with devices against `cdl/CELL.cdl` |
 | `make antenna` | the kit's `run_drc.py --antenna_only` on every cell; fails on any marker |
@@ -80,14 +82,55 @@ device, so the kit's deck has nothing to compare and fails them, as it fails the
 sg13g2_fill_1. The GDS of every cell carries the top cell's port labels only, so the
 device generators' own labels (D, S, G) never merge into port names.
 
-## 5. Adding a cell
+## 5. Characterisation
+
+`char/char.tcl` characterises one cell at one corner in ngspice, on the netlist with
+parasitics that `signoff extract` writes (`build/extracted/CELL.spice`). The corners are
+read from `signoff/uxel.limits.toml`. Each cell and corner is one process in its own
+folder under `build/char/`, with one ngspice thread. `char/liberty.tcl` writes
+`lib/uxel_typ_1p20V_3p30V_25C.lib` and `lib/uxel_slow_1p08V_3p00V_125C.lib` from the results.
+
+The arcs follow from each output's function in the registry. Every input vector of the
+other inputs under which the output follows an input is a side state, and at each point
+the slowest side state is kept. The grid is the kit's 7 x 7 (input slew 0.0186 to
+2.5074 ns at 20 to 80 %, load 0.001 to 0.3 pF). One deck walks it with `alterparam`,
+both input edges a run and a 10 ps maximum step. A coarse probe run first measures how
+long the output takes to settle, and each half period is that time at its load with
+margin. A run whose output is not within 1 % of its rail at the end of a half period is
+run again with twice the time. Where a parabola through three grid points leaves the
+straight line by more than 5 % and 2 ps at an interval's midpoint, that midpoint is added
+to the arc's index (at most two an axis).
+
+The Liberty follows the kit's units and thresholds (ns, pF, pW; 50 % delays of each
+pin's own rail, 20 to 80 % slews, `slew_derate_from_library` 1). The table below lists
+what each cell carries beyond its arcs.
+
+| cell | attributes |
+|---|---|
+| uxel_lsup_x1 | `is_level_shifter`, `level_shifter_type` LH, input and output voltage ranges, `level_shifter_data_pin` on IN |
+| uxel_lsdn_x1 | as above with HL; IN has `related_power_pin` VDD and `input_signal_level` VDDH, because the cell has no VDDH pin |
+| uxel_isoand_x1 | `is_isolation_cell`, `isolation_cell_enable_pin` on ISO, `isolation_cell_data_pin` on A |
+| uxel_tapdh, uxel_filldh | area and `pg_pin`s only, `dont_touch` and `dont_use` |
+
+Every cell has `voltage_map` entries VDD, VDDH and VSS, `pg_pin` groups, and
+`related_power_pin` and `related_ground_pin` on each signal pin. Energy tables hold the
+energy the supplies deliver in each half period, less leakage, and less the load's
+C V^2 on the output's rise. Leakage is the power of every source, inputs included, at
+the operating point of each input vector. Pin capacitance is the input source's charge
+over the swing at the smallest load.
+
+Any failure ends `make lib` with a non-zero status naming the cause: a missing netlist, an
+ngspice error, a measurement that does not come, a delay or slew that falls as the load
+grows, an unknown corner or cell. `lib/` changes only when both corners are complete.
+
+## 6. Adding a cell
 
 A new cell needs three things:
 
 1. A folder `cells/CELL/` with the layout generator `CELL.tcl`, the schematic `CELL.sch`
    and its symbol `CELL.sym`.
 2. Its entry in `cells/registry.tcl`: role, ports in order, inputs, outputs, supplies, the
-   rail of each signal pin and the two side edges. The Makefile, benches, layout checks and
+   rail of each signal pin, the two side edges and each output's function. The Makefile, benches, layout checks and
    tests read the cell list from there.
 3. Its name in `[library] cells` of `signoff/uxel.toml` and, for a cell with signal pins,
    a `[[cell]]` entry with the same port order. `tests/registry.test` holds the two equal.
@@ -95,7 +138,7 @@ A new cell needs three things:
 Then `make views` writes `cdl/CELL.cdl` and `lef/CELL.lef`, which are committed, and a
 Verilog model goes in `verilog/CELL.v`.
 
-## 6. Sign-off and faults
+## 7. Sign-off and faults
 
 `signoff/uxel.toml` includes the locked `signoff/uxel.limits.toml` (kind cells, kit
 ihp-sg13g2, the corners typ_1p20V_3p30V_25C and slow_1p08V_3p00V_125C with VDDH 3.30 V and
@@ -116,7 +159,7 @@ the rebuilt ones, and the faults below, each of which must be caught.
 Whatever is not built or not met yet is a row of `signoff/pending`, with its reason. The
 design review's findings and what covers each are in `doc/design_review.rst`.
 
-## 7. Repository
+## 8. Repository
 
 The tree is laid out as follows.
 
@@ -125,7 +168,8 @@ The tree is laid out as follows.
 | `tech/` | the row template and the site |
 | `tcl/uxel/` | package uxel: input and layout checks, layout procedures, GDS date and label steps, the LEF pin check |
 | `cells/` | the registry and one folder a cell |
-| `cdl/`, `lef/`, `verilog/` | committed views (CDL and LEF generated, compared with the rebuilt ones by signoff) |
+| `cdl/`, `lef/`, `lib/`, `verilog/` | committed views (CDL, LEF and Liberty generated, compared with the rebuilt ones by signoff) |
+| `char/` | the characteriser and the Liberty writer |
 | `benches/` | ngspice benches: comparison with the kit, toggle rate, core supply off |
 | `block/` | the routed block's own files (the track file so far) |
 | `verify/` | drivers of the kit's LVS and antenna decks |
