@@ -100,6 +100,31 @@ lib: $(LIBS)
 test: extract
 	tclsh tests/all.tcl
 
+# ---- Verilog models ---------------------------------------------------------
+
+# One model a cell from the committed typical Liberty (the tt corner of the limits
+# file): signal ports, an assign from the Liberty function, and a specify block
+# with cell_rise and cell_fall of each arc at its template's middle point.
+VERILOG_LIB := $(shell tclsh char/verilog.tcl lib || echo VERILOG_ERROR)
+ifneq ($(filter VERILOG_ERROR,$(VERILOG_LIB)),)
+$(error no typical Liberty: run 'tclsh char/verilog.tcl lib')
+endif
+VERILOG_SRC := char/verilog.tcl char/libread.tcl benches/common.tcl cells/registry.tcl signoff/uxel.limits.toml
+VERILOGS    := $(foreach c,$(CELLS),$(B)/verilog/$(c).v)
+
+.PHONY: verilog
+all: $(VERILOGS)
+
+$(B)/verilog/%.v: $(VERILOG_LIB) $(VERILOG_SRC)
+	@mkdir -p $(B)/verilog
+	@tclsh char/verilog.tcl $* $@
+
+# The committed models change only once every one is built.
+verilog: $(VERILOGS)
+	@mkdir -p verilog
+	@for f in $(VERILOGS); do cp $$f verilog/$$(basename $$f).tmp; done
+	@for f in $(VERILOGS); do mv verilog/$$(basename $$f).tmp verilog/$$(basename $$f); echo "verilog/$$(basename $$f)"; done
+
 # ---- Check ------------------------------------------------------------------
 
 # Each stage prints its wall time; a failing stage ends make check with its status.

@@ -57,7 +57,7 @@ what it can and names any tool that is missing.
 
 Two commands build and check everything.
 
-    make          # every cell and view: layouts, GDS, LEF, CDL and extracted netlists
+    make          # every cell and view: layouts, GDS, LEF, CDL, extracted netlists, Verilog models
     make check    # make, the tcltest suites, make kitlvs and make antenna, signoff run, signoff/pending
 
 The targets below make one view or run each. Built files go to `build/`.
@@ -68,6 +68,7 @@ The targets below make one view or run each. Built files go to `build/`.
 | `make cdl` | CDL from each hand-drawn schematic (xschem) |
 | `make extract` | netlists with parasitics from `signoff extract`, in `build/extracted/` |
 | `make views` | copies the rebuilt CDL and LEF over `cdl/` and `lef/` |
+| `make verilog` | Verilog models from the committed typical Liberty (`char/verilog.tcl`), copied over `verilog/` once all are built |
 | `make test` | the tcltest suites (`tests/*.test`); it builds `make extract` first, so the layouts, CDL and extracted netlists are current |
 | `make kitlvs` | the kit's `run_lvs.py --combine_devices`, strict port mode, on each cell with devices against `cdl/CELL.cdl` |
 | `make antenna` | the kit's `run_drc.py --antenna_only` on every cell; fails on any marker |
@@ -92,8 +93,10 @@ A new cell needs three things:
 3. Its name in `[library] cells` of `signoff/uxel.toml` and, for a cell with signal pins,
    a `[[cell]]` entry with the same port order. `tests/registry.test` holds the two equal.
 
-Then `make views` writes `cdl/CELL.cdl` and `lef/CELL.lef`, which are committed, and a
-Verilog model goes in `verilog/CELL.v`.
+Then `make views` writes `cdl/CELL.cdl` and `lef/CELL.lef`, which are committed. Once the
+cell is in the committed Liberty, `make verilog` writes `verilog/CELL.v` from it: the
+output functions, which must equal the registry's, and specify delays at the middle point
+of the delay template's index; supply ports only under `ifdef USE_POWER_PINS.
 
 ## 6. Sign-off and faults
 
@@ -125,7 +128,7 @@ The tree is laid out as follows.
 | `tech/` | the row template and the site |
 | `tcl/uxel/` | package uxel: input and layout checks, layout procedures, GDS date and label steps, the LEF pin check |
 | `cells/` | the registry and one folder a cell |
-| `cdl/`, `lef/`, `verilog/` | committed views (CDL and LEF generated, compared with the rebuilt ones by signoff) |
+| `cdl/`, `lef/`, `verilog/` | committed views (generated, compared with the rebuilt ones by signoff) |
 | `benches/` | ngspice benches: comparison with the kit, toggle rate, core supply off |
 | `block/` | the routed block's own files (the track file so far) |
 | `verify/` | drivers of the kit's LVS and antenna decks |
