@@ -1,13 +1,6 @@
 # ============================================================================
 # libread.tcl: a small Liberty reader (groups, attributes, values tables)
 # ============================================================================
-#
-# source char/libread.tcl; set lib [uxel::libread::read_lib PATH]
-# A group is a dict: type, args (a list), line, attrs (name value ... in file
-# order, names may repeat), complex (name args ... likewise) and groups (a list
-# of groups). Anything the reader does not know fails with the file and line:
-# an unclosed comment, string or group, a stray brace, a statement that is no
-# attribute or group, or more than one group at the top.
 
 namespace eval uxel::libread {}
 
@@ -135,7 +128,10 @@ proc uxel::libread::parse {text {where "liberty"}} {
     return [lindex $groups 0]
 }
 
-# The library group of the Liberty file PATH.
+# The library group of the Liberty file PATH. A group is a dict: type, args (a
+# list), line, attrs (name value ... in file order, names may repeat), complex
+# (name args ... likewise) and groups. Anything the reader does not know fails
+# with the file and line.
 proc uxel::libread::read_lib {path} {
     if {![file isfile $path]} { error "Liberty $path: no such file" }
     set f [open $path r]

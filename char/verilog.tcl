@@ -4,16 +4,6 @@
 #
 # tclsh char/verilog.tcl CELL OUT.v ?-lib PATH?   writes OUT.v (make verilog)
 # tclsh char/verilog.tcl lib                      prints the typical Liberty's path
-#
-# The typical Liberty is lib/uxel_CORNER.lib of the one corner of
-# signoff/uxel.limits.toml whose process is tt. The model holds the cell's signal
-# ports in the registry's order (supplies only under `ifdef USE_POWER_PINS), an
-# assign per output from its Liberty function, and a specify block with one path
-# delay per Liberty timing arc: cell_rise and cell_fall at the table point whose
-# input slew and load are the middle points of the index of the table's template
-# (delay_template: 0.3294 ns, 0.0648 pF), looked up by value in the arc's own
-# index, which may carry more points where the table bends. A value there that is
-# missing or negative fails; so does any Liberty this reader does not take in.
 
 set uxel_verilog_dir [file dirname [file normalize [info script]]]
 source [file join [file dirname $uxel_verilog_dir] benches common.tcl]
@@ -135,7 +125,10 @@ proc uxel::verilog::find_point {index value} {
 }
 
 # The stated point of a table group G of LIB: the middle entry (the lower of the
-# two middle ones for an even count) of each index of the table's template.
+# two middle ones for an even count) of each index of the table's template
+# (delay_template: 0.3294 ns, 0.0648 pF), looked up by value in the arc's own
+# index, which may carry more points where the table bends. Every path is so
+# timed at the same slew and load, and a bend found later does not move it.
 # Returns {index_1 value_1 index_2 value_2} ("" where the template has no such index).
 proc uxel::verilog::stated_point {g lib} {
     set tname [lindex [dict get $g args] 0]
