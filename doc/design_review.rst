@@ -44,8 +44,9 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - xschem writes an absolute ``sch_path`` line into the CDL, so the committed CDL never
        equals the rebuilt one.
      - medium
-     - One Makefile rule strips it for both files.
-     - signoff rebuilt (cdl, lef)
+     - One Makefile rule strips it for both files. The Verilog specify values come from
+       the committed typical Liberty, not from a fresh one.
+     - signoff rebuilt (cdl, lef, lib, verilog)
    * - R5
      - A device drawn thin in Magic gets ThickGateOx back, so the "marker removed" fault is
        not caught, and an lv device in a bridged gap turns hv.
@@ -144,7 +145,8 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - high
      - is_level_shifter in the Liberty, dont_touch nets and shifters, a post-route guard,
        taps by TAPCELL_TCL.
-     - open (uxel:liberty, uxel:routed, plan:block:vddh_net_guard)
+     - signoff liberty (both corners carry is_level_shifter and level_shifter_type); the
+       block is open (uxel:routed, plan:block:vddh_net_guard)
    * - S5
      - The ThickGateOx side-edge rule was never called: an hv NMOS 0.135 um from a K edge
        built.
