@@ -73,6 +73,7 @@ $(error signoff/uxel.limits.toml gives no corners: run 'tclsh benches/common.tcl
 endif
 CHAR_CELLS := $(shell tclsh cells/registry.tcl devices || echo REGISTRY_ERROR)
 CHAR_SRC   := char/char.tcl benches/common.tcl cells/registry.tcl signoff/uxel.limits.toml
+CHARS      := $(foreach c,$(CORNERS),$(foreach s,$(CHAR_CELLS),$(B)/char/$(c)/$(s)/$(s).char))
 LIBS       := $(foreach c,$(CORNERS),$(B)/lib/uxel_$(c).lib)
 
 .PHONY: lib libs
@@ -87,7 +88,9 @@ $(B)/char/$(1)/$(2)/$(2).char: $(B)/extracted/.stamp $(CHAR_SRC)
 endef
 $(foreach c,$(CORNERS),$(foreach s,$(CHAR_CELLS),$(eval $(call char_rule,$(c),$(s)))))
 
-$(B)/lib/uxel_%.lib: $(foreach s,$(CHAR_CELLS),$(B)/char/%/$(s)/$(s).char) char/liberty.tcl $(foreach c,$(CELLS),lef/$(c).lef)
+# Each corner's Liberty waits for every cell at every corner, so that one failing
+# cell leaves build/lib as it was, under make -k too.
+$(B)/lib/uxel_%.lib: $(CHARS) char/liberty.tcl $(CHAR_SRC) $(foreach c,$(CELLS),lef/$(c).lef)
 	@mkdir -p $(B)/lib
 	@tclsh char/liberty.tcl $* $@ $(B)/char/$*
 

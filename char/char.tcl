@@ -239,12 +239,25 @@ proc uxel::char::deck {cellname corner netlist runs step leakage title {extra {}
     return [list "[circuit $cellname $corner $netlist $title]\n[join $control \n]\n" $names]
 }
 
-# Runs a deck in DIR as NAME; returns the measures by name. Any error line, a
+# The measures NAMES from ngspice's output TEXT, by name. Any error line, a
 # missing measure or one that is not a number fails.
-proc uxel::char::simulate {dir name deck names transient} {
-    set text [uxel::bench::run_ngspice $dir $name $deck]
+proc uxel::char::measures {text names transient} {
     uxel::bench::check_log $text $transient
     return [uxel::bench::parse_measures $text $names]
+}
+
+# Runs a deck in DIR as NAME; returns its measures. A failure names the log
+# and quotes its error lines.
+proc uxel::char::simulate {dir name deck names transient} {
+    set log [file join $dir $name.log]
+    if {[catch {uxel::bench::run_ngspice $dir $name $deck} text]} {
+        if {[file isfile $log] && [catch {uxel::bench::check_log [uxel::bench::read_file $log] 0} why]} {
+            append text ": $why"
+        }
+        error $text
+    }
+    if {[catch {measures $text $names $transient} m]} { error "$log: $m" }
+    return $m
 }
 
 # ---- Probe -----------------------------------------------------------------
@@ -314,12 +327,23 @@ proc uxel::char::half_period {settle slew load} {
 
 # ---- Grid ------------------------------------------------------------------
 
+# Whether a run's output lies within settle_tol of its rail at the end of both
+# halves: VA after the first input edge, VB after the second (V). An output past
+# its rail by more than that has not settled either.
+proc uxel::char::settled {sense vo va vb} {
+    variable settle_tol
+    set first_high [expr {$sense eq "positive_unate"}]
+    set ea [expr {abs($first_high ? $vo - $va : $va)}]
+    set eb [expr {abs($first_high ? $vb : $vo - $vb)}]
+    return [expr {max($ea, $eb) <= $settle_tol * $vo}]
+}
+
 # Simulates RUNS (K -> run dict with half); a run whose output has not settled
 # by the end of either half is run again with twice the half period, at most
-# retries times. Returns K -> measures, and the leakage measures under "leakage".
+# retries times. Returns K -> {run RUN m MEASURES}, the run as last simulated,
+# and the leakage measures under "leakage".
 proc uxel::char::grid_runs {cellname corner netlist runs dir tag} {
     variable max_step
-    variable settle_tol
     variable retries
     set result [dict create]
     set todo $runs
@@ -337,12 +361,7 @@ proc uxel::char::grid_runs {cellname corner netlist runs dir tag} {
         set again [dict create]
         dict for {k run} $todo {
             set vo [pin_volts $cellname $corner [dict get $run out]]
-            set first_high [expr {[dict get $run sense] eq "positive_unate"}]
-            set va [dict get $m m${k}_va]
-            set vb [dict get $m m${k}_vb]
-            set ea [expr {$first_high ? $vo - $va : $va}]
-            set eb [expr {$first_high ? $vb : $vo - $vb}]
-            if {max($ea, $eb) > $settle_tol * $vo} {
+            if {![settled [dict get $run sense] $vo [dict get $m m${k}_va] [dict get $m m${k}_vb]]} {
                 dict set run half [expr {2 * [dict get $run half]}]
                 dict set again $k $run
                 continue
@@ -351,7 +370,7 @@ proc uxel::char::grid_runs {cellname corner netlist runs dir tag} {
             dict for {name value} $m {
                 if {[string match m${k}_* $name]} { dict set own [string range $name [string length m${k}_] end] $value }
             }
-            dict set result $k $own
+            dict set result $k [dict create run $run m $own]
         }
         set todo $again
     }
@@ -389,8 +408,9 @@ proc uxel::char::figures {cellname corner run m leak} {
 }
 
 # The power (W) that the supplies and the input sources deliver at each input
-# vector's operating point, as a dict of "when" strings, from the leakage measures.
-proc uxel::char::leakage {cellname corner m} {
+# vector's operating point, as a dict of "when" strings, from the leakage
+# measures; the supplies' alone when INPUTS is 0.
+proc uxel::char::leakage {cellname corner m {inputs 1}} {
     set out [dict create]
     set n 0
     foreach vec [vectors [uxel::registry::get $cellname inputs]] {
@@ -398,14 +418,35 @@ proc uxel::char::leakage {cellname corner m} {
         foreach {s v} [supplies $cellname $corner] {
             set p [expr {$p - $v * [dict get $m lk${n}_[string tolower $s]]}]
         }
-        dict for {pin bit} $vec {
-            set v [expr {$bit ? [pin_volts $cellname $corner $pin] : 0}]
-            set p [expr {$p - $v * [dict get $m lk${n}_in_[string tolower $pin]]}]
+        if {$inputs} {
+            dict for {pin bit} $vec {
+                set v [expr {$bit ? [pin_volts $cellname $corner $pin] : 0}]
+                set p [expr {$p - $v * [dict get $m lk${n}_in_[string tolower $pin]]}]
+            }
         }
         dict set out [when $vec] $p
         incr n
     }
     return $out
+}
+
+# The figures of every run in RESULTS (grid_runs), each with the supplies'
+# leakage (LEAKM, the leakage measures) of its states before and after the
+# input's rising edge. The input sources' leakage stays out: the energies are
+# the supplies' alone.
+proc uxel::char::run_figures {cellname corner results leakm} {
+    set supply [leakage $cellname $corner $leakm 0]
+    set figs [dict create]
+    dict for {k r} [dict remove $results leakage] {
+        set run [dict get $r run]
+        set pl {}
+        foreach bit {0 1} {
+            set state [dict merge [dict get $run side] [dict create [dict get $run pin] $bit]]
+            lappend pl [dict get $supply [when [order $cellname $state]]]
+        }
+        dict set figs $k [figures $cellname $corner $run [dict get $r m] $pl]
+    }
+    return $figs
 }
 
 # ---- Tables ----------------------------------------------------------------
@@ -545,16 +586,9 @@ proc uxel::char::characterise {cellname corner dir netlist} {
         lappend plan [list $slews $loads $keys]
     }
     set m [grid_runs $cellname $corner $netlist $runs $dir grid]
-    set leak [leakage $cellname $corner [dict get $m leakage]]
-
-    # leakage power of the states before and after the rising input edge
-    set figs [dict create]
-    dict for {k run} $runs {
-        set before [dict merge [dict get $run side] [dict create [dict get $run pin] 0]]
-        set after  [dict merge [dict get $run side] [dict create [dict get $run pin] 1]]
-        set pl [list [dict get $leak [when [order $cellname $before]]] [dict get $leak [when [order $cellname $after]]]]
-        dict set figs $k [figures $cellname $corner $run [dict get $m $k] $pl]
-    }
+    set leakm [dict get $m leakage]
+    set leak [leakage $cellname $corner $leakm]
+    set figs [run_figures $cellname $corner $m $leakm]
 
     # points added where a table bends, run in a second deck
     set added [dict create]
@@ -588,12 +622,7 @@ proc uxel::char::characterise {cellname corner dir netlist} {
     }
     if {[dict size $added] > 0} {
         set m2 [grid_runs $cellname $corner $netlist $added $dir bends]
-        dict for {k run} $added {
-            set before [dict merge [dict get $run side] [dict create [dict get $run pin] 0]]
-            set after  [dict merge [dict get $run side] [dict create [dict get $run pin] 1]]
-            set pl [list [dict get $leak [when [order $cellname $before]]] [dict get $leak [when [order $cellname $after]]]]
-            dict set figs $k [figures $cellname $corner $run [dict get $m2 $k] $pl]
-        }
+        set figs [dict merge $figs [run_figures $cellname $corner $m2 $leakm]]
     }
 
     # tables, pin capacitance and the result

@@ -35,7 +35,7 @@ proc uxel::liberty::rail_range {rail} {
 }
 
 # A result file of char/char.tcl for CELLNAME at CORNER; any other cell, corner
-# or status fails.
+# or status, or contents that check_char refuses, fail.
 proc uxel::liberty::read_char {dir cellname corner} {
     set path [file join $dir $cellname $cellname.char]
     set r [uxel::bench::read_result $path]
@@ -45,7 +45,63 @@ proc uxel::liberty::read_char {dir cellname corner} {
     foreach k {arcs pins leakage} {
         if {![dict exists $r $k]} { error "$path: no $k" }
     }
+    if {[catch {check_char $cellname $r} msg]} { error "$path: $msg" }
     return $r
+}
+
+# The contents of result R: the registry's arcs of CELLNAME, once each with
+# their sense; every table a row of numbers a slew, a number a load, over a
+# rising index; both capacitances of each input above 0; the leakage of each
+# input vector.
+proc uxel::liberty::check_char {cellname r} {
+    set want [uxel::char::arcs $cellname]
+    set arcs [dict get $r arcs]
+    if {[llength $arcs] != [llength $want]} {
+        error "[llength $arcs] arcs, the registry gives [llength $want]"
+    }
+    foreach w $want a $arcs {
+        set name "[dict get $w pin]->[dict get $w out]"
+        if {[catch {dict size $a}]} { error "arc $name is not a key-value list" }
+        foreach k {pin out sense slews loads tables} {
+            if {![dict exists $a $k]} { error "arc $name has no $k" }
+        }
+        foreach k {pin out sense} {
+            if {[dict get $a $k] ne [dict get $w $k]} { error "arc $name: $k is '[dict get $a $k]', not [dict get $w $k]" }
+        }
+        foreach axis {slews loads} {
+            set prev ""
+            foreach x [dict get $a $axis] {
+                set x [uxel::bench::number $x "arc $name $axis"]
+                if {$prev ne "" && $x <= $prev} { error "arc $name: $axis do not rise" }
+                set prev $x
+            }
+            if {$prev eq ""} { error "arc $name: no $axis" }
+        }
+        set rows [llength [dict get $a slews]]
+        set cols [llength [dict get $a loads]]
+        foreach t {rise_delay fall_delay rise_slew fall_slew rise_energy fall_energy} {
+            if {![dict exists $a tables $t]} { error "arc $name has no $t table" }
+            set table [dict get $a tables $t]
+            if {[llength $table] != $rows} { error "arc $name $t: [llength $table] rows, not $rows" }
+            foreach row $table {
+                if {[llength $row] != $cols} { error "arc $name $t: a row of [llength $row] values, not $cols" }
+                foreach v $row { uxel::bench::number $v "arc $name $t" }
+            }
+        }
+    }
+    foreach pin [uxel::registry::get $cellname inputs] {
+        foreach k {rise_capacitance fall_capacitance} {
+            if {![dict exists $r pins $pin $k]} { error "pin $pin has no $k" }
+            if {[uxel::bench::number [dict get $r pins $pin $k] "pin $pin $k"] <= 0} {
+                error "pin $pin $k [dict get $r pins $pin $k] is not above 0"
+            }
+        }
+    }
+    set states [lmap v [uxel::char::vectors [uxel::registry::get $cellname inputs]] {uxel::char::when $v}]
+    if {[lsort [dict keys [dict get $r leakage]]] ne [lsort $states]} {
+        error "leakage states '[dict keys [dict get $r leakage]]' are not '$states'"
+    }
+    dict for {state p} [dict get $r leakage] { uxel::bench::number $p "leakage $state" }
 }
 
 # ---- Writing ---------------------------------------------------------------
