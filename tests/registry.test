@@ -12,7 +12,7 @@ proc fails {script pattern} {
     return ok
 }
 
-# ---- Sign-off configuration as data -------------------------------------------
+# ---- Sign-off configuration as data ----------------------------------------
 # Python's tomllib reads the TOML; the answer is one Tcl list per line:
 # "library CELL ..." and "cell NAME PORT ...". An unreadable file fails.
 proc toml_cells {path} {
@@ -38,7 +38,7 @@ for c in cfg.get("cell", []):
     return [list $library $ports]
 }
 
-# ---- The registry itself ------------------------------------------------------
+# ---- The registry itself ---------------------------------------------------
 test reg-1 {the registry loads and lists five cells} { llength [uxel::registry::names] } 5
 test reg-2 {cells with devices leave out tap and fill} {
     uxel::registry::with_devices
@@ -70,7 +70,50 @@ test reg-7 {a signal pin on no rail fails} -setup {
     set uxel::registry::cells $saved
 } -result ok
 
-# ---- Registry and signoff/uxel.toml -------------------------------------------
+# ---- Functions -------------------------------------------------------------
+test fn-1 {the pins a function reads, once each, sorted} {
+    list [uxel::registry::function_inputs {A & !ISO}] [uxel::registry::function_inputs {!(B & A) | (C ^ A)}]
+} {{A ISO} {A B C}}
+test fn-2 {a character other than names, & | ^ ! and parentheses fails} {
+    list [fails {uxel::registry::function_inputs {A + B}} "*function 'A + B' holds a character other than*"] \
+        [fails {uxel::registry::function_inputs {A & ~B}} "*'A & ~B' holds a character*"] \
+        [fails {uxel::registry::function_inputs {A;exit}} "*'A;exit' holds a character*"] \
+        [fails {uxel::registry::function_inputs {[A]}} {*'\[A\]' holds a character*}]
+} {ok ok ok ok}
+test fn-3 {A & !ISO over its four vectors} {
+    lmap v {{A 0 ISO 0} {A 0 ISO 1} {A 1 ISO 0} {A 1 ISO 1}} { uxel::registry::evaluate {A & !ISO} $v }
+} {0 0 1 0}
+test fn-4 {xor, or and parentheses} {
+    list [lmap v {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} { uxel::registry::evaluate {A ^ B} $v }] \
+        [lmap v {{A 0 B 0} {A 0 B 1} {A 1 B 0} {A 1 B 1}} { uxel::registry::evaluate {!(A | B)} $v }]
+} {{0 1 1 0} {1 0 0 0}}
+test fn-5 {a pin whose name holds another's is set whole} {
+    list [uxel::registry::evaluate {A & !AB} {A 1 AB 0}] [uxel::registry::evaluate {AB & !A} {A 1 AB 0}]
+} {1 0}
+test fn-6 {a pin without a value, or a value other than 0 and 1, fails} {
+    list [fails {uxel::registry::evaluate {A & !ISO} {A 1}} "*no value for ISO*"] \
+        [fails {uxel::registry::evaluate {A & !ISO} {A 2 ISO 0}} "*A is '2', not 0 or 1*"]
+} {ok ok}
+test fn-7 {two names side by side do not evaluate} {
+    fails {uxel::registry::evaluate {A B} {A 1 B 0}} "*"
+} ok
+foreach {id what functions pattern} {
+    8  {an input read by no function}    {Y A}          "*uxel_isoand_x1: input ISO is not in any function*"
+    9  {a function reading a non-input}  {Y {A & EN}}   "*uxel_isoand_x1: function of Y reads EN, not an input*"
+    10 {a bad character in a function}   {Y {A + ISO}}  "*function 'A + ISO' holds a character*"
+    11 {a function of no output}         {Z A}          "*uxel_isoand_x1: functions 'Z A' do not give each output once*"
+} {
+    test fn-$id "an entry with $what fails" -setup {
+        set saved $uxel::registry::cells
+    } -body {
+        dict set uxel::registry::cells uxel_isoand_x1 functions $functions
+        fails {uxel::registry::validate} $pattern
+    } -cleanup {
+        set uxel::registry::cells $saved
+    } -result ok
+}
+
+# ---- Registry and signoff/uxel.toml ----------------------------------------
 set config [file join $root signoff uxel.toml]
 test reg-toml-1 {signoff's library cells are the registry's, in its order} {
     lassign [toml_cells $config] library ports
