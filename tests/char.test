@@ -639,12 +639,12 @@ proc lsdn_with {name re sub} {
 test cmd-5 {an ngspice error: status 1 quoting ngspice's error line, no CELL.char} -body {
     set dir [file join $rundir cmd5]
     lassign [char_cmd uxel_lsdn_x1 $typ -dir $dir -netlist [lsdn_with cnomodel {^(Cw0 \S+ \S+) \S+$} {\1 cnomodel}]] rc out
-    list $rc [string match "ERROR: *probe.log*rror*" $out] [file exists [file join $dir uxel_lsdn_x1.char]]
+    list $rc [string match "ERROR: *probe.log*: ngspice output: Error on line *" $out] [file exists [file join $dir uxel_lsdn_x1.char]]
 } -result {1 1 0}
 test cmd-6 {an output that never rises (its pull-up gone): status 1 naming the failed measure} -body {
     set dir [file join $rundir cmd6]
     lassign [char_cmd uxel_lsdn_x1 $typ -dir $dir -netlist [lsdn_with nopullup {^X1 .*$} {}]] rc out
-    list $rc [string match "ERROR: *probe.log: *m0_*failed*" $out] [file exists [file join $dir uxel_lsdn_x1.char]]
+    list $rc [string match "ERROR: *probe.log: ngspice output: Error: measure  m0_da *failed!*" $out] [file exists [file join $dir uxel_lsdn_x1.char]]
 } -result {1 1 0}
 
 # The smallest cell at typical, for real (about 12 s)
