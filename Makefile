@@ -97,8 +97,8 @@ $(B)/lib/uxel_%.lib: $(CHARS) char/liberty.tcl $(CHAR_SRC) $(foreach c,$(CELLS),
 # The committed Liberty changes only once every corner is built.
 lib: $(LIBS)
 	@mkdir -p lib
-	@for f in $(LIBS); do cp $$f lib/$$(basename $$f).tmp; done
-	@for f in $(LIBS); do mv lib/$$(basename $$f).tmp lib/$$(basename $$f); echo "lib/$$(basename $$f)"; done
+	@for f in $(LIBS); do cp $$f lib/$$(basename $$f).tmp || exit 1; done
+	@for f in $(LIBS); do mv lib/$$(basename $$f).tmp lib/$$(basename $$f) || exit 1; echo "lib/$$(basename $$f)"; done
 
 test: extract
 	tclsh tests/all.tcl
@@ -125,8 +125,8 @@ $(B)/verilog/%.v: $(VERILOG_LIB) $(VERILOG_SRC)
 # The committed models change only once every one is built.
 verilog: $(VERILOGS)
 	@mkdir -p verilog
-	@for f in $(VERILOGS); do cp $$f verilog/$$(basename $$f).tmp; done
-	@for f in $(VERILOGS); do mv verilog/$$(basename $$f).tmp verilog/$$(basename $$f); echo "verilog/$$(basename $$f)"; done
+	@for f in $(VERILOGS); do cp $$f verilog/$$(basename $$f).tmp || exit 1; done
+	@for f in $(VERILOGS); do mv verilog/$$(basename $$f).tmp verilog/$$(basename $$f) || exit 1; echo "verilog/$$(basename $$f)"; done
 
 # ---- Check ------------------------------------------------------------------
 

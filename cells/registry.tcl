@@ -106,6 +106,17 @@ proc uxel::registry::function_inputs {function} {
     return [lsort -unique [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]]
 }
 
+# Every assignment of 0 and 1 to PINS, as dicts.
+proc uxel::registry::all_vectors {pins} {
+    set out [list [dict create]]
+    foreach p $pins {
+        set next {}
+        foreach d $out { lappend next [dict merge $d [dict create $p 0]] [dict merge $d [dict create $p 1]] }
+        set out $next
+    }
+    return $out
+}
+
 # FUNCTION's value (0 or 1) with the pins set as VALUES (pin -> 0 or 1).
 proc uxel::registry::evaluate {function values} {
     set e $function
@@ -161,6 +172,11 @@ proc uxel::registry::validate {} {
             }
             foreach p $inputs {
                 if {$p ni $used} { error "registry entry $name: input $p is not in any function" }
+            }
+            foreach vec [all_vectors $used] {
+                if {[catch {evaluate $f $vec} v] || $v ni {0 1}} {
+                    error "registry entry $name: function '$f' of $out does not evaluate to 0 or 1 ($v)"
+                }
             }
         }
     }

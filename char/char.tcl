@@ -173,10 +173,10 @@ proc uxel::char::run_lines {cellname corner k run step} {
         set lo [expr {$out_edge eq "rise" ? $slew_low : $slew_high}]
         set hi [expr {$out_edge eq "rise" ? $slew_high : $slew_low}]
         lappend lines \
-            [format "meas tran m%d_d%s trig v(%s) val=%.6g %s=1 targ v(%s) val=%.6g %s=1" \
-                $k $tag $pin [expr {$delay_frac * $vi}] $in_edge $out [expr {$delay_frac * $vo}] $out_edge] \
-            [format "meas tran m%d_s%s trig v(%s) val=%.6g %s=1 targ v(%s) val=%.6g %s=1" \
-                $k $tag $out [expr {$lo * $vo}] $out_edge $out [expr {$hi * $vo}] $out_edge] \
+            [format "meas tran m%d_d%s trig v(%s) val=%.6g td=%.6e %s=1 targ v(%s) val=%.6g td=%.6e %s=1" \
+                $k $tag $pin [expr {$delay_frac * $vi}] $from $in_edge $out [expr {$delay_frac * $vo}] $from $out_edge] \
+            [format "meas tran m%d_s%s trig v(%s) val=%.6g td=%.6e %s=1 targ v(%s) val=%.6g td=%.6e %s=1" \
+                $k $tag $out [expr {$lo * $vo}] $from $out_edge $out [expr {$hi * $vo}] $from $out_edge] \
             [format "meas tran m%d_v%s find v(%s) at=%.6e" $k $tag $out [expr {$to - 1e-12}]] \
             [format "meas tran m%d_q%s_in integ i(v_%s) from=%.6e to=%.6e" $k $tag $pin $from $to]
         lappend names m${k}_d$tag m${k}_s$tag m${k}_v$tag m${k}_q${tag}_in
@@ -341,13 +341,12 @@ proc uxel::char::settled {sense vo va vb} {
 # Simulates RUNS (K -> run dict with half); a run whose output has not settled
 # by the end of either half is run again with twice the half period, at most
 # retries times. Returns K -> {run RUN m MEASURES}, the run as last simulated,
-# and the leakage measures under "leakage".
-proc uxel::char::grid_runs {cellname corner netlist runs dir tag} {
+# and, when LEAKAGE is 1, the leakage measures under "leakage".
+proc uxel::char::grid_runs {cellname corner netlist runs dir tag {leakage 1}} {
     variable max_step
     variable retries
     set result [dict create]
     set todo $runs
-    set leakage 1
     for {set pass 0} {[dict size $todo] > 0} {incr pass} {
         if {$pass > $retries} {
             error "$cellname $corner: outputs not settled after $retries longer runs (runs [join [dict keys $todo] {, }])"
@@ -621,7 +620,7 @@ proc uxel::char::characterise {cellname corner dir netlist} {
         lset plan $ai [list $s2 $l2 $keys2]
     }
     if {[dict size $added] > 0} {
-        set m2 [grid_runs $cellname $corner $netlist $added $dir bends]
+        set m2 [grid_runs $cellname $corner $netlist $added $dir bends 0]
         set figs [dict merge $figs [run_figures $cellname $corner $m2 $leakm]]
     }
 
@@ -707,7 +706,7 @@ proc uxel::char::main {argv} {
     dict set r cell $cellname
     dict set r corner $corner
     dict set r wall_s $wall
-    dict set r run [uxel::bench::run_record "tclsh char/char.tcl $cellname $corner"]
+    dict set r run [uxel::bench::run_record "tclsh char/char.tcl [join $argv { }]"]
     dict set r status ok
     uxel::bench::write_result $resfile $r
     puts "char $cellname $corner: [dict get $r runs] runs, $wall s"

@@ -383,7 +383,7 @@ proc fake_ngspice {dir name deck} {
             set tag [string index $kind 1]
             switch -regexp -matchvar mv -- $kind {
                 {^d[ab]$} {
-                    regexp {trig v\(\S+\) val=(\S+) \w+=1 targ v\(\S+\) val=(\S+) (\w+)=1} $rest -> vi vo edge
+                    regexp {trig v\(\S+\) val=(\S+)(?: td=\S+)? \w+=1 targ v\(\S+\) val=(\S+)(?: td=\S+)? (\w+)=1} $rest -> vi vo edge
                     dict set run vin [expr {2 * $vi}]
                     dict set run vo [expr {2 * $vo}]
                     dict set run $tag $edge
@@ -791,7 +791,8 @@ proc make_tree {} {
     global tree root results
     file delete -force $tree
     foreach d {cells benches char signoff lef lib build/extracted build/char} { file mkdir [file join $tree $d] }
-    foreach f {Makefile cells/registry.tcl benches/common.tcl char/char.tcl char/liberty.tcl signoff/uxel.limits.toml} {
+    foreach f [concat {Makefile cells/registry.tcl benches/common.tcl signoff/uxel.limits.toml} \
+                   [lmap p [glob -directory [file join $root char] *.tcl] { string range $p [string length $root/] end }]] {
         file copy [file join $root $f] [file join $tree $f]
     }
     foreach f [glob [file join $root lef *.lef]] { file copy $f [file join $tree lef] }

@@ -102,6 +102,7 @@ foreach {id what functions pattern} {
     9  {a function reading a non-input}  {Y {A & EN}}   "*uxel_isoand_x1: function of Y reads EN, not an input*"
     10 {a bad character in a function}   {Y {A + ISO}}  "*function 'A + ISO' holds a character*"
     11 {a function of no output}         {Z A}          "*uxel_isoand_x1: functions 'Z A' do not give each output once*"
+    12 {two names side by side}           {Y {A ISO}}    "*uxel_isoand_x1: function 'A ISO' of Y does not evaluate to 0 or 1*"
 } {
     test fn-$id "an entry with $what fails" -setup {
         set saved $uxel::registry::cells
