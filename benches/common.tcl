@@ -435,6 +435,72 @@ proc uxel::bench::parse_measures {text expected} {
     return $found
 }
 
+# An ASCII raw file of one transient holding exactly the variables NAMES (time
+# first, as ngspice names them): the header, then each point's index and time on
+# one line and each further value on its own. A header line not known, another
+# variable, a count that does not match, a point out of order or a garbled number
+# fails. Returns one list of values a variable, in the order of NAMES.
+proc uxel::bench::parse_raw {text names} {
+    set lines [split $text \n]
+    set i 0
+    set head [dict create]
+    while {$i < [llength $lines]} {
+        set line [lindex $lines $i]
+        incr i
+        if {$line eq "Variables:"} { break }
+        if {![regexp {^(Title|Date|Command|Plotname|Flags|Option|No\. Variables|No\. Points):\s*(.*)$} $line -> k v]} {
+            error "raw file line $i: '$line' is no header line"
+        }
+        dict set head $k [string trim $v]
+    }
+    foreach k {Plotname Flags {No. Variables} {No. Points}} {
+        if {![dict exists $head $k]} { error "raw file: header '$k' missing" }
+    }
+    if {[dict get $head Plotname] ne "Transient Analysis"} { error "raw file: plot '[dict get $head Plotname]', not a transient" }
+    if {[dict get $head Flags] ne "real"} { error "raw file: flags '[dict get $head Flags]', not real" }
+    set nvar [dict get $head {No. Variables}]
+    set npts [dict get $head {No. Points}]
+    set n [llength $names]
+    if {$nvar ne $n} { error "raw file: $nvar variables, not $n ([join $names {, }])" }
+    if {![string is integer -strict $npts] || $npts < 2} { error "raw file: point count '$npts'" }
+    foreach name $names k [lsearch -all $names *] {
+        set fields [regexp -all -inline {\S+} [lindex $lines $i]]
+        incr i
+        if {[lrange $fields 0 1] ne [list $k $name]} {
+            error "raw file line $i: variable '[lindex $lines $i-1]', want '$k $name'"
+        }
+    }
+    if {[lindex $lines $i] ne "Values:"} { error "raw file line [expr {$i + 1}]: no 'Values:'" }
+    incr i
+
+    set columns [lrepeat $n {}]
+    set last -inf
+    for {set p 0} {$p < $npts} {incr p} {
+        while {$i < [llength $lines] && [string trim [lindex $lines $i]] eq ""} { incr i }
+        set where "raw file point $p (line [expr {$i + 1}])"
+        set first [regexp -all -inline {\S+} [lindex $lines $i]]
+        if {$i + $n - 1 >= [llength $lines] || [llength $first] != 2} { error "$where: cut or garbled" }
+        if {[lindex $first 0] ne $p} { error "$where: index '[lindex $first 0]'" }
+        set values [list [lindex $first 1]]
+        for {set k 1} {$k < $n} {incr k} {
+            set fields [regexp -all -inline {\S+} [lindex $lines $i+$k]]
+            if {[llength $fields] != 1} { error "$where: cut or garbled" }
+            lappend values [lindex $fields 0]
+        }
+        foreach name $names value $values k [lsearch -all $names *] {
+            lset columns $k end+1 [number $value "$where, $name"]
+        }
+        set t [lindex $columns 0 end]
+        if {$t < $last} { error "$where: time goes back" }
+        set last $t
+        incr i $n
+    }
+    foreach line [lrange $lines $i end] {
+        if {[string trim $line] ne ""} { error "raw file: text after point [expr {$npts - 1}]: '$line'" }
+    }
+    return $columns
+}
+
 # ---- Files and runs --------------------------------------------------------
 
 proc uxel::bench::read_file {path} {

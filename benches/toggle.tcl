@@ -107,60 +107,9 @@ proc uxel::toggle::parse_wave {text} {
     return [list $t $v]
 }
 
-# An ASCII raw file of one transient with the variables time and v(out): the
-# header, then each point's index and its two values. A header line not known, a
-# count that does not match, a point out of order or a garbled number fails.
+# The ASCII raw file of the second simulation: time and v(out)
 proc uxel::toggle::parse_raw {text} {
-    set lines [split $text \n]
-    set i 0
-    set head [dict create]
-    while {$i < [llength $lines]} {
-        set line [lindex $lines $i]
-        incr i
-        if {$line eq "Variables:"} { break }
-        if {![regexp {^(Title|Date|Command|Plotname|Flags|Option|No\. Variables|No\. Points):\s*(.*)$} $line -> k v]} {
-            error "raw file line $i: '$line' is no header line"
-        }
-        dict set head $k [string trim $v]
-    }
-    foreach k {Plotname Flags {No. Variables} {No. Points}} {
-        if {![dict exists $head $k]} { error "raw file: header '$k' missing" }
-    }
-    if {[dict get $head Plotname] ne "Transient Analysis"} { error "raw file: plot '[dict get $head Plotname]', not a transient" }
-    if {[dict get $head Flags] ne "real"} { error "raw file: flags '[dict get $head Flags]', not real" }
-    set nvar [dict get $head {No. Variables}]
-    set npts [dict get $head {No. Points}]
-    if {$nvar ne "2"} { error "raw file: $nvar variables, not 2 (time, v(out))" }
-    if {![string is integer -strict $npts] || $npts < 2} { error "raw file: point count '$npts'" }
-    foreach want {{0 time} {1 v(out)}} {
-        set fields [regexp -all -inline {\S+} [lindex $lines $i]]
-        incr i
-        if {[lrange $fields 0 1] ne $want} { error "raw file line $i: variable '[lindex $lines $i-1]', want '$want'" }
-    }
-    if {[lindex $lines $i] ne "Values:"} { error "raw file line [expr {$i + 1}]: no 'Values:'" }
-    incr i
-    set t {}
-    set v {}
-    set last -inf
-    for {set p 0} {$p < $npts} {incr p} {
-        while {$i < [llength $lines] && [string trim [lindex $lines $i]] eq ""} { incr i }
-        set a [regexp -all -inline {\S+} [lindex $lines $i]]
-        set b [regexp -all -inline {\S+} [lindex $lines $i+1]]
-        set where "raw file point $p (line [expr {$i + 1}])"
-        if {$i + 1 >= [llength $lines] || [llength $a] != 2 || [llength $b] != 1} { error "$where: cut or garbled" }
-        if {[lindex $a 0] ne $p} { error "$where: index '[lindex $a 0]'" }
-        set tt [uxel::bench::number [lindex $a 1] "$where, time"]
-        set vv [uxel::bench::number [lindex $b 0] "$where, v(out)"]
-        if {$tt < $last} { error "$where: time goes back" }
-        set last $tt
-        lappend t $tt
-        lappend v $vv
-        incr i 2
-    }
-    foreach line [lrange $lines $i end] {
-        if {[string trim $line] ne ""} { error "raw file: text after point [expr {$npts - 1}]: '$line'" }
-    }
-    return [list $t $v]
+    return [uxel::bench::parse_raw $text {time v(out)}]
 }
 
 # The value of the wave at T, by linear interpolation
