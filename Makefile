@@ -91,9 +91,11 @@ $(B)/lib/uxel_%.lib: $(foreach s,$(CHAR_CELLS),$(B)/char/%/$(s)/$(s).char) char/
 	@mkdir -p $(B)/lib
 	@tclsh char/liberty.tcl $* $@ $(B)/char/$*
 
-# The committed Liberty changes only once every corner is built.
+# The committed Liberty changes only once every corner is built, and only after
+# the datasheet has been written from the same results.
 lib: $(LIBS)
-	@mkdir -p lib
+	@mkdir -p lib docs
+	@tclsh char/report.tcl $(B)/char docs/liberty.md
 	@for f in $(LIBS); do cp $$f lib/$$(basename $$f).tmp; done
 	@for f in $(LIBS); do mv lib/$$(basename $$f).tmp lib/$$(basename $$f); echo "lib/$$(basename $$f)"; done
 

@@ -501,6 +501,20 @@ proc uxel::bench::parse_raw {text names} {
     return $columns
 }
 
+# The value of a wave at AT, by linear interpolation
+proc uxel::bench::value_at {t v at} {
+    set n [llength $t]
+    for {set i 1} {$i < $n} {incr i} {
+        if {[lindex $t $i] >= $at} {
+            set t0 [lindex $t $i-1]
+            set t1 [lindex $t $i]
+            if {$t1 == $t0} { return [lindex $v $i] }
+            return [expr {[lindex $v $i-1] + ([lindex $v $i] - [lindex $v $i-1]) * ($at - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "value_at: $at s is past the wave"
+}
+
 # ---- Files and runs --------------------------------------------------------
 
 proc uxel::bench::read_file {path} {

@@ -112,20 +112,6 @@ proc uxel::toggle::parse_raw {text} {
     return [uxel::bench::parse_raw $text {time v(out)}]
 }
 
-# The value of the wave at T, by linear interpolation
-proc uxel::toggle::value_at {t v at} {
-    set n [llength $t]
-    for {set i 1} {$i < $n} {incr i} {
-        if {[lindex $t $i] >= $at} {
-            set t0 [lindex $t $i-1]
-            set t1 [lindex $t $i]
-            if {$t1 == $t0} { return [lindex $v $i] }
-            return [expr {[lindex $v $i-1] + ([lindex $v $i] - [lindex $v $i-1]) * ($at - $t0) / ($t1 - $t0)}]
-        }
-    }
-    error "value_at: $at s is past the wave"
-}
-
 # MAX and MIN of the wave over each cycle 4 .. NCYCLES of PERIOD, from its samples
 # and its values at the cycle's ends
 proc uxel::toggle::cycle_extremes {t v period ncycles} {
@@ -134,9 +120,9 @@ proc uxel::toggle::cycle_extremes {t v period ncycles} {
     for {set k $first_cycle} {$k <= $ncycles} {incr k} {
         set a [expr {($k - 1) * $period}]
         set b [expr {$k * $period}]
-        set mx [value_at $t $v $a]
+        set mx [uxel::bench::value_at $t $v $a]
         set mn $mx
-        foreach x [list [value_at $t $v $b]] { set mx [expr {max($mx, $x)}]; set mn [expr {min($mn, $x)}] }
+        foreach x [list [uxel::bench::value_at $t $v $b]] { set mx [expr {max($mx, $x)}]; set mn [expr {min($mn, $x)}] }
         foreach tt $t vv $v {
             if {$tt > $a && $tt < $b} { set mx [expr {max($mx, $vv)}]; set mn [expr {min($mn, $vv)}] }
         }
