@@ -584,7 +584,7 @@ test main-1 {a run writes CELL.char: cell, corner, status and run} -body {
     set r [uxel::bench::read_result [file join $dir uxel_lsdn_x1.char]]
     list $rc [string match "char uxel_lsdn_x1 $typ: 49 runs, * s" $out] [dict get $r cell] [dict get $r corner] \
         [dict get $r status] [dict get $r run command]
-} -result [list 0 1 uxel_lsdn_x1 $typ ok "tclsh char/char.tcl uxel_lsdn_x1 $typ"]
+} -result [list 0 1 uxel_lsdn_x1 $typ ok "tclsh char/char.tcl uxel_lsdn_x1 $typ -dir $rundir/main1 -netlist $rundir/fake.spice"]
 test main-2 {delays that fall with load: status 1 naming the table, an earlier CELL.char removed} -body {
     set dir [file join $rundir main2]
     uxel::bench::write_file [file join $dir uxel_lsdn_x1.char] "status ok\n"
