@@ -109,12 +109,12 @@ The budget of one cell at one corner is one CPU-minute (60 s). Each is one proce
 
 | cell | corner | runs | wall time (s) | within budget | run |
 | --- | --- | --- | --- | --- | --- |
-| uxel_lsup_x1 | typ_1p20V_3p30V_25C | 49 | 27.0 | yes | R1 |
-| uxel_lsup_x1 | slow_1p08V_3p00V_125C | 49 | 37.3 | yes | R2 |
-| uxel_lsdn_x1 | typ_1p20V_3p30V_25C | 63 | 12.4 | yes | R3 |
-| uxel_lsdn_x1 | slow_1p08V_3p00V_125C | 72 | 14.7 | yes | R4 |
-| uxel_isoand_x1 | typ_1p20V_3p30V_25C | 105 | 21.4 | yes | R5 |
-| uxel_isoand_x1 | slow_1p08V_3p00V_125C | 105 | 30.6 | yes | R6 |
+| uxel_lsup_x1 | typ_1p20V_3p30V_25C | 49 | 22.7 | yes | R1 |
+| uxel_lsup_x1 | slow_1p08V_3p00V_125C | 49 | 30.8 | yes | R2 |
+| uxel_lsdn_x1 | typ_1p20V_3p30V_25C | 63 | 9.5 | yes | R3 |
+| uxel_lsdn_x1 | slow_1p08V_3p00V_125C | 72 | 11.4 | yes | R4 |
+| uxel_isoand_x1 | typ_1p20V_3p30V_25C | 105 | 19.0 | yes | R5 |
+| uxel_isoand_x1 | slow_1p08V_3p00V_125C | 105 | 23.1 | yes | R6 |
 
 ## 6. Runs
 
@@ -122,9 +122,9 @@ The figures above come from these runs of char/char.tcl:
 
 | run | cell | corner | command | commit | date |
 | --- | --- | --- | --- | --- | --- |
-| R1 | uxel_lsup_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsup_x1 typ_1p20V_3p30V_25C` | git 06d3689 | 2026-12-20 01:02 UTC |
-| R2 | uxel_lsup_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsup_x1 slow_1p08V_3p00V_125C` | git 06d3689 | 2026-12-20 01:03 UTC |
-| R3 | uxel_lsdn_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsdn_x1 typ_1p20V_3p30V_25C` | git 06d3689 | 2026-12-20 01:02 UTC |
-| R4 | uxel_lsdn_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsdn_x1 slow_1p08V_3p00V_125C` | git 06d3689 | 2026-12-20 01:02 UTC |
-| R5 | uxel_isoand_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_isoand_x1 typ_1p20V_3p30V_25C` | git 06d3689 | 2026-12-20 01:02 UTC |
-| R6 | uxel_isoand_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_isoand_x1 slow_1p08V_3p00V_125C` | git 06d3689 | 2026-12-20 01:03 UTC |
+| R1 | uxel_lsup_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsup_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsup_x1` | git 99113bd | 2026-12-20 01:14 UTC |
+| R2 | uxel_lsup_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsup_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsup_x1` | git 99113bd | 2026-12-20 01:14 UTC |
+| R3 | uxel_lsdn_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsdn_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsdn_x1` | git 99113bd | 2026-12-20 01:14 UTC |
+| R4 | uxel_lsdn_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsdn_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsdn_x1` | git 99113bd | 2026-12-20 01:14 UTC |
+| R5 | uxel_isoand_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_isoand_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_isoand_x1` | git 99113bd | 2026-12-20 01:14 UTC |
+| R6 | uxel_isoand_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_isoand_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_isoand_x1` | git 99113bd | 2026-12-20 01:14 UTC |
