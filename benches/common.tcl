@@ -608,6 +608,21 @@ proc uxel::bench::run_record {command} {
 
 # ---- Command line ----------------------------------------------------------
 
+# The words CELL CORNER -dir DIR ?-netlist PATH? of a characterisation script,
+# as {cell corner opts}. A wrong count, an unknown option or no -dir fails with
+# USAGE.
+proc uxel::bench::cell_corner_args {argv usage} {
+    if {[llength $argv] < 2 || [llength $argv] % 2 != 0} { error $usage }
+    lassign $argv cellname corner
+    set opts [dict create -dir "" -netlist ""]
+    foreach {k v} [lrange $argv 2 end] {
+        if {![dict exists $opts $k]} { error "unknown option $k\n$usage" }
+        dict set opts $k $v
+    }
+    if {[dict get $opts -dir] eq ""} { error $usage }
+    return [list $cellname $corner $opts]
+}
+
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     switch -- [lindex $::argv 0] {
         corners {

@@ -679,15 +679,9 @@ proc uxel::char::order {cellname values} {
 
 proc uxel::char::main {argv} {
     set usage "usage: tclsh char/char.tcl CELL CORNER -dir DIR ?-netlist PATH?"
-    if {[llength $argv] < 2 || [llength $argv] % 2 != 0} { puts stderr $usage; return 2 }
-    lassign $argv cellname corner
-    set opts [dict create -dir "" -netlist ""]
-    foreach {k v} [lrange $argv 2 end] {
-        if {![dict exists $opts $k]} { puts stderr "unknown option $k\n$usage"; return 2 }
-        dict set opts $k $v
-    }
+    if {[catch {uxel::bench::cell_corner_args $argv $usage} words]} { puts stderr $words; return 2 }
+    lassign $words cellname corner opts
     set dir [dict get $opts -dir]
-    if {$dir eq ""} { puts stderr $usage; return 2 }
     set resfile [file join $dir $cellname.char]
     file delete -force $resfile
     set start [clock milliseconds]

@@ -282,15 +282,9 @@ proc uxel::powercheck::check {cellname corner r netlist dir} {
 proc uxel::powercheck::main {argv} {
     variable tolerance
     set usage "usage: tclsh char/powercheck.tcl CELL CORNER -dir DIR ?-netlist PATH?"
-    if {[llength $argv] < 2 || [llength $argv] % 2 != 0} { puts stderr $usage; return 2 }
-    lassign $argv cellname corner
-    set opts [dict create -dir "" -netlist ""]
-    foreach {k v} [lrange $argv 2 end] {
-        if {![dict exists $opts $k]} { puts stderr "unknown option $k\n$usage"; return 2 }
-        dict set opts $k $v
-    }
+    if {[catch {uxel::bench::cell_corner_args $argv $usage} words]} { puts stderr $words; return 2 }
+    lassign $words cellname corner opts
     set dir [dict get $opts -dir]
-    if {$dir eq ""} { puts stderr $usage; return 2 }
     set what "powercheck $cellname $corner"
     if {[catch {
         uxel::bench::corner $corner

@@ -37,11 +37,11 @@ proc edit {text from to} {
 }
 
 # ---- The hand-made wave ----------------------------------------------------------
-# tests/cases/powercheck_point.raw at slew 0.6 ns, load 0.1 pF, half period 4 ns.
+# tests/cases/powercheck_point.txt at slew 0.6 ns, load 0.1 pF, half period 4 ns.
 # Its supplies deliver, above leakage, 0.25 pC from VDD and 1.00 pC from VDDH while
 # OUT rises, and 0.50 pC from VDD and 0.25 pC from VDDH while it falls. The rise
 # then holds C VDDH^2 of the load besides.
-set raw [case_text powercheck_point.raw]
+set raw [case_text powercheck_point.txt]
 set vdd  [uxel::bench::rail_volts $typ VDD]
 set vddh [uxel::bench::rail_volts $typ VDDH]
 set want_rise [expr {0.25 * $vdd + 1.00 * $vddh - 0.1 * $vddh * $vddh}]
