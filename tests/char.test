@@ -7,8 +7,13 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root char liberty.tcl]
 
-set typ typ_1p20V_3p30V_25C
-set slow slow_1p08V_3p00V_125C
+# The locked corners, by process
+foreach c [uxel::bench::corner_names] {
+    switch -- [dict get [uxel::bench::corner $c] process] {
+        tt { set typ $c }
+        ss { set slow $c }
+    }
+}
 
 proc fails {script pattern} {
     if {![catch {uplevel 1 $script} e]} { return "no error" }
@@ -699,7 +704,7 @@ test lib-1 {every registry cell, arcs and tables from the results} -body {
     lassign [liberty_cmd $typ $out [file join $results $typ]] rc text
     set lib [uxel::bench::read_file $out]
     list $rc [regexp -all -line {^  cell \(\S+\) \{$} $lib] [regexp -all {timing \(\) \{} $lib] \
-        [regexp {library \(uxel_typ_1p20V_3p30V_25C\)} $lib] [regexp {is_filler_cell : true;} $lib]
+        [string match "*library (uxel_$typ) \{*" $lib] [regexp {is_filler_cell : true;} $lib]
 } -result {0 5 4 1 1}
 test lib-2 {a missing result: status 1 naming it, no output written} -body {
     set dir [results_with lib2 uxel_lsdn_x1 {}]
