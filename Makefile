@@ -225,3 +225,67 @@ antenna-cells: $(foreach c,$(CELLS),antenna-$(c))
 
 antenna-%: $(B)/gds/%.gds
 	@$(PYTHON_EXE) verify/antenna.py run $* $(B)/gds/$*.gds $(B)/antenna/$*
+
+# ---- Routed block -----------------------------------------------------------
+
+# ORFS runs from its own folder with WORK_HOME under build/block and never
+# writes into FLOW_HOME. The sub-make gets none of this make's flags, so
+# that a variable given here cannot reach the flow.
+FLOW_HOME     ?= /opt/orfs/flow
+BLOCK_CORES   ?= 2
+BLOCK_COMMAND ?= make $(MAKECMDGOALS)
+BLOCK_WORK    := $(B)/block
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/uxel_block/base
+BLOCK_ODB     := $(BLOCK_RESULTS)/6_final.odb
+BLOCK_GDS     := $(BLOCK_RESULTS)/6_final.gds
+BLOCK_ORFS    := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C $(FLOW_HOME) \
+                   DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+                   UXEL_ROOT=$(CURDIR) NUM_CORES=$(BLOCK_CORES)
+
+.PHONY: block block-flow block-report block-picture block-guard block-gds
+
+# The report and picture are made even when the guard then fails.
+block:
+	@s=$$(date +%s); rc=0; \
+	  $(MAKE) --no-print-directory block-flow BLOCK_COMMAND='make block' || exit 1; \
+	  $(MAKE) --no-print-directory block-report block-picture || rc=1; \
+	  $(MAKE) --no-print-directory block-guard || rc=1; \
+	  echo "==== block: $$(( $$(date +%s) - s )) s wall"; exit $$rc
+
+# Every run starts from an empty WORK_HOME: ORFS does not see a changed hook,
+# LEF or Liberty. The run record names the command, commit and flow time.
+block-flow: cells
+	@rm -rf $(BLOCK_WORK)/logs $(BLOCK_WORK)/objects $(BLOCK_WORK)/reports $(BLOCK_WORK)/results
+	@mkdir -p $(BLOCK_WORK)
+	@echo "ORFS flow into $(BLOCK_WORK) (NUM_CORES $(BLOCK_CORES)), log in $(BLOCK_WORK)/flow.log"
+	@s=$$(date +%s); \
+	  $(BLOCK_ORFS) finish > $(BLOCK_WORK)/flow.log 2>&1 || { tail -30 $(BLOCK_WORK)/flow.log; exit 1; }; \
+	  t=$$(( $$(date +%s) - s )); \
+	  { echo "command $(BLOCK_COMMAND)"; \
+	    echo "commit $$(git describe --always --dirty --abbrev=7)"; \
+	    echo "date $$(date -u +%Y-%m-%d)"; \
+	    echo "flow_s $$t"; \
+	    echo "threads $(BLOCK_CORES)"; \
+	    echo "machine_cores $$(nproc)"; } > $(BLOCK_WORK)/run.txt; \
+	  echo "==== block flow: $$t s wall"
+	@test -s $(BLOCK_ODB) && test -s $(BLOCK_GDS)
+
+block-report:
+	@mkdir -p docs
+	@tclsh block/report.tcl $(BLOCK_RESULTS) $(BLOCK_WORK)/run.txt docs/block.md
+
+block-picture:
+	@$(PYTHON_EXE) block/picture.py $(BLOCK_GDS) $(BLOCK_WORK)/uxel_block.png
+
+# The guard that no VDDH-level net reaches a kit cell pin is block/vddh_guard.tcl.
+block-guard:
+	@test -f block/vddh_guard.tcl || { echo "block-guard: block/vddh_guard.tcl is missing, so the 3.3 V nets are unguarded"; exit 1; }
+	UXEL_ODB=$(BLOCK_ODB) openroad -exit -no_init block/vddh_guard.tcl
+
+# Streams the block GDS again from the routed DEF and the cells' GDS in
+# build/gds, with no new placement or route (a changed cell reaches the block).
+block-gds: cells
+	@test -s $(BLOCK_RESULTS)/6_final.def || { echo "block-gds: no routed block, run make block"; exit 1; }
+	@rm -f $(BLOCK_RESULTS)/6_1_merged.gds $(BLOCK_GDS)
+	@$(BLOCK_ORFS) do-gds > $(BLOCK_WORK)/gds.log 2>&1 || { tail -30 $(BLOCK_WORK)/gds.log; exit 1; }
+	@test -s $(BLOCK_GDS) && echo "block GDS: $(BLOCK_GDS)"
