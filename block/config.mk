@@ -7,13 +7,13 @@ ifeq ($(UXEL_ROOT),)
 endif
 UXEL_CELLS := $(shell tclsh $(UXEL_ROOT)/cells/registry.tcl names)
 
-# ---- Design ------------------------------------------------------------------
+# ---- Design ----------------------------------------------------------------
 export DESIGN_NAME         = uxel_block
 export PLATFORM            = ihp-sg13g2
 export SYNTH_NETLIST_FILES = $(UXEL_ROOT)/block/uxel_block.v
 export SDC_FILE            = $(UXEL_ROOT)/block/uxel_block.sdc
 
-# ---- uxel views ----------------------------------------------------------------
+# ---- uxel views ------------------------------------------------------------
 # The site LEF goes first: the cell LEFs name its site. OpenROAD stages read
 # LIB_FILES, the typical corner with ADDITIONAL_TYP_LIBS.
 export ADDITIONAL_LEFS      = $(UXEL_ROOT)/tech/uxel_dh.lef \
@@ -24,18 +24,20 @@ export ADDITIONAL_GDS       = $(foreach c,$(UXEL_CELLS),$(UXEL_ROOT)/build/gds/$
 export ADDITIONAL_SITES     = uxel_dh
 export DONT_USE_CELLS      += $(UXEL_CELLS)
 
-# ---- Floorplan -----------------------------------------------------------------
-export CORE_UTILIZATION   = 30
-export CORE_ASPECT_RATIO  = 1
-export CORE_MARGIN        = 25
-export MAKE_TRACKS        = $(UXEL_ROOT)/block/make_tracks.tcl
-export TAPCELL_TCL        = $(UXEL_ROOT)/block/tapcell.tcl
-export PDN_TCL            = $(UXEL_ROOT)/block/pdn.tcl
-export POST_FLOORPLAN_TCL = $(UXEL_ROOT)/block/floorplan_post.tcl
+# ---- Floorplan -------------------------------------------------------------
+export CORE_UTILIZATION  = 30
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN       = 25
+export MAKE_TRACKS       = $(UXEL_ROOT)/block/make_tracks.tcl
+export TAPCELL_TCL       = $(UXEL_ROOT)/block/tapcell.tcl
+export PDN_TCL           = $(UXEL_ROOT)/block/pdn.tcl
+
+# ---- Place and route -------------------------------------------------------
+export PLACE_DENSITY = 0.60
+export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2 sg13g2_decap_4 sg13g2_decap_8
+
+# ---- Step hooks ------------------------------------------------------------
+export POST_FLOORPLAN_TCL    = $(UXEL_ROOT)/block/floorplan_post.tcl
 export POST_PDN_TCL          = $(UXEL_ROOT)/block/pdn_post.tcl
 export POST_DETAIL_PLACE_TCL = $(UXEL_ROOT)/block/place_post.tcl
 export PRE_FILLCELL_TCL      = $(UXEL_ROOT)/block/fill.tcl
-
-# ---- Place and route -----------------------------------------------------------
-export PLACE_DENSITY = 0.60
-export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2 sg13g2_decap_4 sg13g2_decap_8

@@ -11,7 +11,7 @@ if {[llength $vddh_nets] == 0 || [llength $shifters] == 0} {
     error "floorplan_post.tcl: the block has no VDDH-level net or no shifter"
 }
 
-# ---- 3.3 V nets ----------------------------------------------------------------
+# ---- 3.3 V nets ------------------------------------------------------------
 # The resizer put kit buffers on these nets under slew pressure even with
 # is_level_shifter and dont_touch shifters; only dont_touch on the nets stops it.
 # Ports are buffered by the flow, so none of these nets may reach one.
@@ -23,7 +23,7 @@ foreach name $vddh_nets {
     set_dont_touch [get_nets $name]
 }
 
-# ---- Shifters ------------------------------------------------------------------
+# ---- Shifters --------------------------------------------------------------
 foreach name $shifters {
     set_dont_touch [get_cells $name]
 }

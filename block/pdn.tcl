@@ -2,7 +2,7 @@
 # pdn.tcl: power grid of the routed block
 # ============================================================================
 
-# ---- Global connections --------------------------------------------------------
+# ---- Global connections ----------------------------------------------------
 add_global_connection -net VDD  -pin_pattern {^VDD$}  -power
 add_global_connection -net VDDH -pin_pattern {^VDDH$} -power
 add_global_connection -net VSS  -pin_pattern {^VSS$}  -ground
@@ -23,7 +23,7 @@ foreach inst $held {
 
 set_voltage_domain -name CORE -power VDD -ground VSS -secondary_power VDDH
 
-# ---- Core grid -------------------------------------------------------------------
+# ---- Core grid -------------------------------------------------------------
 define_pdn_grid -name core -voltage_domains CORE -pins {TopMetal1 TopMetal2}
 
 # Three rings (VDD, VSS, VDDH): 4.5 + 3 x 5.0 + 2 x 2.0 = 23.5 um, inside the

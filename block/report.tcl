@@ -38,7 +38,7 @@ namespace eval uxel::blockreport {
     variable run_keys {command commit date flow_s threads machine_cores}
 }
 
-# ---- Parsing -----------------------------------------------------------------
+# ---- Parsing ---------------------------------------------------------------
 
 # A plain decimal number. Tcl's own test also takes Inf and NaN, which is the
 # slack of an unconstrained path.
@@ -121,7 +121,7 @@ proc uxel::blockreport::parse_run {text} {
     return $out
 }
 
-# ---- Corners -----------------------------------------------------------------
+# ---- Corners ---------------------------------------------------------------
 
 # The kit's stdcell Liberty of a corner: sg13g2_stdcell_{typ,slow}_VDD_TEMP.lib
 proc uxel::blockreport::kit_lib {corner} {
@@ -142,7 +142,7 @@ proc uxel::blockreport::uxel_lib {corner} {
     return $path
 }
 
-# ---- Ports -------------------------------------------------------------------
+# ---- Ports -----------------------------------------------------------------
 
 # {name direction type} triples, bus bits folded into name[high:low]
 proc uxel::blockreport::fold_ports {ports} {
@@ -167,7 +167,7 @@ proc uxel::blockreport::fold_ports {ports} {
     return [lsort -index 0 $out]
 }
 
-# ---- Tools -------------------------------------------------------------------
+# ---- Tools -----------------------------------------------------------------
 
 proc uxel::blockreport::read_file {path} {
     set f [open $path r]
@@ -184,7 +184,7 @@ proc uxel::blockreport::run {log settings command} {
     if {$rc} { error "[lindex $command 0] failed ($message), see $log" }
 }
 
-# ---- Tables ------------------------------------------------------------------
+# ---- Tables ----------------------------------------------------------------
 
 proc uxel::blockreport::row {values} {
     return "| [join $values { | }] |"
@@ -196,7 +196,7 @@ proc uxel::blockreport::head {names} {
 
 proc uxel::blockreport::ns {value} { return [format %.3f $value] }
 
-# ---- Datasheet ---------------------------------------------------------------
+# ---- Datasheet -------------------------------------------------------------
 
 proc uxel::blockreport::build {db wires timing run results} {
     lassign $wires wirelength nets
@@ -308,7 +308,7 @@ proc uxel::blockreport::build {db wires timing run results} {
     return [join $out \n]
 }
 
-# ---- Command line ------------------------------------------------------------
+# ---- Command line ----------------------------------------------------------
 
 # tclsh block/report.tcl RESULTS RUN OUT: RESULTS is the flow's results folder,
 # RUN the run record; the datasheet goes to OUT and the tool logs beside RUN.

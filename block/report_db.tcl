@@ -15,7 +15,7 @@ set dbu   [$block getDbUnitsPerMicron]
 set um2   [expr {double($dbu) * $dbu}]
 set out   [open $::env(UXEL_FIGURES) w]
 
-# ---- Area --------------------------------------------------------------------
+# ---- Area ------------------------------------------------------------------
 proc box_um2 {box um2} {
     return [expr {double([$box dx]) * [$box dy] / $um2}]
 }
@@ -31,7 +31,7 @@ dict for {site n} $rows {
     puts $out "rows $site $n"
 }
 
-# ---- Cells -------------------------------------------------------------------
+# ---- Cells -----------------------------------------------------------------
 # Fill cells (the kit's CORE SPACER class and the registry's fill role) count
 # towards neither the cell area nor the utilisation.
 set fill_masters [uxel::registry::names fill]
@@ -54,7 +54,7 @@ dict for {name n} $count {
     puts $out "count $name $n"
 }
 
-# ---- Ports and supplies ------------------------------------------------------
+# ---- Ports and supplies ----------------------------------------------------
 foreach bterm [$block getBTerms] {
     puts $out "port [$bterm getName] [$bterm getIoType] [[$bterm getNet] getSigType]"
 }
@@ -70,7 +70,7 @@ foreach net [$block getNets] {
     puts $out "supply [$net getName] $type [llength [$net getITerms]] [lsort -unique $layers]"
 }
 
-# ---- Wires -------------------------------------------------------------------
+# ---- Wires -----------------------------------------------------------------
 set wires [file rootname $::env(UXEL_FIGURES)].wires
 report_wire_length -net * -detailed_route -file $wires
 puts $out "wires $wires"

@@ -16,7 +16,7 @@ link_design uxel_block
 read_sdc $::env(UXEL_SDC)
 read_spef $::env(UXEL_SPEF)
 
-# ---- Shifter pins ------------------------------------------------------------
+# ---- Shifter pins ----------------------------------------------------------
 set cells {}
 foreach master $::env(UXEL_SHIFTERS) {
     set found [get_cells -quiet * -filter "ref_name == $master"]
@@ -25,7 +25,7 @@ foreach master $::env(UXEL_SHIFTERS) {
 }
 set pins [get_pins -of_objects $cells]
 
-# ---- Slack -------------------------------------------------------------------
+# ---- Slack -----------------------------------------------------------------
 set clocks [all_clocks]
 if {[llength $clocks] != 1} { error "report_sta.tcl: [llength $clocks] clocks, not one" }
 set out [open $::env(UXEL_FIGURES) w]

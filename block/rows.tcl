@@ -4,7 +4,7 @@
 
 namespace eval uxel::block {}
 
-# ---- Intervals -----------------------------------------------------------------
+# ---- Intervals -------------------------------------------------------------
 
 # INTERVALS are {xmin xmax} lists in one unit; each must hold xmin < xmax.
 proc uxel::block::check_intervals {intervals} {
@@ -34,7 +34,7 @@ proc uxel::block::free_stretches {start end intervals} {
     return [lmap stretch $out { if {[lindex $stretch 1] > [lindex $stretch 0]} { set stretch } else { continue } }]
 }
 
-# ---- Fill ----------------------------------------------------------------------
+# ---- Fill ------------------------------------------------------------------
 
 # Left edges of the free stretches exactly one SITE wide. A stretch that is no
 # whole number of sites means a cell off the site grid, and fails.
@@ -50,7 +50,7 @@ proc uxel::block::one_site_gaps {start end site intervals} {
     return $out
 }
 
-# ---- Taps ----------------------------------------------------------------------
+# ---- Taps ------------------------------------------------------------------
 
 # Faults of a row from START to END whose taps cover TAPS ({xmin xmax} each):
 # a row end without a tap, or two tap centres more than LIMIT apart.
@@ -73,7 +73,7 @@ proc uxel::block::tap_faults {start end taps limit} {
     return $out
 }
 
-# ---- Database ------------------------------------------------------------------
+# ---- Database --------------------------------------------------------------
 
 # {xmin xmax} of every instance that overlaps ROW's height.
 proc uxel::block::db_row_intervals {block row {master ""}} {

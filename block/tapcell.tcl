@@ -11,7 +11,7 @@ cut_rows
 # both ends of every run, and -distance 17 staggers the rest 34 um apart.
 tapcell -tapcell_master uxel_tapdh -endcap_master uxel_tapdh -distance 17
 
-# ---- Tap spacing -----------------------------------------------------------------
+# ---- Tap spacing -----------------------------------------------------------
 set block [ord::get_db_block]
 set limit [expr {36 * [$block getDbUnitsPerMicron]}]
 set rows  [uxel::block::db_rows $block uxel_dh]

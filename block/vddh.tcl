@@ -7,7 +7,7 @@ namespace eval uxel::block {
 }
 source [file join $uxel::block::root cells registry.tcl]
 
-# ---- Registry ----------------------------------------------------------------
+# ---- Registry --------------------------------------------------------------
 
 # Signal pins that swing in VDDH, as a dict: cell -> pins.
 proc uxel::block::vddh_pins {} {
@@ -25,7 +25,7 @@ proc uxel::block::shifters {} {
     return [uxel::registry::names up-shifter down-shifter]
 }
 
-# ---- Connections -------------------------------------------------------------
+# ---- Connections -----------------------------------------------------------
 
 # CONNECTIONS holds one {instance master pin net} list for each instance pin.
 # The result is every net that meets a VDDH-level pin, sorted. A VDDH-level
@@ -76,7 +76,7 @@ proc uxel::block::db_shifters {block} {
     return [lsort $out]
 }
 
-# ---- Supply pins -------------------------------------------------------------
+# ---- Supply pins -----------------------------------------------------------
 
 # Instance pins named NET that sit on another net or on none, as
 # {instance master net} lists; CONNECTIONS as vddh_nets reads them.

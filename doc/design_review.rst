@@ -26,20 +26,24 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - high
      - Site SYMMETRY X Y; one VDDH stripe at y = 5.04; the block grid draws VDDH at row +
        5.04 and row + 2.52.
-     - signoff lef (site); the routed block is open (uxel:routed)
+     - signoff lef (site); signoff routed, on the block whose grid draws both VDDH
+       stripe sets (``block/pdn.tcl``)
    * - R2
      - The platform's make_tracks.tcl has Metal1 at 0.48 and Metal2 at 0.42, the transpose
        of the pin grid.
      - high
      - ``block/make_tracks.tcl`` at the technology LEF's pitches, aligned with the rows (see
        S3, S11).
-     - ``tests/pins.test`` tracks-1 to tracks-10; routed block open (uxel:routed)
+     - ``tests/pins.test`` tracks-1 to tracks-10; signoff routed (the block is routed on
+       ``block/make_tracks.tcl``)
    * - R3
      - ORFS purges the pinless uxel_tapdh and uxel_filldh, so ``routed`` fails on a cell not
        used.
      - high
      - Taps by the flow's tapcell step, fill by a post-placement step (architecture 9).
-     - open (uxel:routed)
+     - signoff routed (uses every row cell); ``block/tapcell.tcl`` stops the flow unless
+       every uxel_dh row has taps at both ends and at most 36 um apart;
+       ``tests/block.test`` tap-1 to tap-6, gap-1 to gap-9
    * - R4
      - xschem writes an absolute ``sch_path`` line into the CDL, so the committed CDL never
        equals the rebuilt one.
@@ -97,7 +101,8 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - The VDDH-short fault's routed entry only catches a stale block.
      - low
      - An lvs entry now; a routed entry only with a build that re-streams the block GDS.
-     - fault vddh_short_lvs; routed entry open (plan:fault:vddh_short_routed)
+     - faults vddh_short_lvs and vddh_short_routed (``make block-gds`` streams the
+       block GDS again with the patched cell)
    * - R13
      - The lv on-current spread as a signoff bench runs at the locked corners only, where
        ss also means 125 C and 1.08 V.
@@ -110,7 +115,9 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - high
      - dont_touch on every VDDH-level net, no port buffering there, and a step after
        routing that fails when such a net reaches a kit cell.
-     - open (plan:block:vddh_net_guard)
+     - dont_touch and the port check: ``block/floorplan_post.tcl``, ``tests/block.test``
+       hook-1 to hook-3, nets-1 to nets-6; the step after routing is open
+       (plan:block:vddh_net_guard)
    * - C2
      - One MAX and one MIN over cycles 4 to N pass shrinking peaks or a latch that answers
        every second pulse.
@@ -145,8 +152,9 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - high
      - is_level_shifter in the Liberty, dont_touch nets and shifters, a post-route guard,
        taps by TAPCELL_TCL.
-     - signoff liberty (both corners carry is_level_shifter and level_shifter_type); the
-       block is open (uxel:routed, plan:block:vddh_net_guard)
+     - signoff liberty (both corners carry is_level_shifter and level_shifter_type);
+       signoff routed; ``tests/block.test`` hook-1 to hook-3; the post-route guard is
+       open (plan:block:vddh_net_guard)
    * - S5
      - The ThickGateOx side-edge rule was never called: an hv NMOS 0.135 um from a K edge
        built.
@@ -193,7 +201,7 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
        check at one origin passes pins that fail elsewhere.
      - medium
      - The block's own track file aligned with the rows; the pin check reads its pitches.
-     - ``tests/pins.test`` orient-1, orient-2, tracks-1
+     - ``tests/pins.test`` orient-1, orient-2, tracks-1; signoff routed
 
 2. Known limits
 ===============

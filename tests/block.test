@@ -18,7 +18,7 @@ proc fails {script pattern} {
     return ok
 }
 
-# ---- Registry to VDDH-level pins ---------------------------------------------
+# ---- Registry to VDDH-level pins -------------------------------------------
 test vddh-1 {the registry gives lsup OUT and lsdn IN} {
     uxel::block::vddh_pins
 } {uxel_lsup_x1 OUT uxel_lsdn_x1 IN}
@@ -44,7 +44,7 @@ test vddh-3 {a pin moved to VDD leaves the list} -setup {
 } -result {uxel_lsup_x1 OUT}
 test vddh-4 {shifters are the up- and down-shifters} { uxel::block::shifters } {uxel_lsup_x1 uxel_lsdn_x1}
 
-# ---- Connections to nets -----------------------------------------------------
+# ---- Connections to nets ---------------------------------------------------
 set lane {
     {lane0_up   uxel_lsup_x1    IN  lane0_a}
     {lane0_up   uxel_lsup_x1    OUT lane0_high}
@@ -71,7 +71,7 @@ test nets-5 {a garbled connection fails} {
 } ok
 test nets-6 {no connections, no nets} { uxel::block::vddh_nets {} } {}
 
-# ---- Supply pins -------------------------------------------------------------
+# ---- Supply pins -----------------------------------------------------------
 test supply-1 {pins off VDDH or on no net are listed, others not} {
     uxel::block::supply_misses {
         {a uxel_lsup_x1 VDDH VDDH}
@@ -87,7 +87,7 @@ test supply-3 {a garbled connection fails} {
     fails {uxel::block::supply_misses {{a VDDH}} VDDH} "*is not {instance master pin net}*"
 } ok
 
-# ---- Free stretches and one-site gaps ----------------------------------------
+# ---- Free stretches and one-site gaps --------------------------------------
 test gap-1 {a one-site gap between two cells} {
     uxel::block::one_site_gaps 0 4800 480 {{0 960} {1440 4800}}
 } 960
@@ -117,7 +117,7 @@ test gap-9 {a garbled interval fails} {
     fails {uxel::block::free_stretches 0 4800 {{0 x}}} "*is not two integers*"
 } ok
 
-# ---- Tap spacing --------------------------------------------------------------
+# ---- Tap spacing -----------------------------------------------------------
 # Taps 960 wide: centres 480 and 36480 are exactly 36000 apart.
 test tap-1 {taps at both ends, exactly the limit apart} {
     uxel::block::tap_faults 0 36960 {{0 960} {36000 36960}} 36000
@@ -139,7 +139,7 @@ test tap-6 {a row with no tap} {
     uxel::block::tap_faults 0 20000 {} 36000
 } {{no tap in the row}}
 
-# ---- Report parsing -----------------------------------------------------------
+# ---- Report parsing --------------------------------------------------------
 set sta_text {
 shifters 16
 period 5
@@ -204,7 +204,7 @@ test run-4 {an unknown key fails} {
     fails {uxel::blockreport::parse_run "$run_text\nseconds 3"} "*unknown key 'seconds'*"
 } ok
 
-# ---- Corners and ports --------------------------------------------------------
+# ---- Corners and ports -----------------------------------------------------
 test corner-1 {every locked corner has a kit and a project Liberty} {
     lmap name [uxel::bench::corner_names] {
         set c [uxel::bench::corner $name]
@@ -229,7 +229,7 @@ test ports-2 {a bus with a gap fails} {
     fails {uxel::blockreport::fold_ports {{d[0] INPUT SIGNAL} {d[2] INPUT SIGNAL}}} "*bus d has gaps*"
 } ok
 
-# ---- OpenROAD: hooks on small netlists ---------------------------------------
+# ---- OpenROAD: hooks on small netlists -------------------------------------
 # Each case links a netlist of tests/cases with the project's LEF and typical
 # Liberty, runs the floorplan hook and prints one line of results.
 proc hook_run {netlist} {

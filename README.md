@@ -48,7 +48,8 @@ Metal5 at the technology LEF's pitches (0.42 up, 0.48 across) aligned with the r
 
 The machine needs Magic 8.3, xschem, netgen, KLayout with its Python module, ngspice,
 python3 (3.11 or later) and tclsh with tcltest, the IHP SG13G2 kit under `$PDK_ROOT`
-(default /opt/pdk), and the `signoff` command. `signoff` is a tool this project needs: it
+(default /opt/pdk), OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with
+openroad, yosys and OpenSTA's `sta` for `make block`, and the `signoff` command. `signoff` is a tool this project needs: it
 is the project's sign-off, and only its last line `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that every failure is a row of `signoff/pending`. `.ci/run` installs
 what it can and names any tool that is missing.
@@ -76,6 +77,8 @@ The targets below make one view or run each. Built files go to `build/`.
 | `make antenna` | the kit's `run_drc.py --antenna_only` on every cell; fails on any marker |
 | `make bench` | uxel beside the kit's cells at both locked corners (`benches/README.md`) |
 | `make performance` | `make bench`, then copies its report to `docs/performance.md` |
+| `make block` | the routed block: ORFS (platform ihp-sg13g2, `block/config.mk`) into `build/block`, then `docs/block.md` (`block/report.tcl`), a picture in `build/block/uxel_block.png` and the 3.3 V net guard (`block-guard`) |
+| `make block-gds` | streams the routed block's GDS again from its DEF and the cells in `build/gds`, with no new placement or route |
 
 `make kitlvs` reads its verdict from the LVS database that `run_lvs.py` writes, because
 the script exits 0 on a mismatch. The tap and fill cells are not given to it. They hold no
@@ -154,7 +157,7 @@ the rebuilt ones, and the faults below, each of which must be caught.
 |---|---|---|
 | cut_latch_node | `tests/faults/cut_latch_node.patch` removes the Via1 that join MNA's drains to latch node A | lvs, logic |
 | tgo_cut | `tests/faults/tgo_cut.py` cuts ThickGateOx over MON's gate in the built GDS | lvs, drc |
-| vddh_short | `tests/faults/vddh_short.patch` joins the VDDH stripe to the VDD rail | lvs |
+| vddh_short | `tests/faults/vddh_short.patch` joins the VDDH stripe to the VDD rail; for routed, `make block-gds` streams the block again with the patched cell | lvs, routed |
 | isoand_a_iso_swap | `tests/faults/isoand_a_iso_swap.patch` keeps the A and ISO labels and swaps the nets under them | lvs |
 | kitlvs_width | `tests/faults/kitlvs_width.patch` widens one device of the isoand CDL by 0.1 um | make kitlvs |
 | antenna_plate | `tests/faults/antenna_plate.py` hangs a 20 x 20 um Metal1 plate on input A in the built GDS | make antenna |
@@ -174,7 +177,7 @@ The tree is laid out as follows.
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views (generated, compared with the rebuilt ones by signoff) |
 | `char/` | the characteriser, the Liberty writer, the Verilog model writer and its Liberty reader |
 | `benches/` | ngspice benches: comparison with the kit, toggle rate, core supply off |
-| `block/` | the routed block's own files (the track file so far) |
+| `block/` | the routed block: ORFS configuration, hand netlist and SDC, power grid, taps, fill, step hooks, datasheet generator |
 | `verify/` | drivers of the kit's LVS and antenna decks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
