@@ -15,7 +15,8 @@ export SDC_FILE            = $(UXEL_ROOT)/block/uxel_block.sdc
 
 # ---- uxel views ------------------------------------------------------------
 # The site LEF goes first: the cell LEFs name its site. OpenROAD stages read
-# LIB_FILES, the typical corner with ADDITIONAL_TYP_LIBS.
+# LIB_FILES, the typical corner with ADDITIONAL_TYP_LIBS. The resizer may
+# pick no uxel cell for a buffer or a new size.
 export ADDITIONAL_LEFS      = $(UXEL_ROOT)/tech/uxel_dh.lef \
                               $(foreach c,$(UXEL_CELLS),$(UXEL_ROOT)/lef/$(c).lef)
 export ADDITIONAL_TYP_LIBS  = $(UXEL_ROOT)/lib/uxel_typ_1p20V_3p30V_25C.lib

@@ -225,7 +225,7 @@ proc uxel::blockreport::build {db wires timing run results} {
     # Supplies
     lappend out "## 2. Supplies"
     lappend out ""
-    lappend out "VDD and VSS form the platform's grid of Metal1 rails and TopMetal rings and straps. VDDH is a secondary power net of the core domain: Metal3 straps over the VDDH pins of both row flips, a TopMetal1 strap and its own ring, which carries the block pin. The flow stops after placement if a VDDH pin is off the net or not reached by the grid (check_power_grid). The supply nets hold these instance pins and shapes:"
+    lappend out "VDD and VSS form the platform's grid of Metal1 rails and TopMetal rings and straps. VDDH is a secondary power net of the core domain: Metal3 straps over the VDDH pins of both row flips, a TopMetal1 strap and its own ring, which carries the block pin. The flow stops at the power grid step if a VDDH pin is off the VDDH net, and after placement if no strap reaches one (check_power_grid). The supply nets hold these instance pins and shapes:"
     lappend out ""
     lappend out [head {net type "instance pins" "layers with grid shapes"}]
     foreach supply [dict get $db supply] {
@@ -254,7 +254,7 @@ proc uxel::blockreport::build {db wires timing run results} {
     # Cells
     lappend out "## 4. Cells"
     lappend out ""
-    lappend out "The routed block holds these instances, by master:"
+    lappend out "uxel_tapdh stands at both ends of every uxel_dh row and no more than 36 um from the next tap. uxel_filldh fills each gap of one site over a whole uxel_dh row, and the kit's fill and decap cells fill the rest. The routed block holds these instances, by master:"
     lappend out ""
     lappend out [head {master role count}]
     set uxel [uxel::registry::names]

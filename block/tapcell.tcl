@@ -8,7 +8,8 @@ source [file join [file dirname [file normalize [info script]]] rows.tcl]
 cut_rows
 
 # tapcell places only on rows of the master's site. The endcaps put a tap at
-# both ends of every run, and -distance 17 staggers the rest 34 um apart.
+# both ends of every run, and -distance 17 staggers the others no more than
+# 34 um apart in a row.
 tapcell -tapcell_master uxel_tapdh -endcap_master uxel_tapdh -distance 17
 
 # ---- Tap spacing -----------------------------------------------------------
