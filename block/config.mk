@@ -6,6 +6,9 @@ ifeq ($(UXEL_ROOT),)
   UXEL_ROOT := $(abspath $(dir $(lastword $(MAKEFILE_LIST)))..)
 endif
 UXEL_CELLS := $(shell tclsh $(UXEL_ROOT)/cells/registry.tcl names)
+ifeq ($(strip $(UXEL_CELLS)),)
+  $(error $(UXEL_ROOT)/cells/registry.tcl names no cell)
+endif
 
 # ---- Design ----------------------------------------------------------------
 export DESIGN_NAME         = uxel_block
