@@ -28,8 +28,8 @@ def main(argv):
     view.set_config("text-visible", "false")
     view.zoom_fit()
 
-    # The fill and decap cells would hide the rows: the top metals are shown
-    # hollow so that the cells under the power grid stay visible.
+    # TopMetal1 (126) and TopMetal2 (134) are drawn hollow: their rings and
+    # straps would otherwise hide the cells under the power grid.
     for node in view.each_layer():
         if node.source_layer in (126, 134):
             node.dither_pattern = 1
