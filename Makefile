@@ -225,3 +225,12 @@ antenna-cells: $(foreach c,$(CELLS),antenna-$(c))
 
 antenna-%: $(B)/gds/%.gds
 	@$(PYTHON_EXE) verify/antenna.py run $* $(B)/gds/$*.gds $(B)/antenna/$*
+
+# ---- Routed block guard -----------------------------------------------------
+
+# Run after routing, on the routed odb under $(B)/block. The guard's DEF inputs
+# are cleared, because one left in the environment would fail the run.
+.PHONY: block-guard
+block-guard:
+	@test -n "$(UXEL_ODB)" || { echo "make block-guard: UXEL_ODB is empty; give the routed odb (UXEL_ODB=$(B)/block/...)"; exit 1; }
+	env -u UXEL_DEF -u UXEL_LEFS UXEL_ODB='$(UXEL_ODB)' openroad -exit -no_init -no_splash block/vddh_guard.tcl

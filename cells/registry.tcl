@@ -3,7 +3,8 @@
 # ============================================================================
 #
 # Sourced by the layout procedures, benches and tests; run as a script it answers
-# the Makefile (tclsh cells/registry.tcl names ?ROLE ...?).
+# the Makefile (tclsh cells/registry.tcl names ?ROLE ...?) and the block's VDDH
+# guard (vddh-pins).
 
 namespace eval uxel::registry {
     # role: up-shifter, down-shifter, isolation, tap or fill. ports: the order of
@@ -93,6 +94,18 @@ proc uxel::registry::get {name {key ""}} {
 # Cells with transistors: every role but tap and fill.
 proc uxel::registry::with_devices {} {
     return [names up-shifter down-shifter isolation]
+}
+
+# Signal pins that swing in VDDH, as {CELL PIN} pairs in registry order.
+proc uxel::registry::vddh_pins {} {
+    variable cells
+    set out {}
+    dict for {name entry} $cells {
+        foreach p [concat [dict get $entry inputs] [dict get $entry outputs]] {
+            if {[dict get $entry rails $p] eq "VDDH"} { lappend out [list $name $p] }
+        }
+    }
+    return $out
 }
 
 # ---- Functions -------------------------------------------------------------
@@ -187,10 +200,11 @@ uxel::registry::validate
 if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
     set cmd [lindex $::argv 0]
     switch -- $cmd {
-        names   { puts [uxel::registry::names {*}[lrange $::argv 1 end]] }
-        devices { puts [uxel::registry::with_devices] }
+        names     { puts [uxel::registry::names {*}[lrange $::argv 1 end]] }
+        devices   { puts [uxel::registry::with_devices] }
+        vddh-pins { foreach pair [uxel::registry::vddh_pins] { puts [join $pair " "] } }
         default {
-            puts stderr "usage: tclsh cells/registry.tcl names ?ROLE ...? | devices"
+            puts stderr "usage: tclsh cells/registry.tcl names ?ROLE ...? | devices | vddh-pins"
             exit 2
         }
     }

@@ -69,6 +69,23 @@ test reg-7 {a signal pin on no rail fails} -setup {
 } -cleanup {
     set uxel::registry::cells $saved
 } -result ok
+test reg-8 {the VDDH-level signal pins are the up-shifter's OUT and the down-shifter's IN} {
+    uxel::registry::vddh_pins
+} {{uxel_lsup_x1 OUT} {uxel_lsdn_x1 IN}}
+test reg-9 {a VDDH rail given to another pin joins them} -setup {
+    set saved $uxel::registry::cells
+} -body {
+    dict set uxel::registry::cells uxel_isoand_x1 rails {A VDD ISO VDD Y VDDH}
+    uxel::registry::vddh_pins
+} -cleanup {
+    set uxel::registry::cells $saved
+} -result {{uxel_lsup_x1 OUT} {uxel_lsdn_x1 IN} {uxel_isoand_x1 Y}}
+test reg-10 {the vddh-pins command prints one CELL PIN pair a line} {
+    exec tclsh [file join $root cells registry.tcl] vddh-pins
+} "uxel_lsup_x1 OUT\nuxel_lsdn_x1 IN"
+test reg-11 {an unknown command fails with the usage} {
+    list [catch {exec tclsh [file join $root cells registry.tcl] vddh_pins} e] [string match "*usage:*vddh-pins*" $e]
+} {1 1}
 
 # ---- Functions -------------------------------------------------------------
 test fn-1 {the pins a function reads, once each, sorted} {

@@ -76,6 +76,7 @@ The targets below make one view or run each. Built files go to `build/`.
 | `make antenna` | the kit's `run_drc.py --antenna_only` on every cell; fails on any marker |
 | `make bench` | uxel beside the kit's cells at both locked corners (`benches/README.md`) |
 | `make performance` | `make bench`, then copies its report to `docs/performance.md` |
+| `make block-guard UXEL_ODB=PATH` | fails when a 3.3 V net of the routed database reaches anything but a VDDH-level uxel pin, or a block port (`block/vddh_guard.tcl`) |
 
 `make kitlvs` reads its verdict from the LVS database that `run_lvs.py` writes, because
 the script exits 0 on a mismatch. The tap and fill cells are not given to it. They hold no
@@ -174,7 +175,7 @@ The tree is laid out as follows.
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views (generated, compared with the rebuilt ones by signoff) |
 | `char/` | the characteriser, the Liberty writer, the Verilog model writer and its Liberty reader |
 | `benches/` | ngspice benches: comparison with the kit, toggle rate, core supply off |
-| `block/` | the routed block's own files (the track file so far) |
+| `block/` | the routed block's own files (the track file and the VDDH-net guard so far) |
 | `verify/` | drivers of the kit's LVS and antenna decks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
