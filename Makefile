@@ -242,14 +242,14 @@ BLOCK_ORFS    := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directo
                    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
                    UXEL_ROOT=$(CURDIR) NUM_CORES=$(BLOCK_CORES)
 
-.PHONY: block block-flow block-report block-picture block-guard block-gds
+.PHONY: block block-flow block-report block-picture block-gds
 
 # The report and picture are made even when the guard then fails.
 block:
 	@s=$$(date +%s); rc=0; \
 	  $(MAKE) --no-print-directory block-flow BLOCK_COMMAND='make block' || exit 1; \
 	  $(MAKE) --no-print-directory block-report block-picture || rc=1; \
-	  $(MAKE) --no-print-directory block-guard || rc=1; \
+	  $(MAKE) --no-print-directory block-guard UXEL_ODB=$(BLOCK_ODB) || rc=1; \
 	  echo "==== block: $$(( $$(date +%s) - s )) s wall"; exit $$rc
 
 # Every run starts from an empty WORK_HOME: ORFS does not see a changed hook,
@@ -277,11 +277,6 @@ block-report:
 block-picture:
 	@$(PYTHON_EXE) block/picture.py $(BLOCK_GDS) $(BLOCK_WORK)/uxel_block.png
 
-# The guard that no VDDH-level net reaches a kit cell pin is block/vddh_guard.tcl.
-block-guard:
-	@test -f block/vddh_guard.tcl || { echo "block-guard: block/vddh_guard.tcl is missing, so the 3.3 V nets are unguarded"; exit 1; }
-	UXEL_ODB=$(BLOCK_ODB) openroad -exit -no_init block/vddh_guard.tcl
-
 # Streams the block GDS again from the routed DEF and the cells' GDS in
 # build/gds, with no new placement or route (a changed cell reaches the block).
 block-gds: cells
@@ -289,3 +284,12 @@ block-gds: cells
 	@rm -f $(BLOCK_RESULTS)/6_1_merged.gds $(BLOCK_GDS)
 	@$(BLOCK_ORFS) do-gds > $(BLOCK_WORK)/gds.log 2>&1 || { tail -30 $(BLOCK_WORK)/gds.log; exit 1; }
 	@test -s $(BLOCK_GDS) && echo "block GDS: $(BLOCK_GDS)"
+
+# ---- Routed block guard -----------------------------------------------------
+
+# Run after routing, on the routed odb under $(B)/block. The guard's DEF inputs
+# are cleared, because one left in the environment would fail the run.
+.PHONY: block-guard
+block-guard:
+	@test -n "$(UXEL_ODB)" || { echo "make block-guard: UXEL_ODB is empty; give the routed odb (UXEL_ODB=$(B)/block/...)"; exit 1; }
+	env -u UXEL_DEF -u UXEL_LEFS UXEL_ODB='$(UXEL_ODB)' openroad -exit -no_init -no_splash block/vddh_guard.tcl

@@ -12,11 +12,8 @@ source [file join $uxel::block::root cells registry.tcl]
 # Signal pins that swing in VDDH, as a dict: cell -> pins.
 proc uxel::block::vddh_pins {} {
     set out [dict create]
-    foreach cell [uxel::registry::names] {
-        set rails [uxel::registry::get $cell rails]
-        foreach pin [concat [uxel::registry::get $cell inputs] [uxel::registry::get $cell outputs]] {
-            if {[dict get $rails $pin] eq "VDDH"} { dict lappend out $cell $pin }
-        }
+    foreach pair [uxel::registry::vddh_pins] {
+        dict lappend out {*}$pair
     }
     return $out
 }

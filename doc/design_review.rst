@@ -116,8 +116,8 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - dont_touch on every VDDH-level net, no port buffering there, and a step after
        routing that fails when such a net reaches a kit cell.
      - dont_touch and the port check: ``block/floorplan_post.tcl``, ``tests/block.test``
-       hook-1 to hook-3, nets-1 to nets-6; the step after routing is open
-       (plan:block:vddh_net_guard)
+       hook-1 to hook-3, nets-1 to nets-6; after routing, ``block/vddh_guard.tcl`` (make
+       block-guard, run by make block) and ``tests/guard.test``
    * - C2
      - One MAX and one MIN over cycles 4 to N pass shrinking peaks or a latch that answers
        every second pulse.
@@ -153,8 +153,8 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - is_level_shifter in the Liberty, dont_touch nets and shifters, a post-route guard,
        taps by TAPCELL_TCL.
      - signoff liberty (both corners carry is_level_shifter and level_shifter_type);
-       signoff routed; ``tests/block.test`` hook-1 to hook-3; the post-route guard is
-       open (plan:block:vddh_net_guard)
+       signoff routed; ``tests/block.test`` hook-1 to hook-3; the post-route guard
+       ``block/vddh_guard.tcl`` (``tests/guard.test``)
    * - S5
      - The ThickGateOx side-edge rule was never called: an hv NMOS 0.135 um from a K edge
        built.
