@@ -138,7 +138,7 @@ stage = s=$$(date +%s); rc=0; $(1) || rc=$$?; \
 
 check:
 	@$(call stage,$(MAKE) --no-print-directory all,build); exit $$rc
-	@$(call stage,$(MAKE) --no-print-directory libs,characterisation); exit $$rc
+	@$(call stage,$(MAKE) --no-print-directory libs block,characterisation and block); exit $$rc
 	@$(call stage,$(MAKE) --no-print-directory test,test); exit $$rc
 	@$(call stage,$(MAKE) --no-print-directory kitlvs antenna,kit decks); exit $$rc
 	@$(call stage,signoff run signoff/uxel.toml,signoff); \
@@ -242,7 +242,7 @@ BLOCK_ORFS    := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directo
                    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
                    UXEL_ROOT=$(CURDIR) NUM_CORES=$(BLOCK_CORES)
 
-.PHONY: block block-flow block-report block-picture block-gds
+.PHONY: block block-flow block-report block-picture block-gds block-doc
 
 # The report and picture are made even when the guard then fails.
 block:
@@ -271,8 +271,12 @@ block-flow: cells
 	@test -s $(BLOCK_ODB) && test -s $(BLOCK_GDS)
 
 block-report:
+	@tclsh block/report.tcl $(BLOCK_RESULTS) $(BLOCK_WORK)/run.txt $(BLOCK_WORK)/block.md
+
+# The datasheet is committed from a whole make block only.
+block-doc: block
 	@mkdir -p docs
-	@tclsh block/report.tcl $(BLOCK_RESULTS) $(BLOCK_WORK)/run.txt docs/block.md
+	cp $(BLOCK_WORK)/block.md docs/block.md
 
 block-picture:
 	@$(PYTHON_EXE) block/picture.py $(BLOCK_GDS) $(BLOCK_WORK)/uxel_block.png

@@ -124,6 +124,24 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - high
      - MAX and MIN each cycle, and exactly one OUT rise and fall each input cycle.
      - ``tests/toggle.test`` shrink-1, shrink-2, drop-1, glitch-1
+   * - C3
+     - ``check_power_grid -net VDDH`` right after the PDN step passes with the VDDH Metal3
+       stripes removed, because no cell is placed yet and only the straps are seen; the
+       plan's guard there catches nothing.
+     - high
+     - The check is kept after the PDN step and repeated after detailed placement
+       (``block/place_post.tcl``), where it fails on every unconnected VDDH pin; the PDN
+       step also checks that every VDDH pin is logically on net VDDH.
+     - a scratch run with the stripes removed failed after placement, naming the 8 lsup
+       VDDH pins; ``tests/block.test``
+   * - C4
+     - ``global_connect`` skips dont_touch instances (ODB-0383), so the shifters made
+       dont_touch after floorplan kept VDD, VDDH and VSS unconnected, and the power check
+       still passed.
+     - high
+     - ``block/pdn.tcl`` lifts dont_touch around ``global_connect`` and sets it again.
+     - a scratch run without the fix stopped at the PDN step; signoff routed (LVS of the
+       block)
    * - S1
      - VDD at 0 V, IN at 0 V, VDDH ramped: node A of the first uxel_lsup_x1 floats to
        1.17 V, OUT sits high and VDDH draws 35 uA at typical.

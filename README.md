@@ -59,7 +59,7 @@ what it can and names any tool that is missing.
 Two commands build and check everything.
 
     make          # every cell and view: layouts, GDS, LEF, CDL, extracted netlists, Verilog models
-    make check    # make, make libs, the tcltest suites, make kitlvs and make antenna, signoff run, signoff/pending
+    make check    # make, make libs and make block, the tcltest suites, make kitlvs and make antenna, signoff run, signoff/pending
 
 The targets below make one view or run each. Built files go to `build/`.
 
@@ -77,7 +77,8 @@ The targets below make one view or run each. Built files go to `build/`.
 | `make antenna` | the kit's `run_drc.py --antenna_only` on every cell; fails on any marker |
 | `make bench` | uxel beside the kit's cells at both locked corners (`benches/README.md`) |
 | `make performance` | `make bench`, then copies its report to `docs/performance.md` |
-| `make block` | the routed block: ORFS (platform ihp-sg13g2, `block/config.mk`) into `build/block`, then `docs/block.md` (`block/report.tcl`), a picture in `build/block/uxel_block.png` and `make block-guard` on the routed database |
+| `make block` | the routed block: ORFS (platform ihp-sg13g2, `block/config.mk`) into `build/block`, then its datasheet `build/block/block.md` (`block/report.tcl`), a picture in `build/block/uxel_block.png` and `make block-guard` on the routed database |
+| `make block-doc` | `make block`, then copies its datasheet to `docs/block.md` |
 | `make block-gds` | streams the routed block's GDS again from its DEF and the cells in `build/gds`, with no new placement or route |
 | `make block-guard UXEL_ODB=PATH` | fails when a 3.3 V net of the routed database reaches anything but a VDDH-level uxel pin, or a block port (`block/vddh_guard.tcl`) |
 
