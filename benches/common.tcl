@@ -632,8 +632,22 @@ if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info 
             }
             puts $names
         }
+        process {
+            # the one corner of a process (tt, ss)
+            set want [lindex $::argv 1]
+            if {[catch {uxel::bench::corner_names} names]} {
+                puts stderr "benches: $names"
+                exit 1
+            }
+            set found [lmap n $names { expr {[dict get [uxel::bench::corner $n] process] eq $want ? $n : [continue]} }]
+            if {[llength $found] != 1} {
+                puts stderr "benches: [llength $found] corners of process '$want', not 1"
+                exit 1
+            }
+            puts [lindex $found 0]
+        }
         default {
-            puts stderr "usage: tclsh benches/common.tcl corners"
+            puts stderr "usage: tclsh benches/common.tcl corners | process tt|ss"
             exit 2
         }
     }

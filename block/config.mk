@@ -9,6 +9,14 @@ UXEL_CELLS := $(shell tclsh $(UXEL_ROOT)/cells/registry.tcl names)
 ifeq ($(strip $(UXEL_CELLS)),)
   $(error $(UXEL_ROOT)/cells/registry.tcl names no cell)
 endif
+UXEL_TYP  := $(shell tclsh $(UXEL_ROOT)/benches/common.tcl process tt)
+UXEL_SLOW := $(shell tclsh $(UXEL_ROOT)/benches/common.tcl process ss)
+ifeq ($(strip $(UXEL_TYP)),)
+  $(error signoff/uxel.limits.toml gives no typical corner)
+endif
+ifeq ($(strip $(UXEL_SLOW)),)
+  $(error signoff/uxel.limits.toml gives no slow corner)
+endif
 
 # ---- Design ----------------------------------------------------------------
 export DESIGN_NAME         = uxel_block
@@ -22,8 +30,8 @@ export SDC_FILE            = $(UXEL_ROOT)/block/uxel_block.sdc
 # pick no uxel cell for a buffer or a new size.
 export ADDITIONAL_LEFS      = $(UXEL_ROOT)/tech/uxel_dh.lef \
                               $(foreach c,$(UXEL_CELLS),$(UXEL_ROOT)/lef/$(c).lef)
-export ADDITIONAL_TYP_LIBS  = $(UXEL_ROOT)/lib/uxel_typ_1p20V_3p30V_25C.lib
-export ADDITIONAL_SLOW_LIBS = $(UXEL_ROOT)/lib/uxel_slow_1p08V_3p00V_125C.lib
+export ADDITIONAL_TYP_LIBS  = $(UXEL_ROOT)/lib/uxel_$(UXEL_TYP).lib
+export ADDITIONAL_SLOW_LIBS = $(UXEL_ROOT)/lib/uxel_$(UXEL_SLOW).lib
 export ADDITIONAL_GDS       = $(foreach c,$(UXEL_CELLS),$(UXEL_ROOT)/build/gds/$(c).gds)
 export ADDITIONAL_SITES     = uxel_dh
 export DONT_USE_CELLS      += $(UXEL_CELLS)
