@@ -129,7 +129,25 @@ Any failure ends `make lib` with a non-zero status naming the cause: a missing n
 ngspice error, a measurement that does not come, a delay or slew that falls as the load
 grows, an unknown corner or cell. `lib/` changes only when both corners are complete.
 
-## 6. Adding a cell
+## 6. Routed block
+
+`make block` places and routes the cells beside the kit's cells with
+OpenROAD-flow-scripts, platform ihp-sg13g2, from the committed LEF and Liberty and the
+cells' GDS. The hand netlist `block/uxel_block.v` has 8 lanes, each from an
+sg13g2_dfrbpq_1 launch flop through uxel_isoand_x1 and uxel_lsup_x1 onto a 3.3 V net, then
+through uxel_lsdn_x1 into a capture flop. The uxel_dh rows sit on every other CoreSite row,
+and the block's own `block/make_tracks.tcl` lays the tracks.
+
+VDDH is a secondary power net with Metal3 straps over the VDDH pins of both row flips, a
+TopMetal1 strap, its own ring and a block pin. The flow stops when a VDDH pin is off the
+net at the power-grid step, and when no strap reaches one after placement. The 3.3 V nets
+and the shifters are dont_touch from the floorplan on, so the resizer buffers none of them,
+and after routing `block/vddh_guard.tcl` fails if such a net reaches any pin but a
+VDDH-level uxel pin. uxel_tapdh is placed by the flow's tapcell step at both ends of every
+uxel_dh row, at most 36 um apart, and uxel_filldh fills one-site gaps. The block's area,
+cells, wiring and slack at both corners are in `docs/block.md`.
+
+## 7. Adding a cell
 
 A new cell needs three things:
 
@@ -146,7 +164,7 @@ cell is in the committed Liberty, `make verilog` writes `verilog/CELL.v` from it
 output functions, which must equal the registry's, and specify delays at the middle point
 of the delay template's index; supply ports only under `ifdef USE_POWER_PINS.
 
-## 7. Sign-off and faults
+## 8. Sign-off and faults
 
 `signoff/uxel.toml` includes the locked `signoff/uxel.limits.toml` (kind cells, kit
 ihp-sg13g2, the corners typ_1p20V_3p30V_25C and slow_1p08V_3p00V_125C with VDDH 3.30 V and
@@ -167,7 +185,7 @@ the rebuilt ones, and the faults below, each of which must be caught.
 Whatever is not built or not met yet is a row of `signoff/pending`, with its reason. The
 design review's findings and what covers each are in `doc/design_review.rst`.
 
-## 8. Repository
+## 9. Repository
 
 The tree is laid out as follows.
 
