@@ -89,8 +89,8 @@ The figures come from this run:
 | item | value |
 | --- | --- |
 | command | `make block` |
-| commit | 1ce72d8 |
+| commit | 8108351 |
 | date | 2026-12-20 |
-| flow wall time (synthesis to final GDS) | 85 s |
+| flow wall time (synthesis to final GDS) | 82 s |
 | flow threads (NUM_CORES) | 2 |
 | machine cores | 8 |
