@@ -387,7 +387,7 @@ proc uxel::char::figures {cellname corner run m leak} {
     set half [dict get $run half]
     set ramp [expr {[dict get $run slew] * 1e-9 / 0.6}]
     lassign $leak p_low p_high
-    set f [dict create]
+    set f [dict create half $half]
     foreach tag {a b} {
         set e 0.0
         foreach {s v} $supplies {
@@ -541,25 +541,42 @@ proc uxel::char::arc_runs {arc side settle slews loads k0} {
 }
 
 # One arc's tables from the figures of its runs (K -> figures), one side state
-# after another; at each point and edge the slowest side state is taken.
+# after another; at each point and edge the slowest side state is taken, and
+# its index and half period are kept beside the figures (split_runs).
 proc uxel::char::tables {arc slews loads figs sidekeys} {
     set t [dict create]
     foreach edge {rise fall} {
-        foreach what {delay slew energy} { dict set t ${edge}_$what {} }
+        foreach what {delay slew energy side half} { dict set t ${edge}_$what {} }
         foreach s $slews si [lsearch -all $slews *] {
-            foreach what {delay slew energy} { set row($what) {} }
+            foreach what {delay slew energy side half} { set row($what) {} }
             foreach c $loads ci [lsearch -all $loads *] {
                 set cands {}
                 foreach keys $sidekeys { lappend cands [dict get $figs [lindex $keys [expr {$si * [llength $loads] + $ci}]]] }
                 set delays {}
                 foreach f $cands { lappend delays [dict get $f ${edge}_delay] }
-                set f [lindex $cands [worst $delays]]
+                set side [worst $delays]
+                set f [lindex $cands $side]
                 foreach what {delay slew energy} { lappend row($what) [dict get $f ${edge}_$what] }
+                lappend row(side) $side
+                lappend row(half) [expr {[dict exists $f half] ? [dict get $f half] : ""}]
             }
-            foreach what {delay slew energy} { dict lappend t ${edge}_$what $row($what) }
+            foreach what {delay slew energy side half} { dict lappend t ${edge}_$what $row($what) }
         }
     }
     return $t
+}
+
+# The run behind each point of tables T: the side state (its index in the arc's
+# sides) and half period (s) of each edge. Returns {tables origin}.
+proc uxel::char::split_runs {t} {
+    set origin [dict create]
+    foreach edge {rise fall} {
+        foreach what {side half} {
+            dict set origin ${edge}_$what [dict get $t ${edge}_$what]
+            dict unset t ${edge}_$what
+        }
+    }
+    return [list $t $origin]
 }
 
 proc uxel::char::characterise {cellname corner dir netlist} {
@@ -629,7 +646,7 @@ proc uxel::char::characterise {cellname corner dir netlist} {
     set charge [dict create]
     foreach arc $arcs ai [lsearch -all $arcs *] {
         lassign [lindex $plan $ai] s_axis l_axis keys
-        set t [tables $arc $s_axis $l_axis $figs $keys]
+        lassign [split_runs [tables $arc $s_axis $l_axis $figs $keys]] t origin
         set what "$cellname $corner [dict get $arc pin]->[dict get $arc out]"
         foreach name {rise_delay fall_delay rise_slew fall_slew} {
             check_monotonic "$what $name" [dict get $t $name] $l_axis
@@ -643,7 +660,8 @@ proc uxel::char::characterise {cellname corner dir netlist} {
             lappend rise_power $r
         }
         dict set t rise_energy $rise_power
-        lappend out_arcs [dict merge [dict remove $arc sides] [dict create slews $s_axis loads $l_axis tables $t]]
+        lappend out_arcs [dict merge [dict remove $arc sides] \
+            [dict create slews $s_axis loads $l_axis tables $t origin $origin]]
 
         # input charge at the smallest load, over every slew
         set pin [dict get $arc pin]

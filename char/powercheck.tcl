@@ -85,22 +85,54 @@ proc uxel::powercheck::pick {r} {
     return $best
 }
 
-# The run of POINT: its arc's pin, output, sense and one side state, slew and
-# load, and the half period HALF (s). An arc with more than one side state fails,
-# because the result does not say which one its energy comes from.
-proc uxel::powercheck::run_of {cellname point half} {
+# The run of POINT: its arc's pin, output, sense and side state, slew and load,
+# and the half period HALF (s). SIDE is the side state's index in the arc's
+# sides; without it an arc with more than one side state fails, because the
+# energy could come from any of them.
+proc uxel::powercheck::run_of {cellname point half {side ""}} {
     foreach arc [uxel::char::arcs $cellname] {
         if {[dict get $arc pin] ne [dict get $point pin] || [dict get $arc out] ne [dict get $point out]} { continue }
         set sides [dict get $arc sides]
-        if {[llength $sides] != 1} {
+        if {$side eq "" && [llength $sides] != 1} {
             error "$cellname [dict get $arc pin]->[dict get $arc out]: [llength $sides] side states, not one"
+        }
+        if {$side eq ""} { set side 0 }
+        if {![string is integer -strict $side] || $side < 0 || $side >= [llength $sides]} {
+            error "$cellname [dict get $arc pin]->[dict get $arc out]: no side state '$side'"
         }
         # the half period as the deck's parameter holds it
         set half [expr {double([format %.6e $half])}]
         return [dict create pin [dict get $arc pin] out [dict get $arc out] sense [dict get $arc sense] \
-            side [lindex $sides 0] slew [dict get $point slew] load [dict get $point load] half $half]
+            side [lindex $sides $side] slew [dict get $point slew] load [dict get $point load] half $half]
     }
     error "$cellname has no arc [dict get $point pin]->[dict get $point out]"
+}
+
+# The side state and half period that the characterisation used at POINT of
+# result R, from its arc's origin tables. Both edges must come from one run, since the
+# second simulation repeats one. Returns {side half}.
+proc uxel::powercheck::recorded_run {r point} {
+    foreach arc [dict get $r arcs] {
+        if {[dict get $arc pin] ne [dict get $point pin] || [dict get $arc out] ne [dict get $point out]} { continue }
+        set si [lsearch -exact [dict get $arc slews] [dict get $point slew]]
+        set li [lsearch -exact [dict get $arc loads] [dict get $point load]]
+        set got {}
+        foreach edge {rise fall} {
+            foreach what {side half} {
+                if {![dict exists $arc origin ${edge}_$what]} {
+                    error "the result records no ${edge}_$what of its runs"
+                }
+                set v [lindex [dict get $arc origin ${edge}_$what] $si $li]
+                if {$what eq "half"} { set v [uxel::bench::number $v "${edge}_half"] }
+                dict set got $edge $what $v
+            }
+        }
+        if {[dict get $got rise] ne [dict get $got fall]} {
+            error "rise and fall at the point come from different runs ([dict get $got rise], [dict get $got fall])"
+        }
+        return [list [dict get $got rise side] [dict get $got rise half]]
+    }
+    error "the result has no arc [dict get $point pin]->[dict get $point out]"
 }
 
 # ---- Deck ------------------------------------------------------------------
@@ -249,30 +281,22 @@ proc uxel::powercheck::judge {point m} {
 
 # ---- Run -------------------------------------------------------------------
 
-# Picks the point in the result R, finds its half period with char's probe, and
-# runs the deck in DIR; a half period whose output has not settled is doubled,
-# as the characterisation does. Returns {point run judgement}.
+# Picks the point in the result R and runs the deck in DIR with the side state
+# and half period that the characterisation recorded there. Its output settled
+# then, so an unsettled one now fails. Returns {point run judgement}.
 proc uxel::powercheck::check {cellname corner r netlist dir} {
     set point [pick $r]
-    set arcs [uxel::char::arcs $cellname]
-    set settle [uxel::char::probe $cellname $corner $netlist $arcs $dir]
-    set ai [lsearch -exact [lmap a $arcs {list [dict get $a pin] [dict get $a out]}] \
-        [list [dict get $point pin] [dict get $point out]]]
-    set half [uxel::char::half_period [dict get $settle $ai] [dict get $point slew] [dict get $point load]]
-    set run [run_of $cellname $point $half]
+    lassign [recorded_run $r $point] side half
+    set run [run_of $cellname $point $half $side]
 
-    for {set pass 0} {1} {incr pass} {
-        if {$pass > $uxel::char::retries} {
-            error "OUT not settled after $uxel::char::retries longer runs"
-        }
-        set name powercheck_$pass
-        set raw [file join $dir $name.raw]
-        file delete -force $raw
-        set log [uxel::bench::run_ngspice $dir $name [deck $cellname $corner $netlist $run $name.raw]]
-        uxel::bench::check_log $log 1
-        set m [energies $cellname $corner $r $run [uxel::bench::read_file $raw]]
-        if {[dict get $m settled]} { break }
-        dict set run half [expr {2 * [dict get $run half]}]
+    set name powercheck
+    set raw [file join $dir $name.raw]
+    file delete -force $raw
+    set log [uxel::bench::run_ngspice $dir $name [deck $cellname $corner $netlist $run $name.raw]]
+    uxel::bench::check_log $log 1
+    set m [energies $cellname $corner $r $run [uxel::bench::read_file $raw]]
+    if {![dict get $m settled]} {
+        error "OUT has not settled within the recorded half period of [format %.4g [expr {$half * 1e9}]] ns"
     }
     return [list $point $run [judge $point $m]]
 }

@@ -153,6 +153,21 @@ test sides-3 {a tie keeps the first side state} {
     lindex [dict get [uxel::char::tables {} {0.1} {0.01 0.1} $figs {{0 1} {2 3}}] rise_slew] 0 0
 } 1.0
 
+test sides-4 {the side state taken at each point is recorded, in both orders} {
+    set out {}
+    foreach order {{{0 1} {2 3}} {{2 3} {0 1}}} {
+        set t [uxel::char::tables {} {0.1} {0.01 0.1} $::side_figs $order]
+        lappend out [dict get $t rise_side] [dict get $t fall_side]
+    }
+    set out
+} {{{1 0}} {{0 1}} {{0 1}} {{1 0}}}
+test sides-5 {split_runs moves side states and half periods out of the tables} {
+    set halves {0 1e-9 1 2e-9 2 3e-9 3 4e-9}
+    set figs [dict map {k f} $::side_figs { dict set f half [dict get $halves $k] }]
+    lassign [uxel::char::split_runs [uxel::char::tables {} {0.1} {0.01 0.1} $figs {{0 1} {2 3}}]] t origin
+    list [lsort [dict keys $t]] [dict get $origin rise_half] [dict get $origin fall_half]
+} {{fall_delay fall_energy fall_slew rise_delay rise_energy rise_slew} {{3e-9 2e-9}} {{1e-9 4e-9}}}
+
 # ---- Monotonic tables ------------------------------------------------------
 test mono-1 {equal neighbours pass} {
     uxel::char::check_monotonic x {{0.1 0.1 0.2} {0.3 0.3 0.3}} {0.001 0.01 0.1}

@@ -236,6 +236,46 @@ test file-5 {a result of another corner fails} {
         "*corner is not $typ*"
 } ok
 
+# ---- The recorded run --------------------------------------------------------------
+# The wave's result with the side state and half period of each edge at every point
+proc with_origin {rise_side rise_half fall_side fall_half} {
+    set r [result $::want_rise $::want_fall]
+    set arc [lindex [dict get $r arcs] 0]
+    foreach {k v} [list rise_side $rise_side rise_half $rise_half fall_side $fall_side fall_half $fall_half] {
+        dict set arc origin $k [list [list $v $v] [list $v $v]]
+    }
+    dict set r arcs [list $arc]
+    return $r
+}
+
+test origin-1 {the side state and half period of the point come back as recorded} {
+    set r [with_origin 0 4e-9 0 4e-9]
+    uxel::powercheck::recorded_run $r [uxel::powercheck::pick $r]
+} {0 4e-9}
+test origin-2 {rise and fall from runs of different half periods fail} {
+    set r [with_origin 0 4e-9 0 8e-9]
+    fails {uxel::powercheck::recorded_run $r [uxel::powercheck::pick $r]} "*come from different runs*"
+} ok
+test origin-3 {rise and fall from different side states fail} {
+    set r [with_origin 0 4e-9 1 4e-9]
+    fails {uxel::powercheck::recorded_run $r [uxel::powercheck::pick $r]} "*come from different runs*"
+} ok
+test origin-4 {a result without its runs fails} {
+    set r [result $want_rise $want_fall]
+    fails {uxel::powercheck::recorded_run $r [uxel::powercheck::pick $r]} "*records no rise_side of its runs*"
+} ok
+test origin-5 {a garbled half period fails} {
+    set r [with_origin 0 4e-9 0 4e-9]
+    set arc [lindex [dict get $r arcs] 0]
+    dict set arc origin rise_half {{4e-9 4e-9} {4e-9 4x-9}}
+    dict set r arcs [list $arc]
+    fails {uxel::powercheck::recorded_run $r [uxel::powercheck::pick $r]} "*rise_half*'4x-9' is not a number*"
+} ok
+test origin-6 {a side state the arc does not have fails} {
+    fails {uxel::powercheck::run_of uxel_lsup_x1 [uxel::powercheck::pick [result $want_rise $want_fall]] 4e-9 1} \
+        "*no side state '1'*"
+} ok
+
 # ---- The built point -------------------------------------------------------------
 # The characterisation's own result of uxel_lsup_x1 at the typical corner, as
 # 'make libs' writes it, against a fresh deck; then the same result doubled.
