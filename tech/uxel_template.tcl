@@ -47,19 +47,33 @@ namespace eval uxel::t {
     variable nw_enc_tie_hv 0.62   ;# NW.e1 the same in ThickGateOx
     variable nw_sp_ptie    0.24   ;# NW.f P+ substrate tie space
 
-    # VDDH island: NW.b1 from any VDD NWell, so 1.80 + a neighbour's 0.24 overhang
-    # from an H edge at every height, since a neighbour's NWell corner at y = 1.75
-    # is as close as its side (R8). y within NW.f of the rail ties at 0.15 and 7.41.
-    variable island_edge 2.04
+    # ---- Kit neighbours ------------------------------------------------------
+
+    # The widest reach of the kit's cells past a side edge, from the edge survey
+    # of every kit cell (tech/kit_edges.txt, written by tech/edge_survey.py and
+    # held against these numbers by tests/survey.test). NWell 0.30 (sg13g2_slgcp_1,
+    # sg13g2_dlhq_1). pSD 0.16 in the PMOS band (sg13g2_buf_2, sg13g2_buf_8,
+    # sg13g2_decap_4) and 0.30 in the VSS rail band (sg13g2_slgcp_1,
+    # sg13g2_ebufn_2), where every uxel cell's rail tie pSD meets the edge and
+    # merges with it (D2).
+    variable kit_nw_reach  0.30
+    variable kit_psd_reach 0.16
+
+    # VDDH island: NW.b1 from any VDD NWell, so 1.80 + a neighbour's NWell reach
+    # from an H edge at every height, since a neighbour's NWell corner at
+    # y = 1.75 is as close as its side (R8). y within NW.f of the rail ties at
+    # 0.15 and 7.41.
+    variable island_edge [format %g [expr {$nw_diffnet + $kit_nw_reach}]]
     variable island_y    {0.39 7.17}
 
     # ---- pSD near the side edges ---------------------------------------------
 
     # Where pSD meets a side edge it takes the kit's bands (y -0.18..0.18,
     # 1.76..3.60 and mirrored, 0.07 past the edge); anywhere else it stays psd_back
-    # from the edge (pSD.b 0.31 + the neighbour's 0.07), else abutted cells leave
-    # a notch.
-    variable psd_back 0.38
+    # from the edge (pSD.b 0.31 + the kit's pSD reach in the PMOS band), else
+    # abutted cells leave a notch.
+    variable psd_space 0.31   ;# pSD.b
+    variable psd_back  [format %g [expr {$psd_space + $kit_psd_reach}]]
 
     # Magic grows pSD by 0.18 around P+ device Activ, 0.30 around an lv PMOS gate
     # and 0.40 around an hv one (ihp-sg13g2-cifout.tech, layer PSD), so device P+
@@ -99,11 +113,22 @@ namespace eval uxel::t {
 
     # ---- N+ Activ by an H edge -----------------------------------------------
 
-    # NW.d to a neighbour's NWell (0.24 overhang, corners at y 1.75 and 5.81):
-    # lv N+ 0.55 for y 1.43..6.13; N+ in ThickGateOx 0.86 for y 1.13..6.43
-    # (NW.d1 0.62 + 0.24). (R8)
-    variable nplus_edge_lv {0.55 1.43 6.13}
-    variable nplus_edge_hv {0.86 1.13 6.43}
+    # NW.d to a neighbour's NWell (its reach past the edge, corners at y 1.75
+    # and 5.81): lv N+ 0.61 for y 1.43..6.13; N+ in ThickGateOx 0.92 for
+    # y 1.13..6.43 (NW.d1 0.62 + the reach). (R8, D2)
+    variable nplus_edge_lv [list [format %g [expr {$nw_sp_n + $kit_nw_reach}]] 1.43 6.13]
+    variable nplus_edge_hv [list [format %g [expr {$nw_sp_n_hv + $kit_nw_reach}]] 1.13 6.43]
+
+    # ---- Rail band -----------------------------------------------------------
+
+    # The block's power grid drops a Metal1-to-TopMetal1 via stack wherever a
+    # rail crosses a TopMetal1 strap, before placement, so a stack can land
+    # anywhere along any of the three rails (D1). Its Metal2 is 0.29 high
+    # (via1_2_2200_440 in the routed DEF: cut 0.19, enclosure 0.05) and its
+    # Metal3 0.20, so no Metal2, Via1 or Via2 comes within 0.145 + M2.b 0.21 of a
+    # rail's centre line, and no Metal3 within 0.10 + M3.b 0.21. Nets cross a
+    # rail below Metal1 (uxel::jumper, GatPoly where the rail tie is broken).
+    variable rail_keep {metal2 0.355 via1 0.355 via2 0.355 metal3 0.31}
 
     # ---- Pins ----------------------------------------------------------------
 

@@ -53,24 +53,24 @@ test width-5 {garbled width} { fails {uxel::check_width 8.16um} "*'8.16um' is no
 
 set KH {left K right H}
 set KK {left K right K}
-test edge-1 {island 2.04 from the H edge} { uxel::check_edges island {3.0 1.75 6.60 5.81} 8.64 $KH } {}
-test edge-2 {island 2.035 from the H edge} { fails {uxel::check_edges island {3.0 1.75 6.605 5.81} 8.64 $KH} "*island is 2.035 um from the right edge*2.04*" } ok
-test edge-3 {island 2.035 from the K edge too} { fails {uxel::check_edges island {2.035 1.75 4.0 5.81} 8.64 $KH} "*2.035 um from the left edge*" } ok
+test edge-1 {island 2.10 from the H edge} { uxel::check_edges island {3.0 1.75 6.54 5.81} 8.64 $KH } {}
+test edge-2 {island 2.095 from the H edge} { fails {uxel::check_edges island {3.0 1.75 6.545 5.81} 8.64 $KH} "*island is 2.095 um from the right edge*2.1 um*" } ok
+test edge-3 {island 2.095 from the K edge too} { fails {uxel::check_edges island {2.095 1.75 4.0 5.81} 8.64 $KH} "*2.095 um from the left edge*" } ok
 test edge-4 {island reaching under the rail ties} { fails {uxel::check_edges island {3.0 0.385 6.0 5.81} 8.64 $KH} "*island y 0.385..5.81*" } ok
-test edge-5 {hv N+ 0.86 from the H edge in the band} { uxel::check_edges nact_hv {6.0 1.5 7.78 2.5} 8.64 $KH } {}
-test edge-6 {hv N+ 0.855 from the H edge in the band} { fails {uxel::check_edges nact_hv {6.0 1.5 7.785 2.5} 8.64 $KH} "*0.855 um from the right H edge*0.86*" } ok
+test edge-5 {hv N+ 0.92 from the H edge in the band} { uxel::check_edges nact_hv {6.0 1.5 7.72 2.5} 8.64 $KH } {}
+test edge-6 {hv N+ 0.915 from the H edge in the band} { fails {uxel::check_edges nact_hv {6.0 1.5 7.725 2.5} 8.64 $KH} "*0.915 um from the right H edge*0.92*" } ok
 test edge-7 {hv N+ near the H edge below the band's reach} { uxel::check_edges nact_hv {6.0 0.36 8.3 1.13} 8.64 $KH } {}
 test edge-8 {hv N+ just into the band's reach} { fails {uxel::check_edges nact_hv {6.0 0.36 8.3 1.135} 8.64 $KH} "*y 0.36..1.135*" } ok
-test edge-9 {lv N+ 0.545 from the H edge} { fails {uxel::check_edges nact_lv {6.0 2.0 8.095 3.0} 8.64 $KH} "*0.545 um*0.55*" } ok
+test edge-9 {lv N+ 0.605 from the H edge} { fails {uxel::check_edges nact_lv {6.0 2.0 8.035 3.0} 8.64 $KH} "*0.605 um*0.61*" } ok
 test edge-10 {N+ by a K edge has no keep-out} { uxel::check_edges nact_hv {0.1 2.0 1.0 3.0} 8.64 $KH } {}
-test edge-11 {P+ device Activ 0.555 from an edge} { fails {uxel::check_edges pact {0.555 2.0 1.5 3.0} 8.64 $KH} "*P+ device Activ is 0.555 um*0.56*" } ok
+test edge-11 {P+ device Activ 0.645 from an edge} { fails {uxel::check_edges pact {0.645 2.0 1.5 3.0} 8.64 $KH} "*P+ device Activ is 0.645 um*0.65*" } ok
 test edge-12 {unknown keep-out kind} { fails {uxel::check_edges nwell {0 0 1 1} 8.64 $KH} "*unknown keep-out kind 'nwell'*" } ok
-test edge-13 {P+ device Activ 0.56 from an edge} { uxel::check_edges pact {0.56 2.0 1.5 3.0} 8.64 $KH } {}
+test edge-13 {P+ device Activ 0.65 from an edge} { uxel::check_edges pact {0.65 2.0 1.5 3.0} 8.64 $KH } {}
 
 # pSD grows 0.30 (lv) or 0.40 (hv) around a PMOS gate
-test pgate-1 {lv PMOS gate 0.68 from the K edge} { uxel::check_edges pgate_lv {0.68 2.1 1.48 2.23} 2.40 $KK } {}
-test pgate-2 {lv PMOS gate 0.675 from the K edge} { fails {uxel::check_edges pgate_lv {0.675 2.1 1.48 2.23} 2.40 $KK} "*PMOS gate (pgate_lv) is 0.675 um from the left edge*0.68*" } ok
-test pgate-3 {hv PMOS gate 0.775 from the right edge} { fails {uxel::check_edges pgate_hv {1.0 2.1 1.625 2.55} 2.40 $KK} "*pgate_hv) is 0.775 um from the right edge*0.78*" } ok
+test pgate-1 {lv PMOS gate 0.77 from the K edge} { uxel::check_edges pgate_lv {0.77 2.1 1.48 2.23} 2.40 $KK } {}
+test pgate-2 {lv PMOS gate 0.765 from the K edge} { fails {uxel::check_edges pgate_lv {0.765 2.1 1.48 2.23} 2.40 $KK} "*PMOS gate (pgate_lv) is 0.765 um from the left edge*0.77*" } ok
+test pgate-3 {hv PMOS gate 0.865 from the right edge} { fails {uxel::check_edges pgate_hv {1.0 2.1 1.535 2.55} 2.40 $KK} "*pgate_hv) is 0.865 um from the right edge*0.87*" } ok
 test channel-1 {channel of a turned two-finger lv device} { lmap v [uxel::channel_rect 0.8 0.13 2 1.2 2.76 90] {uxel::fmt $v} } {0.8 2.44 1.6 3.08}
 test channel-2 {channel of an upright hv device} { lmap v [uxel::channel_rect 1.0 0.45 1 2.0 1.5 0] {uxel::fmt $v} } {1.775 1 2.225 2}
 
@@ -87,6 +87,29 @@ test keep-2 {Metal1 0.085 from the left edge} { fails {uxel::check_rect_edges me
 test keep-3 {Metal2 0.10 from the right edge} { fails {uxel::check_rect_edges metal2 {1.0 1.0 2.30 1.2} 2.40} "*0.1 um from the right edge*0.105*" } ok
 test keep-4 {a via area 0.105 from the right edge} { uxel::check_rect_edges via1 {2.005 1.0 2.295 1.29} 2.40 } {}
 test keep-5 {NWell has no keep-out (the band crosses the edge)} { uxel::check_rect_edges nwell {-0.24 1.75 2.64 5.81} 2.40 } {}
+
+# ---- Rail band -------------------------------------------------------------
+
+# Metal2 and vias 0.355 um, Metal3 0.31 um from each rail's centre line (D1)
+test band-1 {Metal2 ending 0.355 below the VDD rail's centre} { uxel::check_rail_band metal2 {1.0 2.0 1.3 3.425} } {}
+test band-2 {Metal2 ending 0.35 below the VDD rail's centre} {
+    fails {uxel::check_rail_band metal2 {1.0 2.0 1.3 3.43}} "*metal2 at y 2..3.43 um reaches into the band of the VDD rail at y 3.78 (3.425..4.135 um)*"
+} ok
+test band-3 {Metal2 starting 0.355 above the VDD rail's centre} { uxel::check_rail_band metal2 {1.0 4.135 1.3 5.0} } {}
+test band-4 {Metal2 starting 0.35 above the VDD rail's centre} { fails {uxel::check_rail_band metal2 {1.0 4.13 1.3 5.0}} "*band of the VDD rail*" } ok
+test band-5 {Metal2 crossing the VDD rail} { fails {uxel::check_rail_band metal2 {6.2 2.345 6.49 4.215}} "*band of the VDD rail*" } ok
+test band-6 {a Via1 area just into the bottom VSS rail's band} { fails {uxel::check_rail_band via1 {1.0 0.35 1.29 0.64}} "*via1*band of the VSS rail at y 0.0*" } ok
+test band-7 {a Via1 area just clear of the bottom VSS rail's band} { uxel::check_rail_band via1 {1.0 0.355 1.29 0.645} } {}
+test band-8 {Metal2 just into the top VSS rail's band} { fails {uxel::check_rail_band metal2 {1.0 6.0 1.3 7.21}} "*band of the VSS rail at y 7.56*" } ok
+test band-9 {Metal2 just clear of the top VSS rail's band} { uxel::check_rail_band metal2 {1.0 6.0 1.3 7.205} } {}
+test band-10 {Metal3 0.31 from the VDD rail's centre} { uxel::check_rail_band metal3 {0 4.09 2.0 4.53} } {}
+test band-11 {Metal3 0.305 from the VDD rail's centre} { fails {uxel::check_rail_band metal3 {0 4.085 2.0 4.53}} "*metal3*band of the VDD rail*" } ok
+test band-12 {a Via2 area in the band} { fails {uxel::check_rail_band via2 {1.0 3.6 1.29 3.89}} "*via2*" } ok
+test band-13 {Metal1 and GatPoly are not kept out of the band} {
+    list [uxel::check_rail_band metal1 {1.0 3.5 1.3 4.0}] [uxel::check_rail_band poly {1.0 3.2 1.2 4.4}]
+} {{} {}}
+test band-14 {the review's isoand Metal2 under the VDD rail} { fails {uxel::check_rail_band metal2 {0.185 3.45 2.0 3.74}} "*band of the VDD rail*" } ok
+test band-15 {garbled rectangle} { catch {uxel::check_rail_band metal2 {1.0 x 1.3 2.0}} } 1
 
 # ---- ThickGateOx as Magic grows it -----------------------------------------
 

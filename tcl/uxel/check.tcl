@@ -5,7 +5,7 @@
 # Plain Tcl, so that tclsh and tcltest run the same checks as the Magic build.
 namespace eval uxel {
     namespace export fail on_grid check_kit check_device check_width \
-        check_coord check_edges check_tgo check_tgo_cell activ_rect \
+        check_coord check_edges check_rail_band check_tgo check_tgo_cell activ_rect \
         check_registry_edges check_registry_ports
 }
 
@@ -154,7 +154,7 @@ proc uxel::check_edges {kind r cw edges {what ""}} {
         switch -- $kind {
             island {
                 if {$d < $uxel::t::island_edge - 1e-9} {
-                    uxel::fail "VDDH NWell island is [uxel::fmt $d] um from the $side edge; the template needs $uxel::t::island_edge um (NW.b1 + 0.24)"
+                    uxel::fail "VDDH NWell island is [uxel::fmt $d] um from the $side edge; the template needs $uxel::t::island_edge um (NW.b1 + the kit's NWell reach)"
                 }
                 lassign $uxel::t::island_y ylo yhi
                 if {$y1 < $ylo - 1e-9 || $y2 > $yhi + 1e-9} {
@@ -198,6 +198,24 @@ proc uxel::check_rect_edges {layer r cw} {
     foreach {side d} [list left $x1 right [expr {$cw - $x2}]] {
         if {$d < $keep - 1e-9} {
             uxel::fail "$layer at x [uxel::fmt $x1]..[uxel::fmt $x2] um is [uxel::fmt $d] um from the $side edge; the template keeps $keep um"
+        }
+    }
+}
+
+# ---- Rail band -------------------------------------------------------------
+
+# Shapes of the layers in the template's rail_keep stay out of each rail's band,
+# where the block's via stacks land (D1). Rails, the VDDH stripe and pins drawn
+# across the cell are not checked here.
+proc uxel::check_rail_band {layer r} {
+    if {![dict exists $uxel::t::rail_keep $layer]} return
+    set keep [dict get $uxel::t::rail_keep $layer]
+    if {[llength $r] != 4} { uxel::fail "$layer rectangle '$r' is not four numbers" }
+    foreach v $r { uxel::check_number "$layer coordinate" $v }
+    lassign $r x1 y1 x2 y2
+    foreach {net y} $uxel::t::rail_y {
+        if {$y1 < $y + $keep - 1e-9 && $y2 > $y - $keep + 1e-9} {
+            uxel::fail "$layer at y [uxel::fmt $y1]..[uxel::fmt $y2] um reaches into the band of the $net rail at y $y ([uxel::fmt [expr {$y - $keep}]]..[uxel::fmt [expr {$y + $keep}]] um), where the block's via stacks land; cross the rail below Metal1"
         }
     }
 }

@@ -21,6 +21,7 @@ proc uxel::um {v} { return [format %.4fum $v] }
 proc uxel::rect {layer x1 y1 x2 y2} {
     variable cw
     uxel::check_rect_edges $layer [list $x1 $y1 $x2 $y2] $cw
+    uxel::check_rail_band $layer [list $x1 $y1 $x2 $y2]
     uxel::rect_across $layer $x1 $y1 $x2 $y2
 }
 
@@ -286,6 +287,18 @@ proc uxel::polycont {x y {dir h}} {
     } else {
         uxel::rect metal1 [expr {$x - 0.08}] [expr {$y - 0.13}] [expr {$x + 0.08}] [expr {$y + 0.13}]
     }
+}
+
+# GatPoly jumper across a rail: a contact at (x, y1) below the rail, one at
+# (x, y2) above it, joined by GatPoly W wide. Nets cross a rail this way,
+# because the block's via stacks may take the rail's band in Metal2 (D1). The
+# rail tie must be broken round x, keeping Gat.d 0.07 from the jumper.
+proc uxel::jumper {x y1 y2 {w 0.20}} {
+    if {$y2 <= $y1 + 0.30} { uxel::fail "jumper at x $x: contact at y $y2 is not above the one at y $y1" }
+    set h [expr {$w / 2.0}]
+    uxel::rect poly [expr {$x - $h}] $y1 [expr {$x + $h}] $y2
+    uxel::polycont $x $y1 h
+    uxel::polycont $x $y2 h
 }
 
 # ---- Pins ------------------------------------------------------------------
