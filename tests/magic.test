@@ -63,6 +63,10 @@ test magic-12 {a registry cell ended with another port order} {
     fails_with magic_registry_ports "*port order 'VSS VDD' of uxel_tapdh differs from the registry's 'VDD VSS'*"
 } ok
 
+test magic-14 {Metal2 5 nm into the VDD rail's band stops the build} {
+    fails_with magic_rail_band "*metal2 at y 2..3.43 um reaches into the band of the VDD rail*"
+} ok
+
 # ---- Valid cells -----------------------------------------------------------
 
 test magic-7 {a valid cell builds, and the computed places are the generator's} {
@@ -77,6 +81,29 @@ test magic-7 {a valid cell builds, and the computed places are the generator's} 
     }
     list $status $n $bad [file exists [file join $out gds t_good.gds]]
 } {0 6 {} 1}
+
+# The jumper's GatPoly runs under the rail, and its Metal1 pads keep off it
+test magic-15 {a GatPoly jumper across the VDD rail builds; the GDS has GatPoly under the rail and no Metal2} {
+    lassign [magic_case magic_jumper] status text
+    if {$status != 0} { return "status $status: [string range $text end-300 end]" }
+    if {![info exists ::env(PYTHON_EXE)]} { return "PYTHON_EXE is not set: KLayout cannot read the GDS" }
+    set py {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+top = ly.top_cell()
+def region(l, d): return db.Region(top.begin_shapes_rec(ly.layer(l, d))).merged()
+rail = db.Region(db.DBox(0.0, 3.56, 1.92, 4.00).to_itype(ly.dbu))
+print("POLY", (region(5, 0) & rail).area() * ly.dbu * ly.dbu)
+print("METAL2", region(10, 0).area())
+print("ACTIV", (region(1, 0) & region(5, 0)).area())
+}
+    set found {}
+    foreach line [split [exec $::env(PYTHON_EXE) -c $py [file join $out gds t_jumper.gds]] \n] {
+        lassign $line key value
+        dict set found $key [format %.4f $value]
+    }
+    list [dict get $found POLY] [dict get $found METAL2] [dict get $found ACTIV]
+} {0.0880 0.0000 0.0000}
 
 # Each registry cell built twice, as the Makefile builds it, a second apart so
 # that an unzeroed date would differ
