@@ -64,6 +64,25 @@ views: cells cdl
 	@mkdir -p cdl lef
 	for c in $(CELLS); do cp $(B)/cdl/$$c.cdl cdl/$$c.cdl; cp $(B)/lef/$$c.lef lef/$$c.lef; done
 
+# ---- Kit edge survey ---------------------------------------------------------
+
+# How far each layer of every kit standard cell reaches past a side edge, the
+# numbers the template's edge keep-outs are held against (tests/survey.test).
+SURVEY     := $(B)/survey/kit_edges.txt
+SURVEY_KIT := $(PDK_ROOT)/$(PDK)/libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds \
+              $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/sg13g2.lyp
+
+.PHONY: survey survey-view
+all: $(SURVEY)
+survey: $(SURVEY)
+
+$(SURVEY): tech/edge_survey.py $(SURVEY_KIT)
+	@mkdir -p $(B)/survey
+	$(PYTHON_EXE) tech/edge_survey.py $@
+
+survey-view: survey
+	cp $(SURVEY) tech/kit_edges.txt
+
 # ---- Characterisation -------------------------------------------------------
 
 # Corners from signoff/uxel.limits.toml; cells with devices from the registry.
