@@ -13,61 +13,63 @@ uxel::run {
 
     # ---- Wells and ties ------------------------------------------------------
 
-    # band with a notch 1.75 .. 1.95 over MHN (x 1.29 .. 3.66), NW.d1 0.62 around it
-    uxel::rect nwell -$uxel::t::nw_overhang $nwlo 1.29 $nwhi
-    uxel::rect nwell 1.29 1.95 3.66 $nwhi
-    uxel::rect nwell 3.66 $nwlo [expr {$W + $uxel::t::nw_overhang}] $nwhi
+    # band with a notch 1.75 .. 1.95 over MHN (x 1.425 .. 3.795), NW.d1 0.62 around it
+    uxel::rect nwell -$uxel::t::nw_overhang $nwlo 1.425 $nwhi
+    uxel::rect nwell 1.425 1.95 3.795 $nwhi
+    uxel::rect nwell 3.795 $nwlo [expr {$W + $uxel::t::nw_overhang}] $nwhi
 
-    # P+ under both VSS rails; N+ under VDD away from MHP's source
+    # P+ under both VSS rails; N+ under VDD, broken round the INB jumper and MHP
     uxel::rail_tie VSS [list [list 0 $W lv]]
-    uxel::rail_tie VDD [list [list 0 1.44 lv] [list 3.68 $W lv]]
+    uxel::rail_tie VDD [list [list 0 1.40 lv] [list 3.68 $W lv]]
 
     # ---- Devices -------------------------------------------------------------
 
     # lv output inverter (MLN, MLP) in one column by the left edge, gates joined
     # by GatPoly
-    uxel::dev MLN sg13_lv_nmos 0.5  0.13 0.965 0.73  -gate none
-    uxel::dev MLP sg13_lv_pmos 0.75 0.13 0.965 2.635 -gate bottom
-    uxel::rect poly 0.90 0.98 1.03 1.96
+    uxel::dev MLN sg13_lv_nmos 0.5  0.13 1.055 0.73  -gate none
+    uxel::dev MLP sg13_lv_pmos 0.75 0.13 1.055 2.635 -gate bottom
+    uxel::rect poly 0.99 0.98 1.12 1.96
 
     # hv input inverter on VDD, tripping near 0.6 V: MHN on the substrate in the
     # band's notch, MHP turned, two fingers, its shared source on the VDD rail
-    uxel::dev MHN sg13_hv_nmos 0.6 0.45 2.475 1.00 -gate none
-    uxel::dev MHP sg13_hv_pmos 0.9 0.45 2.475 3.78 -nf 2 -rot 90 -gate none
+    uxel::dev MHN sg13_hv_nmos 0.6 0.45 2.61 1.00 -gate none
+    uxel::dev MHP sg13_hv_pmos 0.9 0.45 2.61 3.78 -nf 2 -rot 90 -gate none
 
     # ---- IN ------------------------------------------------------------------
 
-    # GatPoly from MHN's gate over to x 3.15 .. 3.30, up to both MHP gates
-    uxel::rect poly 2.25 1.40 3.30 1.60
-    uxel::rect poly 3.15 1.40 3.30 4.42
+    # GatPoly from MHN's gate over to x 3.285 .. 3.435, up to both MHP gates
+    uxel::rect poly 2.385 1.40 3.435 1.60
+    uxel::rect poly 3.285 1.40 3.435 4.42
     foreach {g} {0 1} {
         lassign [uxel::gate MHP $g top] gx gy
-        uxel::rect poly 2.90 [expr {$gy - 0.225}] 3.30 [expr {$gy + 0.225}]
+        uxel::rect poly 3.035 [expr {$gy - 0.225}] 3.435 [expr {$gy + 0.225}]
     }
 
     # GatPoly contact under the pin
-    uxel::rect poly 3.075 2.15 3.375 2.45
-    uxel::rect pc   3.145 2.22 3.305 2.38
+    uxel::rect poly 3.21 2.15 3.51 2.45
+    uxel::rect pc   3.28 2.22 3.44 2.38
 
     # ---- Supplies ------------------------------------------------------------
 
-    uxel::rect metal1 1.09 0.0  1.35 0.55      ;# MLN source to VSS
-    uxel::rect metal1 2.76 0.0  3.02 0.77      ;# MHN source to VSS
-    uxel::rect metal1 1.09 2.90 1.35 3.78      ;# MLP source to VDD
+    uxel::rect metal1 1.18  0.0  1.44  0.55    ;# MLN source to VSS
+    uxel::rect metal1 2.895 0.0  3.155 0.77    ;# MHN source to VSS
+    uxel::rect metal1 1.18  2.90 1.44  3.78    ;# MLP source to VDD
 
     # ---- OUT and INB ---------------------------------------------------------
 
     # OUT: MLN's and MLP's left diffusions to the pin by the left edge
-    uxel::rect metal1 0.15 0.65 0.71 0.81
-    uxel::rect metal1 0.15 2.55 0.71 2.71
+    uxel::rect metal1 0.15 0.65 0.80 0.91
+    uxel::rect metal1 0.15 2.55 0.80 2.71
     uxel::rect metal1 0.15 1.78 0.40 2.90
 
-    # INB: MHN's drain, MHP's drains, MLN and MLP's gate
-    uxel::rect metal1 1.95 0.77 2.11 3.08
-    uxel::rect metal1 0.76 1.96 2.11 2.12
-    uxel::via via1 2.60 2.95
-    uxel::via via1 2.60 4.61
-    uxel::rect metal2 2.50 2.95 2.70 4.61
+    # INB: MHN's drain, MHP's lower drain, MLN and MLP's gate
+    uxel::rect metal1 2.115 0.77 2.275 3.08
+    uxel::rect metal1 0.85  1.96 2.275 2.12
+
+    # MHP's upper drain reaches INB through a GatPoly jumper beside MHP, where
+    # the VDD tie is broken; Metal2 may not cross the rail band
+    uxel::jumper 1.63 2.04 4.61
+    uxel::rect metal1 1.50 4.53 2.30 4.69
 
     # ---- Pins ----------------------------------------------------------------
 
@@ -75,7 +77,7 @@ uxel::run {
     # opposite sides: OUT at (0.48, 1.26), IN at (3.36, 2.52). OUT is 0.475 wide
     # only below y = 1.78, to keep 0.18 from INB's Metal1 at y 1.96.
     uxel::pin OUT metal1 0.15 0.65 0.625 1.78 output signal
-    uxel::pin IN  metal1 3.10 2.10 3.51  2.80 input  signal
+    uxel::pin IN  metal1 3.19 2.10 3.56  2.80 input  signal
     uxel::report_devices
     uxel::rail_pins
     uxel::cell_end $::env(UXEL_BUILD) {IN OUT VDD VSS}
