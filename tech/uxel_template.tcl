@@ -75,6 +75,14 @@ namespace eval uxel::t {
     variable psd_space 0.31   ;# pSD.b
     variable psd_back  [format %g [expr {$psd_space + $kit_psd_reach}]]
 
+    # The kit's PMOS bands, mirrored about 3.78, and its pSD GDS layer. Magic
+    # derives pSD from P+ Activ only, so a cell without P+ Activ there gets the
+    # bands as GDS boxes (uxel::psd_band), 0.07 past each edge as the kit's
+    # fillers carry them.
+    variable psd_bands      {1.76 3.60 3.96 5.80}
+    variable psd_band_reach 0.07
+    variable psd_gds        {14 0}
+
     # Magic grows pSD by 0.18 around P+ device Activ, 0.30 around an lv PMOS gate
     # and 0.40 around an hv one (ihp-sg13g2-cifout.tech, layer PSD), so device P+
     # Activ and a PMOS gate that reaches its Activ's end (a turned device) keep

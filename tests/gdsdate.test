@@ -1,5 +1,5 @@
 # ============================================================================
-# gdsdate.test: GDS dates zeroed, GDS labels listed
+# gdsdate.test: GDS records: dates zeroed, labels listed, boxes added
 # ============================================================================
 package require tcltest 2
 namespace import ::tcltest::*
@@ -16,6 +16,11 @@ proc sample {} {
 }
 proc put {data} {
     set p [makeFile {} gdsdate.gds]
+    set f [open $p wb]; puts -nonewline $f $data; close $f
+    return $p
+}
+proc put2 {data} {
+    set p [makeFile {} gdsdate2.gds]
     set f [open $p wb]; puts -nonewline $f $data; close $f
     return $p
 }
@@ -109,5 +114,134 @@ test gdslabel-8 {a cut file fails} {
 test gdslabel-9 {a missing file fails} {
     catch {uxel::gds_texts [file join [temporaryDirectory] none.gds]}
 } 1
+
+# ---- Units -----------------------------------------------------------------
+
+# UNITS as Magic writes it (0.001 user unit, 1 nm), and one of 10 nm
+proc units {{hex 3E4189374BC6A7F03944B82FA09B5A54}} { return [rec 0x0305 [binary format H* $hex]] }
+set units_10nm 3F28F5C28F5C28F63A2AF31DC4611874
+
+test gdsreal-1 {eight-byte reals decoded: 0.001, 1e-9, -2.5, 0.5} {
+    lmap h {3E4189374BC6A7F0 3944B82FA09B5A54 C128000000000000 4080000000000000} {
+        format %.6g [uxel::gds_real [binary format H* $h]]
+    }
+} {0.001 1e-09 -2.5 0.5}
+test gdsreal-2 {a real of seven bytes fails} {
+    list [catch {uxel::gds_real [binary format H* 3E4189374BC6A7]} e] [string match "*of 7 bytes, not 8*" $e]
+} {1 1}
+test gdsunits-1 {database unit in um from UNITS} {
+    set a [uxel::gds_dbu [put [gds_library [units] [gds_struct top]]]]
+    set b [uxel::gds_dbu [put [gds_library [units $units_10nm] [gds_struct top]]]]
+    list [format %.6g $a] [format %.6g $b]
+} {0.001 0.01}
+test gdsunits-2 {a file with no UNITS fails} {
+    list [catch {uxel::gds_dbu [put [gds_library [gds_struct top]]]} e] [string match "*no UNITS record*" $e]
+} {1 1}
+test gdsunits-3 {a UNITS record of the wrong length fails} {
+    set p [put [gds_library [rec 0x0305 [binary format H* 3E4189374BC6A7F0]] [gds_struct top]]]
+    list [catch {uxel::gds_dbu $p} e] [string match "*UNITS record of 12 bytes, not 20*" $e]
+} {1 1}
+
+# ---- Boxes -----------------------------------------------------------------
+
+# Every BOUNDARY as {structure layer datatype {xy ...}}
+proc boundaries {p} {
+    set out {}
+    set struct ""
+    foreach item [lrange [uxel::gds_records $p] 0 end-1] {
+        lassign $item type r
+        switch -- [format 0x%04X $type] {
+            0x0606 { set struct [string trimright [string range $r 4 end] "\0"] }
+            0x0800 { set el [list $struct] }
+            0x0D02 - 0x0E02 { if {[info exists el]} { binary scan $r @4S v; lappend el $v } }
+            0x1003 { if {[info exists el]} { binary scan $r @4I* v; lappend el $v } }
+            0x1100 { if {[info exists el]} { lappend out $el; unset el } }
+        }
+    }
+    return $out
+}
+set band {{-0.07 1.76 0.55 3.6} {-0.07 3.96 0.55 5.8}}
+
+test gdsbox-1 {boxes land in the top cell only, in nm, closed} {
+    set p [put [gds_library [units] [gds_struct devA "D\0"] [gds_struct top "IN"]]]
+    uxel::gds_add_boxes $p top 14 0 $band
+    boundaries $p
+} {{top 14 0 {-70 1760 550 1760 550 3600 -70 3600 -70 1760}} {top 14 0 {-70 3960 550 3960 550 5800 -70 5800 -70 3960}}}
+test gdsbox-2 {the file's own unit: 10 nm} {
+    set p [put [gds_library [units $units_10nm] [gds_struct top]]]
+    uxel::gds_add_boxes $p top 14 0 $band
+    boundaries $p
+} {{top 14 0 {-7 176 55 176 55 360 -7 360 -7 176}} {top 14 0 {-7 396 55 396 55 580 -7 580 -7 396}}}
+test gdsbox-3 {the labels and dates are kept, and a rerun on the same input gives the same bytes} {
+    set p [put [gds_library [units] [gds_struct top "IN" "VSS\0"]]]
+    uxel::gds_add_boxes $p top 14 0 $band
+    set a [get $p]
+    set q [put [gds_library [units] [gds_struct top "IN" "VSS\0"]]]
+    uxel::gds_add_boxes $q top 14 0 $band
+    list [uxel::gds_texts $q] [string equal $a [get $q]]
+} {{{top IN} {top VSS}} 1}
+test gdsbox-4 {KLayout reads the file and finds the boxes in the top cell} {
+    if {![info exists ::env(PYTHON_EXE)]} { return "PYTHON_EXE is not set: KLayout cannot read the GDS" }
+    set p [put [gds_library [units] [gds_struct devA] [gds_struct top "IN"]]]
+    uxel::gds_add_boxes $p top 14 0 $band
+    set py {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+top = ly.cell("top")
+for s in top.shapes(ly.layer(14, 0)).each():
+    b = s.bbox()
+    print("BOX", *("%.3f" % (v * ly.dbu) for v in (b.left, b.bottom, b.right, b.top)))
+print("DEVA", ly.cell("devA").shapes(ly.layer(14, 0)).size())
+}
+    set out {}
+    foreach line [split [exec $::env(PYTHON_EXE) -c $py $p] \n] {
+        if {[lindex $line 0] eq "BOX"} { lappend out [lmap v [lrange $line 1 4] {uxel::fmt $v}] }
+        if {[lindex $line 0] eq "DEVA"} { lappend out $line }
+    }
+    set out
+} {{-0.07 1.76 0.55 3.6} {-0.07 3.96 0.55 5.8} {DEVA 0}}
+test gdsbox-5 {a reversed box fails} {
+    set p [put [gds_library [units] [gds_struct top]]]
+    list [catch {uxel::gds_add_boxes $p top 14 0 {{0.55 1.76 -0.07 3.6}}} e] [string match "*box '0.55 1.76 -0.07 3.6' is reversed or empty*" $e]
+} {1 1}
+test gdsbox-6 {an empty box fails} {
+    set p [put [gds_library [units] [gds_struct top]]]
+    list [catch {uxel::gds_add_boxes $p top 14 0 {{0 1.76 0.48 1.76}}} e] [string match "*reversed or empty*" $e]
+} {1 1}
+test gdsbox-7 {a box off the 5 nm grid fails} {
+    set p [put [gds_library [units] [gds_struct top]]]
+    list [catch {uxel::gds_add_boxes $p top 14 0 {{-0.072 1.76 0.55 3.6}}} e] [string match "*-0.072 um is off the 0.005 um grid*" $e]
+} {1 1}
+test gdsbox-8 {a box off the file's database unit fails} {
+    set p [put [gds_library [units $units_10nm] [gds_struct top]]]
+    list [catch {uxel::gds_add_boxes $p top 14 0 {{-0.075 1.76 0.55 3.6}}} e] [string match "*-0.075 um is off the 0.01 um database unit*" $e]
+} {1 1}
+test gdsbox-9 {a box of three numbers, a box of text and no boxes fail} {
+    set p [put [gds_library [units] [gds_struct top]]]
+    set r {}
+    foreach boxes {{{0 1.76 0.48}} {{0 1.76 x 3.6}} {}} {
+        lappend r [catch {uxel::gds_add_boxes $p top 14 0 $boxes} e]
+    }
+    list $r [get $p] [string equal [get $p] [gds_library [units] [gds_struct top]]]
+} [list {1 1 1} [gds_library [units] [gds_struct top]] 1]
+test gdsbox-10 {a layer or datatype out of range fails} {
+    set p [put [gds_library [units] [gds_struct top]]]
+    list [catch {uxel::gds_add_boxes $p top 256 0 $band} e] [string match "*GDS layer '256'*" $e] \
+         [catch {uxel::gds_add_boxes $p top 14 -1 $band} e] [string match "*GDS datatype '-1'*" $e]
+} {1 1 1 1}
+test gdsbox-11 {no structure of that name fails, and so do two} {
+    set p [put [gds_library [units] [gds_struct devA]]]
+    set q [put2 [gds_library [units] [gds_struct top] [gds_struct top]]]
+    list [catch {uxel::gds_add_boxes $p top 14 0 $band} e] [string match "*0 structures named 'top', not one*" $e] \
+         [catch {uxel::gds_add_boxes $q top 14 0 $band} e] [string match "*2 structures named 'top', not one*" $e]
+} {1 1 1 1}
+test gdsbox-12 {a missing, a text and a cut file fail} {
+    set r {}
+    lappend r [catch {uxel::gds_add_boxes [file join [temporaryDirectory] none.gds] top 14 0 $band}]
+    set p [put "not a layout at all\n"]
+    lappend r [catch {uxel::gds_add_boxes $p top 14 0 $band} e] [string match "*no GDS file*" $e]
+    set p [put [string range [gds_library [units] [gds_struct top]] 0 end-10]]
+    lappend r [catch {uxel::gds_add_boxes $p top 14 0 $band} e] [string match "*bad record length*" $e]
+} {1 1 1 1 1}
 
 cleanupTests

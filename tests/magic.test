@@ -62,6 +62,9 @@ test magic-11 {a registry cell begun with other edges} {
 test magic-12 {a registry cell ended with another port order} {
     fails_with magic_registry_ports "*port order 'VSS VDD' of uxel_tapdh differs from the registry's 'VDD VSS'*"
 } ok
+test magic-14 {a pSD band given right to left} {
+    fails_with magic_psd_reversed "*pSD band x 1.03..-0.07 um is reversed or empty*"
+} ok
 
 # ---- Valid cells -----------------------------------------------------------
 
@@ -141,5 +144,33 @@ for p in r.each():
     }
     list [llength $hv] [llength $klay] [expr {[lsort $klay] eq [lsort $model]}] [lsort $klay]
 } {7 5 1 {{0.73 0.33 4.665 1.37} {0.73 2.33 4.67 3.37} {0.73 4.33 2.27 5.37} {3.135 4.33 4.675 5.37} {4.72 6.32 5.58 7.18}}}
+
+# ---- pSD bands in the GDS --------------------------------------------------
+
+# Magic has no layer for pSD without P+ Activ; uxel::cell_end adds the bands to
+# the GDS that it writes. KLayout must find them in the top cell, in both rows.
+test magic-15 {pSD bands land in the top cell of Magic's GDS, in both rows} {
+    lassign [magic_case magic_psd_band] status text
+    if {$status != 0} { return "status $status: [string range $text end-300 end]" }
+    if {![info exists ::env(PYTHON_EXE)]} { return "PYTHON_EXE is not set: KLayout cannot read the GDS" }
+    lappend ::auto_path [file join $root tcl]
+    package require uxel
+    set py {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+top = ly.top_cell()
+print("TOP", top.name, ly.cells())
+for p in db.Region(top.begin_shapes_rec(ly.layer(14, 0))).merged().each():
+    b = p.bbox()
+    print("PSD", *("%.3f" % (v * ly.dbu) for v in (b.left, b.bottom, b.right, b.top)))
+}
+    set psd {}
+    set top {}
+    foreach line [split [exec $::env(PYTHON_EXE) -c $py [file join $out gds t_psd_band.gds]] \n] {
+        if {[lindex $line 0] eq "TOP"} { set top [lrange $line 1 end] }
+        if {[lindex $line 0] eq "PSD"} { lappend psd [lmap v [lrange $line 1 4] {uxel::fmt $v}] }
+    }
+    list $top [lsort $psd]
+} {{t_psd_band 1} {{-0.07 1.76 1.03 3.6} {-0.07 3.96 1.03 5.8}}}
 
 cleanupTests

@@ -14,6 +14,10 @@ uxel::run {
     # beside it keeps the kit's band and its area (pSD.k)
     uxel::rail_tie VSS [list [list 0 $w lv]]
 
+    # The kit's PMOS-band pSD across the cell, so that the pSD of kit cells on
+    # both sides merges with it instead of leaving a gap under pSD.b
+    uxel::psd_band -$uxel::t::psd_band_reach [expr {$w + $uxel::t::psd_band_reach}]
+
     uxel::rail_pins
     uxel::cell_end $::env(UXEL_BUILD) {VDD VSS}
 }

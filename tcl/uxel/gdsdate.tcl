@@ -1,5 +1,5 @@
 # ============================================================================
-# gdsdate.tcl: GDS dates zeroed, GDS labels listed
+# gdsdate.tcl: GDS records: dates zeroed, labels listed, boxes added
 # ============================================================================
 
 # Plain Tcl. A file that is not GDS, or is cut short, fails.
@@ -94,4 +94,89 @@ proc uxel::check_gds_labels {path top ports} {
     foreach p $ports {
         if {$p ni $seen} { uxel::fail "$path: port $p has no label in $top" }
     }
+}
+
+# ---- Units -----------------------------------------------------------------
+
+# GDS eight-byte real: sign, excess-64 exponent of 16, 56-bit fraction
+proc uxel::gds_real {bytes} {
+    if {[string length $bytes] != 8} { uxel::fail "GDS real of [string length $bytes] bytes, not 8" }
+    binary scan $bytes cu8 b
+    set fraction 0
+    foreach v [lrange $b 1 end] { set fraction [expr {$fraction * 256 + $v}] }
+    set value [expr {$fraction / 2.0**56 * 16.0**(([lindex $b 0] & 0x7F) - 64)}]
+    return [expr {[lindex $b 0] & 0x80 ? -$value : $value}]
+}
+
+# Database unit in um, from the UNITS record
+proc uxel::gds_dbu {path} {
+    foreach item [lrange [uxel::gds_records $path] 0 end-1] {
+        lassign $item type rec
+        if {$type != 0x0305} continue
+        if {[string length $rec] != 20} { uxel::fail "$path: UNITS record of [string length $rec] bytes, not 20" }
+        set metres [uxel::gds_real [string range $rec 12 19]]
+        if {$metres <= 0} { uxel::fail "$path: database unit $metres m is not positive" }
+        return [expr {$metres * 1e6}]
+    }
+    uxel::fail "$path: no UNITS record"
+}
+
+# ---- Boxes -----------------------------------------------------------------
+
+# Rectangles {x1 y1 x2 y2} in um, each as a BOUNDARY on LAYER/DATATYPE at the
+# end of structure TOP. For layers that Magic cannot paint on their own (pSD
+# without P+ Activ).
+proc uxel::gds_add_boxes {path top layer datatype boxes} {
+    foreach {what v} [list layer $layer datatype $datatype] {
+        if {![string is integer -strict $v] || $v < 0 || $v > 255} {
+            uxel::fail "GDS $what '$v' is not a whole number from 0 to 255"
+        }
+    }
+    if {[llength $boxes] == 0} { uxel::fail "no boxes to add to $top in $path" }
+    set dbu [uxel::gds_dbu $path]
+    set elements ""
+    foreach box $boxes {
+        if {[llength $box] != 4} { uxel::fail "box '$box' is not four numbers" }
+        foreach v $box { uxel::check_coord "box coordinate" $v }
+        lassign $box x1 y1 x2 y2
+        if {$x2 <= $x1 || $y2 <= $y1} { uxel::fail "box '$box' is reversed or empty" }
+        set n {}
+        foreach v $box {
+            set d [expr {$v / $dbu}]
+            if {abs($d - round($d)) > 1e-6} {
+                uxel::fail "box coordinate $v um is off the [uxel::fmt $dbu] um database unit of $path"
+            }
+            lappend n [expr {int(round($d))}]
+        }
+        lassign $n a b c d
+        # BOUNDARY, LAYER, DATATYPE, XY (closed), ENDEL
+        append elements [binary format SuSu 4 0x0800] \
+            [binary format SuSuS 6 0x0D02 $layer] \
+            [binary format SuSuS 6 0x0E02 $datatype] \
+            [binary format SuSuI10 44 0x1003 [list $a $b $c $b $c $d $a $d $a $b]] \
+            [binary format SuSu 4 0x1100]
+    }
+
+    set records [uxel::gds_records $path]
+    set out ""
+    set struct ""
+    set found 0
+    foreach item [lrange $records 0 end-1] {
+        lassign $item type rec
+        # STRNAME, ENDSTR
+        if {$type == 0x0606} { set struct [string trimright [string range $rec 4 end] "\0"] }
+        if {$type == 0x0700} {
+            if {$struct eq $top} {
+                append out $elements
+                incr found
+            }
+            set struct ""
+        }
+        append out $rec
+    }
+    if {$found != 1} { uxel::fail "$path: $found structures named '$top', not one" }
+    append out [lindex $records end]
+    set f [open $path wb]
+    puts -nonewline $f $out
+    close $f
 }

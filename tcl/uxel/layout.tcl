@@ -12,6 +12,7 @@ namespace eval uxel {
     array set devs {}
     variable hvact {}      ;# {name rect} of hv Activ, for the ThickGateOx check
     variable lvact {}      ;# {name rect} of lv Activ
+    variable psd   {}      ;# pSD boxes for the GDS
 }
 
 # ---- Shapes ----------------------------------------------------------------
@@ -48,7 +49,7 @@ proc uxel::rect_across {layer x1 y1 x2 y2} {
 # width a whole number of sites; side edges K or H, as the registry has them
 proc uxel::cell_begin {name width left right} {
     variable cell; variable cw; variable edges; variable devs
-    variable hvact; variable lvact
+    variable hvact; variable lvact; variable psd
     uxel::check_kit [tech name]
     uxel::check_width $width
     foreach e [list $left $right] {
@@ -62,6 +63,7 @@ proc uxel::cell_begin {name width left right} {
     array set devs {}
     set hvact {}
     set lvact {}
+    set psd {}
     random seed 1
     load $name -silent
     box values 0 0 0 0
@@ -102,6 +104,18 @@ proc uxel::rail_tie {rail ranges} {
                 uxel::rect_across $k $cx [expr {$y - $c}] [expr {$cx + $uxel::t::cont}] [expr {$y + $c}]
             }
         }
+    }
+}
+
+# The kit's PMOS-band pSD over x1 .. x2, in both rows. It crosses the side
+# edges on purpose, to merge with a neighbour's pSD.
+proc uxel::psd_band {x1 x2} {
+    variable psd
+    uxel::check_coord "pSD band x1" $x1
+    uxel::check_coord "pSD band x2" $x2
+    if {$x2 <= $x1} { uxel::fail "pSD band x $x1..$x2 um is reversed or empty" }
+    foreach {y1 y2} $uxel::t::psd_bands {
+        lappend psd [list $x1 $y1 $x2 $y2]
     }
 }
 
@@ -341,7 +355,7 @@ proc uxel::check_devices {} {
 
 # Abutment box, LEF properties, ports in the registry's order; .mag, GDS, LEF
 proc uxel::cell_end {outdir porder} {
-    variable cell; variable cw
+    variable cell; variable cw; variable psd
     uxel::check_devices
     uxel::check_registry_ports $cell $porder
     box values 0 0 [uxel::um $cw] [uxel::um $uxel::t::site_h]
@@ -373,6 +387,7 @@ proc uxel::cell_end {outdir porder} {
     set gds $outdir/gds/$cell.gds
     gds write $gds
     uxel::gds_nodate $gds
+    if {[llength $psd] > 0} { uxel::gds_add_boxes $gds $cell {*}$uxel::t::psd_gds $psd }
     uxel::check_gds_labels $gds $cell $porder
 
     # The Makefile adds the header line and writes $outdir/lef/$cell.lef

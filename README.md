@@ -192,7 +192,7 @@ The tree is laid out as follows.
 | path | contents |
 |---|---|
 | `tech/` | the row template and the site |
-| `tcl/uxel/` | package uxel: input and layout checks, layout procedures, GDS date and label steps, the LEF pin check |
+| `tcl/uxel/` | package uxel: input and layout checks, layout procedures, GDS date, label and pSD box steps, the LEF pin check |
 | `cells/` | the registry and one folder a cell |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views (generated, compared with the rebuilt ones by signoff) |
 | `char/` | the characteriser, the Liberty writer, the Verilog model writer and its Liberty reader |
