@@ -62,7 +62,7 @@ test magic-11 {a registry cell begun with other edges} {
 test magic-12 {a registry cell ended with another port order} {
     fails_with magic_registry_ports "*port order 'VSS VDD' of uxel_tapdh differs from the registry's 'VDD VSS'*"
 } ok
-test magic-14 {a pSD band given right to left} {
+test magic-16 {a pSD band given right to left} {
     fails_with magic_psd_reversed "*pSD band x 1.03..-0.07 um is reversed or empty*"
 } ok
 
@@ -176,7 +176,7 @@ for p in r.each():
 
 # Magic has no layer for pSD without P+ Activ; uxel::cell_end adds the bands to
 # the GDS that it writes. KLayout must find them in the top cell, in both rows.
-test magic-15 {pSD bands land in the top cell of Magic's GDS, in both rows} {
+test magic-17 {pSD bands land in the top cell of Magic's GDS, in both rows} {
     lassign [magic_case magic_psd_band] status text
     if {$status != 0} { return "status $status: [string range $text end-300 end]" }
     if {![info exists ::env(PYTHON_EXE)]} { return "PYTHON_EXE is not set: KLayout cannot read the GDS" }
