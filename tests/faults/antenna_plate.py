@@ -2,7 +2,7 @@
 # ============================================================================
 # antenna_plate.py: Metal1 plate on input A
 # ============================================================================
-# A Metal1 wire runs from input A's Metal1 out past the left
+# A Metal1 wire runs from input A's Metal1 out past the right
 # edge to a 20 x 20 um Metal1 plate. Net A reaches only gates (0.169 um2), so its
 # Metal1 area ratio far exceeds Ant.b's 200 and the kit's antenna rules must flag it.
 # Run: $PYTHON_EXE tests/faults/antenna_plate.py IN.gds OUT.gds
@@ -18,7 +18,8 @@ if top.name != "uxel_isoand_x1":
     sys.exit(f"antenna_plate: top cell is {top.name}, not uxel_isoand_x1")
 metal1 = layout.layer(8, 0)
 
-# Wire at y 4.60 to 5.00 from A's Metal1 (x 0.34 to 0.59) to the plate
-for box in (db.DBox(-20.0, 4.60, 0.40, 5.00), db.DBox(-40.0, -5.0, -20.0, 15.0)):
+# Wire at y 5.36 to 5.56 from A's pin (x 1.775 to 2.065) to the plate, above
+# the ISO pin, which ends at y 5.185
+for box in (db.DBox(1.90, 5.36, 22.88, 5.56), db.DBox(22.88, -5.0, 42.88, 15.0)):
     top.shapes(metal1).insert(box.to_itype(layout.dbu))
 layout.write(target)
