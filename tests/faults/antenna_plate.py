@@ -18,8 +18,8 @@ if top.name != "uxel_isoand_x1":
     sys.exit(f"antenna_plate: top cell is {top.name}, not uxel_isoand_x1")
 metal1 = layout.layer(8, 0)
 
-# Wire at y 5.36 to 5.56 from A's pin (x 1.775 to 2.065) to the plate, above
-# the ISO pin, which ends at y 5.185
-for box in (db.DBox(1.90, 5.36, 22.88, 5.56), db.DBox(22.88, -5.0, 42.88, 15.0)):
+# Wire at y 5.78 to 5.98 from A's pin (x 2.255 to 2.545, y 5.735 to 6.025) to
+# the plate
+for box in (db.DBox(2.40, 5.78, 22.88, 5.98), db.DBox(22.88, -5.0, 42.88, 15.0)):
     top.shapes(metal1).insert(box.to_itype(layout.dbu))
 layout.write(target)

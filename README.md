@@ -19,7 +19,7 @@ NWell band reaches the edge, as in the kit's cells) or H (no NWell within 2.04 u
 |---|---|---|---|---|---|
 | uxel_lsup_x1 | OUT = IN, IN on VDD, OUT on VDDH | VDD, VDDH, VSS | 8.64 x 7.56 | 65.32 | K, H |
 | uxel_lsdn_x1 | OUT = IN, IN from 0 to VDDH, OUT on VDD | VDD, VSS | 4.32 x 7.56 | 32.66 | K, K |
-| uxel_isoand_x1 | Y = A & !ISO (ISO = 1 clamps Y to 0), on VDD | VDD, VSS | 2.40 x 7.56 | 18.14 | K, K |
+| uxel_isoand_x1 | Y = A & !ISO (ISO = 1 clamps Y to 0), on VDD | VDD, VSS | 2.88 x 7.56 | 21.77 | K, K |
 | uxel_tapdh | substrate and NWell ties | VDD, VSS | 0.96 x 7.56 | 7.26 | K, K |
 | uxel_filldh | fill | VDD, VSS | 0.48 x 7.56 | 3.63 | K, K |
 
