@@ -19,8 +19,8 @@ top.flatten(-1, True)
 region = db.Region(top.shapes(tgo))
 if region.is_empty():
     raise SystemExit("tgo_cut: no ThickGateOx in %s" % path)
-# MON's gate: L 0.45 um centred at x = 6.375 um, channel y 0.70 .. 1.30 um.
-cut = db.Region(db.DBox(6.15, 0.40, 6.60, 1.60).to_itype(ly.dbu))
+# MON's gate: L 0.45 um centred at x = 6.465 um, channel y 0.70 .. 1.30 um.
+cut = db.Region(db.DBox(6.24, 0.40, 6.69, 1.60).to_itype(ly.dbu))
 top.shapes(tgo).clear()
 top.shapes(tgo).insert(region - cut)
 ly.write(path)
