@@ -20,15 +20,15 @@ The table gives each arc of uxel_lsup_x1 at an input slew of 0.3294 ns and a loa
 
 | arc | corner | delay rise (ns) | delay fall (ns) | slew rise (ns) | slew fall (ns) | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| IN to OUT | typ_1p20V_3p30V_25C | 1.0085 | 1.0230 | 0.8194 | 0.4928 | R1 |
-| IN to OUT | slow_1p08V_3p00V_125C | 1.7574 | 1.6769 | 1.3073 | 0.7335 | R2 |
+| IN to OUT | typ_1p20V_3p30V_25C | 1.0027 | 1.0203 | 0.8203 | 0.4929 | R1 |
+| IN to OUT | slow_1p08V_3p00V_125C | 1.7469 | 1.6778 | 1.3086 | 0.7330 | R2 |
 
 The input pins of uxel_lsup_x1 present these capacitances:
 
 | pin | corner | rise (fF) | fall (fF) | run |
 | --- | --- | --- | --- | --- |
-| IN | typ_1p20V_3p30V_25C | 2.285 | 2.283 | R1 |
-| IN | slow_1p08V_3p00V_125C | 2.205 | 2.203 | R2 |
+| IN | typ_1p20V_3p30V_25C | 2.253 | 2.251 | R1 |
+| IN | slow_1p08V_3p00V_125C | 2.172 | 2.175 | R2 |
 
 Leakage of uxel_lsup_x1 in each input state, with the mean over the states as the cell's figure:
 
@@ -47,15 +47,15 @@ The table gives each arc of uxel_lsdn_x1 at an input slew of 0.3294 ns and a loa
 
 | arc | corner | delay rise (ns) | delay fall (ns) | slew rise (ns) | slew fall (ns) | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| IN to OUT | typ_1p20V_3p30V_25C | 0.2856 | 0.6506 | 0.3988 | 0.3108 | R3 |
-| IN to OUT | slow_1p08V_3p00V_125C | 0.5029 | 0.9310 | 0.6116 | 0.5200 | R4 |
+| IN to OUT | typ_1p20V_3p30V_25C | 0.2904 | 0.6618 | 0.3989 | 0.3112 | R3 |
+| IN to OUT | slow_1p08V_3p00V_125C | 0.5089 | 0.9503 | 0.6115 | 0.5205 | R4 |
 
 The input pins of uxel_lsdn_x1 present these capacitances:
 
 | pin | corner | rise (fF) | fall (fF) | run |
 | --- | --- | --- | --- | --- |
-| IN | typ_1p20V_3p30V_25C | 4.218 | 4.214 | R3 |
-| IN | slow_1p08V_3p00V_125C | 4.058 | 4.058 | R4 |
+| IN | typ_1p20V_3p30V_25C | 4.225 | 4.221 | R3 |
+| IN | slow_1p08V_3p00V_125C | 4.065 | 4.061 | R4 |
 
 Leakage of uxel_lsdn_x1 in each input state, with the mean over the states as the cell's figure:
 
@@ -74,19 +74,19 @@ The table gives each arc of uxel_isoand_x1 at an input slew of 0.3294 ns and a l
 
 | arc | corner | delay rise (ns) | delay fall (ns) | slew rise (ns) | slew fall (ns) | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | typ_1p20V_3p30V_25C | 0.5536 | 0.2903 | 0.5807 | 0.2040 | R5 |
-| ISO to Y | typ_1p20V_3p30V_25C | 0.5370 | 0.3051 | 0.5808 | 0.2169 | R5 |
-| A to Y | slow_1p08V_3p00V_125C | 0.8434 | 0.4399 | 0.9017 | 0.3364 | R6 |
-| ISO to Y | slow_1p08V_3p00V_125C | 0.7965 | 0.4127 | 0.9017 | 0.3369 | R6 |
+| A to Y | typ_1p20V_3p30V_25C | 0.5505 | 0.2872 | 0.5801 | 0.2037 | R5 |
+| ISO to Y | typ_1p20V_3p30V_25C | 0.5357 | 0.3046 | 0.5801 | 0.2167 | R5 |
+| A to Y | slow_1p08V_3p00V_125C | 0.8392 | 0.4358 | 0.9007 | 0.3359 | R6 |
+| ISO to Y | slow_1p08V_3p00V_125C | 0.7943 | 0.4119 | 0.9007 | 0.3365 | R6 |
 
 The input pins of uxel_isoand_x1 present these capacitances:
 
 | pin | corner | rise (fF) | fall (fF) | run |
 | --- | --- | --- | --- | --- |
-| A | typ_1p20V_3p30V_25C | 2.487 | 2.480 | R5 |
-| ISO | typ_1p20V_3p30V_25C | 3.306 | 3.305 | R5 |
-| A | slow_1p08V_3p00V_125C | 2.405 | 2.399 | R6 |
-| ISO | slow_1p08V_3p00V_125C | 3.194 | 3.192 | R6 |
+| A | typ_1p20V_3p30V_25C | 2.337 | 2.330 | R5 |
+| ISO | typ_1p20V_3p30V_25C | 3.514 | 3.516 | R5 |
+| A | slow_1p08V_3p00V_125C | 2.255 | 2.246 | R6 |
+| ISO | slow_1p08V_3p00V_125C | 3.402 | 3.399 | R6 |
 
 Leakage of uxel_isoand_x1 in each input state, with the mean over the states as the cell's figure:
 
@@ -109,12 +109,12 @@ The budget of one cell at one corner is one CPU-minute (60 s). Each is one proce
 
 | cell | corner | runs | wall time (s) | within budget | run |
 | --- | --- | --- | --- | --- | --- |
-| uxel_lsup_x1 | typ_1p20V_3p30V_25C | 49 | 22.7 | yes | R1 |
-| uxel_lsup_x1 | slow_1p08V_3p00V_125C | 49 | 30.8 | yes | R2 |
-| uxel_lsdn_x1 | typ_1p20V_3p30V_25C | 63 | 9.5 | yes | R3 |
-| uxel_lsdn_x1 | slow_1p08V_3p00V_125C | 72 | 11.4 | yes | R4 |
-| uxel_isoand_x1 | typ_1p20V_3p30V_25C | 105 | 19.0 | yes | R5 |
-| uxel_isoand_x1 | slow_1p08V_3p00V_125C | 105 | 23.1 | yes | R6 |
+| uxel_lsup_x1 | typ_1p20V_3p30V_25C | 49 | 31.4 | yes | R1 |
+| uxel_lsup_x1 | slow_1p08V_3p00V_125C | 49 | 43.7 | yes | R2 |
+| uxel_lsdn_x1 | typ_1p20V_3p30V_25C | 63 | 13.5 | yes | R3 |
+| uxel_lsdn_x1 | slow_1p08V_3p00V_125C | 72 | 16.1 | yes | R4 |
+| uxel_isoand_x1 | typ_1p20V_3p30V_25C | 105 | 25.4 | yes | R5 |
+| uxel_isoand_x1 | slow_1p08V_3p00V_125C | 105 | 31.0 | yes | R6 |
 
 ## 6. Runs
 
@@ -122,9 +122,9 @@ The figures above come from these runs of char/char.tcl:
 
 | run | cell | corner | command | commit | date |
 | --- | --- | --- | --- | --- | --- |
-| R1 | uxel_lsup_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsup_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsup_x1` | git 99113bd | 2026-12-20 01:14 UTC |
-| R2 | uxel_lsup_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsup_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsup_x1` | git 99113bd | 2026-12-20 01:14 UTC |
-| R3 | uxel_lsdn_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsdn_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsdn_x1` | git 99113bd | 2026-12-20 01:14 UTC |
-| R4 | uxel_lsdn_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsdn_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsdn_x1` | git 99113bd | 2026-12-20 01:14 UTC |
-| R5 | uxel_isoand_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_isoand_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_isoand_x1` | git 99113bd | 2026-12-20 01:14 UTC |
-| R6 | uxel_isoand_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_isoand_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_isoand_x1` | git 99113bd | 2026-12-20 01:14 UTC |
+| R1 | uxel_lsup_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsup_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsup_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
+| R2 | uxel_lsup_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsup_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsup_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
+| R3 | uxel_lsdn_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsdn_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsdn_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
+| R4 | uxel_lsdn_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsdn_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsdn_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
+| R5 | uxel_isoand_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_isoand_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_isoand_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
+| R6 | uxel_isoand_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_isoand_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_isoand_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
