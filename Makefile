@@ -232,6 +232,8 @@ antenna-%: $(B)/gds/%.gds
 # writes into FLOW_HOME. The sub-make gets none of this make's flags, so
 # that a variable given here cannot reach the flow.
 FLOW_HOME     ?= /opt/orfs/flow
+BLOCK_LANES   := 48
+BLOCK_NETLIST := $(B)/block-netlist/uxel_block.v
 BLOCK_CORES   ?= 2
 BLOCK_COMMAND ?= make $(MAKECMDGOALS)
 BLOCK_WORK    := $(B)/block
@@ -242,7 +244,17 @@ BLOCK_ORFS    := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directo
                    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
                    UXEL_ROOT=$(CURDIR) NUM_CORES=$(BLOCK_CORES)
 
-.PHONY: block block-flow block-report block-picture block-gds block-doc
+.PHONY: block block-flow block-report block-picture block-gds block-doc block-netlist $(BLOCK_NETLIST)
+
+# The fresh netlist is written on every run, so that a changed lane count reaches
+# it; signoff holds the committed one equal to it.
+all: $(BLOCK_NETLIST)
+
+$(BLOCK_NETLIST):
+	@tclsh block/lanes.tcl $(BLOCK_LANES) $@
+
+block-netlist: $(BLOCK_NETLIST)
+	cp $(BLOCK_NETLIST) block/uxel_block.v
 
 # The report and picture are made even when the guard then fails.
 block:
@@ -288,6 +300,41 @@ block-gds: cells
 	@rm -f $(BLOCK_RESULTS)/6_1_merged.gds $(BLOCK_GDS)
 	@$(BLOCK_ORFS) do-gds > $(BLOCK_WORK)/gds.log 2>&1 || { tail -30 $(BLOCK_WORK)/gds.log; exit 1; }
 	@test -s $(BLOCK_GDS) && echo "block GDS: $(BLOCK_GDS)"
+
+# ---- Placement density ------------------------------------------------------
+
+# The highest CORE_UTILIZATION at which detailed placement legalises the block
+# and its kit-only twin, each found by its own search of flows run one after
+# another to detailed placement, each in its own folder. The two searches run
+# side by side. Ports are left unbuffered in both, because the same port buffers
+# would weigh more in the smaller twin. Not in CI.
+DENSITY_WORK      := $(B)/density
+DENSITY_CORES     ?= 1
+DENSITY_ADDON     := 0.2
+DENSITY_UXEL      := 40 80
+DENSITY_KIT       := 40 98
+DENSITY_KIT_NET   := $(CURDIR)/$(DENSITY_WORK)/kit/uxel_block.v
+DENSITY_ORFS      := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C $(FLOW_HOME) \
+                       UXEL_ROOT=$(CURDIR) NUM_CORES=$(DENSITY_CORES) PLACE_DENSITY_LB_ADDON=$(DENSITY_ADDON) \
+                       DONT_BUFFER_PORTS=1
+
+.PHONY: density density-uxel density-kit
+
+density:
+	@rm -rf $(DENSITY_WORK)
+	@s=$$(date +%s); \
+	  $(MAKE) --no-print-directory -j2 density-uxel density-kit || exit 1; \
+	  tclsh block/density.tcl summary $(DENSITY_WORK)/uxel/result.txt $(DENSITY_WORK)/kit/result.txt \
+	    $(BLOCK_LANES) $(DENSITY_ADDON) $(DENSITY_CORES) $$(( $$(date +%s) - s )) block/density.txt 'make density'
+
+density-uxel: cells
+	@tclsh block/density.tcl search uxel $(DENSITY_UXEL) $(DENSITY_WORK)/uxel \
+	  $(DENSITY_ORFS) DESIGN_CONFIG=$(CURDIR)/block/config.mk
+
+density-kit:
+	@tclsh block/lanes.tcl $(BLOCK_LANES) $(DENSITY_KIT_NET) -kit
+	@tclsh block/density.tcl search kit $(DENSITY_KIT) $(DENSITY_WORK)/kit \
+	  $(DENSITY_ORFS) DESIGN_CONFIG=$(CURDIR)/block/density_kit.mk UXEL_KIT_NETLIST=$(DENSITY_KIT_NET)
 
 # ---- Routed block guard -----------------------------------------------------
 

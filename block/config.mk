@@ -37,7 +37,7 @@ export ADDITIONAL_SITES     = uxel_dh
 export DONT_USE_CELLS      += $(UXEL_CELLS)
 
 # ---- Floorplan -------------------------------------------------------------
-export CORE_UTILIZATION  = 30
+export CORE_UTILIZATION  = 60
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 25
 export MAKE_TRACKS       = $(UXEL_ROOT)/block/make_tracks.tcl
@@ -45,7 +45,9 @@ export TAPCELL_TCL       = $(UXEL_ROOT)/block/tapcell.tcl
 export PDN_TCL           = $(UXEL_ROOT)/block/pdn.tcl
 
 # ---- Place and route -------------------------------------------------------
-export PLACE_DENSITY = 0.60
+# Global placement needs a density above the utilisation after the port
+# buffers are in (0.68 at CORE_UTILIZATION 60).
+export PLACE_DENSITY = 0.70
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2 sg13g2_decap_4 sg13g2_decap_8
 
 # ---- Step hooks ------------------------------------------------------------

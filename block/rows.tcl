@@ -1,5 +1,5 @@
 # ============================================================================
-# rows.tcl: tap spacing and one-site gaps of uxel_dh rows
+# rows.tcl: row-end taps and one-site gaps of uxel_dh rows
 # ============================================================================
 
 namespace eval uxel::block {}
@@ -53,22 +53,17 @@ proc uxel::block::one_site_gaps {start end site intervals} {
 # ---- Taps ------------------------------------------------------------------
 
 # Faults of a row from START to END whose taps cover TAPS ({xmin xmax} each):
-# a row end without a tap, or two tap centres more than LIMIT apart.
-proc uxel::block::tap_faults {start end taps limit} {
+# a row end without a tap.
+proc uxel::block::tap_faults {start end taps} {
     check_intervals [list [list $start $end]]
     check_intervals $taps
     if {[llength $taps] == 0} { return [list "no tap in the row"] }
-    set taps [lsort -integer -index 0 $taps]
     set out {}
-    if {[lindex $taps 0 0] != $start} { lappend out "no tap at the start ($start)" }
-    if {[lindex $taps end 1] != $end} { lappend out "no tap at the end ($end)" }
-    set last ""
-    foreach tap $taps {
-        set centre [expr {([lindex $tap 0] + [lindex $tap 1]) / 2.0}]
-        if {$last ne "" && $centre - $last > $limit} {
-            lappend out "taps at $last and $centre are [expr {$centre - $last}] apart"
-        }
-        set last $centre
+    if {[tcl::mathfunc::min {*}[lmap tap $taps {lindex $tap 0}]] != $start} {
+        lappend out "no tap at the start ($start)"
+    }
+    if {[tcl::mathfunc::max {*}[lmap tap $taps {lindex $tap 1}]] != $end} {
+        lappend out "no tap at the end ($end)"
     }
     return $out
 }

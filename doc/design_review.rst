@@ -42,8 +42,8 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - high
      - Taps by the flow's tapcell step, fill by a post-placement step (architecture 9).
      - signoff routed (uses every row cell); ``block/tapcell.tcl`` stops the flow unless
-       every uxel_dh row has taps at both ends and at most 36 um apart;
-       ``tests/block.test`` tap-1 to tap-6, gap-1 to gap-9
+       every uxel_dh row has a tap at both ends; ``tests/block.test`` tap-1 to tap-7,
+       gap-1 to gap-9
    * - R4
      - xschem writes an absolute ``sch_path`` line into the CDL, so the committed CDL never
        equals the rebuilt one.
@@ -220,6 +220,26 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - medium
      - The block's own track file aligned with the rows; the pin check reads its pitches.
      - ``tests/pins.test`` orient-1, orient-2, tracks-1; signoff routed
+   * - D3
+     - With uxel_tapdh every 33.6 um in the uxel_dh rows, detailed placement fails
+       (DPL-0036) above about 66 to 70 %, where a kit-only block of the same lanes
+       legalises at 85 %.
+     - medium
+     - uxel_tapdh only at both ends of each uxel_dh row. Every cell ties its own wells,
+       and the kit's LU.a and LU.b pass on the 48-lane block without periodic taps (LU.a
+       fails there once uxel_lsup_x1's NWell ties are cut out). ``make density`` measures
+       the legalisation limit of the block and of its kit-only twin for the datasheet.
+     - signoff routed (the kit's DRC with LU.a and LU.b on the block); ``block/tapcell.tcl``
+       (row ends); ``tests/block.test`` tap-1 to tap-7, density-1 to density-13,
+       result-1 to result-5, density-file-1 to density-file-4; ``make density``, not in CI
+   * - D4
+     - The CI block (8 lanes, 41.7 %) met no rail via stack over a uxel cell, so routed
+       passed a library that fails at 48 lanes.
+     - medium
+     - ``block/lanes.tcl`` writes the netlist with 48 lanes, and ``block/config.mk`` sets
+       CORE_UTILIZATION 60.
+     - signoff rebuilt (``block/uxel_block.v``); signoff routed on the 48-lane block;
+       ``tests/block.test`` lanes-1 to lanes-7, hook-4
 
 2. Known limits
 ===============

@@ -149,7 +149,6 @@ namespace eval uxel::t {
     variable wmin    0.15
     variable devices {sg13_lv_nmos sg13_lv_pmos sg13_hv_nmos sg13_hv_pmos}
 
-    # uxel_tapdh at each end of a run and at most every 36 um (LU.a, LU.b 20 um
-    # from any N+/P+ Activ to a tie)
-    variable tap_pitch 36.0
+    # No tap pitch: every cell ties its own wells, so the block places uxel_tapdh
+    # at both ends of each uxel_dh row only (block/tapcell.tcl).
 }

@@ -1,0 +1,43 @@
+# ============================================================================
+# density_flow.tcl: stand-in for the flow to detailed placement
+# ============================================================================
+
+# tclsh density_flow.tcl LIMIT ERROR_AT WORK_HOME=DIR CORE_UTILIZATION=N place
+# Up to LIMIT the block places; above it detailed placement fails (DPL-0036).
+# At ERROR_AT global placement stops, and at SILENT the flow ends with no
+# database and no error.
+lassign $argv limit error_at
+set work ""
+set percent ""
+foreach arg [lrange $argv 2 end] {
+    regexp {^WORK_HOME=(.*)$} $arg -> work
+    regexp {^CORE_UTILIZATION=(.*)$} $arg -> percent
+}
+if {$work eq "" || $percent eq "" || [lindex $argv end] ne "place"} {
+    puts stderr "density_flow.tcl: no WORK_HOME, CORE_UTILIZATION or place target"
+    exit 2
+}
+set logs    [file join $work logs ihp-sg13g2 uxel_block base]
+set results [file join $work results ihp-sg13g2 uxel_block base]
+file mkdir $logs $results
+
+proc write {path text} {
+    set f [open $path w]
+    puts $f $text
+    close $f
+}
+
+puts "stand-in flow at $percent %"
+if {$percent == $error_at} {
+    write [file join $logs 3_3_place_gp.log] {[ERROR GPL-0307] RePlAce divergence detected.}
+    puts stderr {Error: global_place.tcl, 67 GPL-0307}
+    exit 1
+}
+if {$error_at eq "silent"} { exit 0 }
+if {$percent <= $limit} {
+    write [file join $logs 3_5_place_dp.log] "Placement violations 0."
+    write [file join $results 3_place.odb] "placed"
+    exit 0
+}
+write [file join $logs 3_5_place_dp.log] {[ERROR DPL-0036] Detailed placement failed.}
+exit 1

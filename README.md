@@ -133,19 +133,30 @@ grows, an unknown corner or cell. `lib/` changes only when both corners are comp
 
 `make block` places and routes the cells beside the kit's cells with
 OpenROAD-flow-scripts, platform ihp-sg13g2, from the committed LEF and Liberty and the
-cells' GDS. The hand netlist `block/uxel_block.v` has 8 lanes, each from an
-sg13g2_dfrbpq_1 launch flop through uxel_isoand_x1 and uxel_lsup_x1 onto a 3.3 V net, then
-through uxel_lsdn_x1 into a capture flop. The uxel_dh rows sit on every other CoreSite row,
-and the block's own `block/make_tracks.tcl` lays the tracks.
+cells' GDS. The netlist `block/uxel_block.v` is written by `block/lanes.tcl` (`make
+block-netlist`, lane count `BLOCK_LANES` in the Makefile, 48 today), and signoff holds it
+equal to a fresh one. Each lane runs from an sg13g2_dfrbpq_1 launch flop through
+uxel_isoand_x1 and uxel_lsup_x1 onto a 3.3 V net, then through uxel_lsdn_x1 into a capture
+flop, and one more flop holds the isolation enable. The floorplan is set by
+`block/config.mk` (CORE_UTILIZATION and PLACE_DENSITY). The uxel_dh rows sit on every other
+CoreSite row, and the block's own `block/make_tracks.tcl` lays the tracks.
 
 VDDH is a secondary power net with Metal3 straps over the VDDH pins of both row flips, a
 TopMetal1 strap, its own ring and a block pin. The flow stops when a VDDH pin is off the
 net at the power-grid step, and when no strap reaches one after placement. The 3.3 V nets
 and the shifters are dont_touch from the floorplan on, so the resizer buffers none of them,
 and after routing `block/vddh_guard.tcl` fails if such a net reaches any pin but a
-VDDH-level uxel pin. uxel_tapdh is placed by the flow's tapcell step at both ends of every
-uxel_dh row, at most 36 um apart, and uxel_filldh fills one-site gaps. The block's area,
-cells, wiring and slack at both corners are in `docs/block.md`.
+VDDH-level uxel pin.
+
+Every uxel cell ties its own wells, as the kit's cells do, and the kit's latch-up rules
+(LU.a, LU.b) pass on the routed block without periodic taps. The flow's tapcell step
+therefore puts uxel_tapdh only at both ends of every uxel_dh row, and stops if a row end
+has none. uxel_filldh fills one-site gaps. The block's area, cells, wiring and slack at
+both corners are in `docs/block.md`.
+
+`make density` (not in CI) finds the highest CORE_UTILIZATION at which detailed
+placement legalises the block and a kit-only twin of the same lanes, and writes both to
+`block/density.txt`, which the datasheet quotes.
 
 ## 7. Adding a cell
 
