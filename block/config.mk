@@ -45,9 +45,10 @@ export TAPCELL_TCL       = $(UXEL_ROOT)/block/tapcell.tcl
 export PDN_TCL           = $(UXEL_ROOT)/block/pdn.tcl
 
 # ---- Place and route -------------------------------------------------------
-# Global placement needs a density above the utilisation after the port
-# buffers are in (0.68 at CORE_UTILIZATION 60).
-export PLACE_DENSITY = 0.70
+# Global placement aims at its own lower bound plus a fifth of the space left,
+# as make density does. A fixed PLACE_DENSITY would fail as soon as the port
+# buffers lift the bound past it (0.69 at CORE_UTILIZATION 60).
+export PLACE_DENSITY_LB_ADDON = 0.2
 export FILL_CELLS    = sg13g2_fill_1 sg13g2_fill_2 sg13g2_decap_4 sg13g2_decap_8
 
 # ---- Step hooks ------------------------------------------------------------
