@@ -17,13 +17,12 @@ export SDC_FILE            = $(UXEL_ROOT)/block/uxel_block.sdc
 
 # ---- Floorplan -------------------------------------------------------------
 # As block/config.mk; tracks, taps and power grid are the platform's own.
-export CORE_UTILIZATION  = 60
+# make density gives CORE_UTILIZATION and PLACE_DENSITY_LB_ADDON.
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN       = 25
 
 # ---- Place -----------------------------------------------------------------
 # The isolation stand-in keeps its size, as uxel_isoand_x1 has no other.
-export PLACE_DENSITY   = 0.70
 export DONT_USE_CELLS += sg13g2_nor2b_2
 
 # ---- Step hooks ------------------------------------------------------------
