@@ -310,7 +310,7 @@ block-gds: cells
 # would weigh more in the smaller twin. Not in CI.
 DENSITY_WORK      := $(B)/density
 DENSITY_CORES     ?= 1
-DENSITY_ADDON     := 0.2
+DENSITY_ADDON     := $(shell sed -n 's/^export PLACE_DENSITY_LB_ADDON *= *//p' block/config.mk)
 DENSITY_UXEL      := 40 80
 DENSITY_KIT       := 40 98
 DENSITY_KIT_NET   := $(CURDIR)/$(DENSITY_WORK)/kit/uxel_block.v
@@ -320,7 +320,9 @@ DENSITY_ORFS      := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-dir
 
 .PHONY: density density-uxel density-kit
 
+# Both blocks aim global placement as block/config.mk does.
 density:
+	@test -n "$(DENSITY_ADDON)" || { echo "make density: block/config.mk sets no PLACE_DENSITY_LB_ADDON"; exit 1; }
 	@rm -rf $(DENSITY_WORK)
 	@s=$$(date +%s); \
 	  $(MAKE) --no-print-directory -j2 density-uxel density-kit || exit 1; \
