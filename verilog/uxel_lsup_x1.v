@@ -29,7 +29,7 @@ module uxel_lsup_x1 (
 
     specify
         // IN to OUT: positive_unate, slew 0.3294 ns, load 0.0648 pF
-        (IN => OUT) = (1.008, 1.023);
+        (IN => OUT) = (1.003, 1.020);
     endspecify
 endmodule
 `endcelldefine
