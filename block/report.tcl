@@ -21,6 +21,7 @@ namespace eval uxel::blockreport {
         rows          {many 2}
         count         {many 2}
         port          {many 3}
+        stacked       {many 2}
         supply        {many 3}
         wires         {once word}
     }
@@ -179,6 +180,18 @@ proc uxel::blockreport::uxel_lib {corner} {
 # ---- Ports -----------------------------------------------------------------
 
 # {name direction type} triples, bus bits folded into name[high:low]
+# Instances of a uxel master under a rail via stack, from the "stacked" lines
+proc uxel::blockreport::stacked_count {db name} {
+    set found {}
+    foreach entry [dict get $db stacked] {
+        if {[lindex $entry 0] eq $name} { lappend found [lindex $entry 1] }
+    }
+    if {[llength $found] != 1 || ![string is integer -strict [lindex $found 0]] || [lindex $found 0] < 0} {
+        error "figures: 'stacked $name' is given [llength $found] times or is no count ($found)"
+    }
+    return [lindex $found 0]
+}
+
 proc uxel::blockreport::fold_ports {ports} {
     set buses [dict create]
     set out {}
@@ -288,18 +301,19 @@ proc uxel::blockreport::build {db wires timing run density results} {
     # Cells
     lappend out "## 4. Cells"
     lappend out ""
-    lappend out "uxel_tapdh stands at both ends of every uxel_dh row and nowhere else, because every uxel cell and kit cell ties its own wells and the kit's latch-up rules (LU.a, LU.b) pass on the block without periodic taps. uxel_filldh fills each gap of one site over a whole uxel_dh row, and the kit's fill and decap cells fill the rest. The routed block holds these instances, by master:"
+    lappend out "uxel_tapdh stands at both ends of every uxel_dh row and nowhere else, because every uxel cell and kit cell ties its own wells and the kit's latch-up rules (LU.a, LU.b) pass on the block without periodic taps. uxel_filldh fills each gap of one site over a whole uxel_dh row, and the kit's fill and decap cells fill the rest. The platform's grid drops a Metal1-to-TopMetal1 via stack wherever a rail crosses a TopMetal1 strap, before placement, so a cell can land under one anywhere along its rails. The routed block holds these instances, by master, with the number of uxel instances under such a stack:"
     lappend out ""
-    lappend out [head {master role count}]
+    lappend out [head {master role count "under a rail via stack"}]
     set uxel [uxel::registry::names]
     set total 0
     foreach name [concat $uxel [lsort [lmap m [dict keys $counts] { if {$m in $uxel} continue; set m }]]] {
         set n [expr {[dict exists $counts $name] ? [dict get $counts $name] : 0}]
         set role [expr {$name in $uxel ? [uxel::registry::get $name role] : "kit"}]
-        lappend out [row [list $name $role $n]]
+        set under [expr {$name in $uxel ? [stacked_count $db $name] : ""}]
+        lappend out [row [list $name $role $n $under]]
         incr total $n
     }
-    lappend out [row [list total "" $total]]
+    lappend out [row [list total "" $total ""]]
     lappend out ""
 
     # Wiring

@@ -54,6 +54,41 @@ dict for {name n} $count {
     puts $out "count $name $n"
 }
 
+# ---- Rail via stacks -------------------------------------------------------
+# The grid drops a Metal1-to-TopMetal1 via stack wherever a rail meets a
+# TopMetal1 strap, before placement: the uxel instances that one lands on.
+set stacks {}
+foreach net [$block getNets] {
+    if {[$net getSigType] ni {POWER GROUND}} { continue }
+    foreach swire [$net getSWires] {
+        foreach wire [$swire getWires] {
+            if {![$wire isVia]} { continue }
+            set via [$wire getBlockVia]
+            if {$via eq "NULL"} { set via [$wire getTechVia] }
+            if {[[$via getBottomLayer] getName] ne "Metal1"} { continue }
+            lappend stacks [list [$wire xMin] [$wire yMin] [$wire xMax] [$wire yMax]]
+        }
+    }
+}
+set uxel_masters [uxel::registry::names]
+set stacked [dict create]
+foreach name $uxel_masters { dict set stacked $name 0 }
+foreach inst [$block getInsts] {
+    set name [[$inst getMaster] getName]
+    if {$name ni $uxel_masters} { continue }
+    set box [$inst getBBox]
+    foreach stack $stacks {
+        lassign $stack x1 y1 x2 y2
+        if {$x1 < [$box xMax] && $x2 > [$box xMin] && $y1 < [$box yMax] && $y2 > [$box yMin]} {
+            dict incr stacked $name
+            break
+        }
+    }
+}
+dict for {name n} $stacked {
+    puts $out "stacked $name $n"
+}
+
 # ---- Ports and supplies ----------------------------------------------------
 foreach bterm [$block getBTerms] {
     puts $out "port [$bterm getName] [$bterm getIoType] [[$bterm getNet] getSigType]"

@@ -384,6 +384,11 @@ fill_um2 3175.2
 rows uxel_dh 9
 count uxel_lsup_x1 8
 count sg13g2_dfrbpq_1 17
+stacked uxel_lsup_x1 3
+stacked uxel_lsdn_x1 0
+stacked uxel_isoand_x1 1
+stacked uxel_tapdh 0
+stacked uxel_filldh 0
 port din[0] INPUT SIGNAL
 port din[1] INPUT SIGNAL
 supply VDDH POWER 8 Metal3 TopMetal1
@@ -420,8 +425,8 @@ test density-file-4 {a limit that is no number fails} {
     fails {uxel::blockreport::parse_density [string map {"kit_limit 86" "kit_limit none"} $density_text] t} "*'kit_limit' is 'none', not a number*"
 } ok
 
-proc sheet {} {
-    set db [uxel::blockreport::parse_figures $::db_text $uxel::blockreport::db_keys t]
+proc sheet {{db ""}} {
+    if {$db eq ""} { set db [uxel::blockreport::parse_figures $::db_text $uxel::blockreport::db_keys t] }
     set timing [dict create]
     foreach corner {typ slow} {
         dict set timing $corner [dict merge \
@@ -445,8 +450,23 @@ test sheet-2 {every table follows a sentence} {
     set bad
 } {}
 test sheet-3 {a uxel cell missing from the block is listed with 0} {
-    regexp -line {^\| uxel_filldh \| fill \| 0 \|$} [sheet]
+    regexp -line {^\| uxel_filldh \| fill \| 0 \| 0 \|$} [sheet]
 } 1
+test sheet-6 {uxel instances under a rail via stack, none given for kit cells} {
+    set text [sheet]
+    list [regexp -line {^\| uxel_lsup_x1 \| up-shifter \| 8 \| 3 \|$} $text] \
+         [regexp -line {^\| uxel_isoand_x1 \| isolation \| 0 \| 1 \|$} $text] \
+         [regexp -line {^\| sg13g2_dfrbpq_1 \| kit \| 17 \|  \|$} $text]
+} {1 1 1}
+test sheet-7 {a uxel master with no stacked line, or two, fails} {
+    set db [uxel::blockreport::parse_figures $::db_text $uxel::blockreport::db_keys t]
+    set none [dict replace $db stacked [lrange [dict get $db stacked] 1 end]]
+    set twice [dict replace $db stacked [concat [dict get $db stacked] {{uxel_lsup_x1 4}}]]
+    set garbled [dict replace $db stacked [lreplace [dict get $db stacked] 0 0 {uxel_lsup_x1 three}]]
+    lmap db [list $none $twice $garbled] {
+        fails {sheet $db} "*'stacked uxel_lsup_x1'*"
+    }
+} {ok ok ok}
 test sheet-4 {utilisation is cell area over core area} {
     regexp -line {^\| utilisation \| 41.7 % \|$} [sheet]
 } 1
