@@ -220,6 +220,37 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - medium
      - The block's own track file aligned with the rows; the pin check reads its pitches.
      - ``tests/pins.test`` orient-1, orient-2, tracks-1; signoff routed
+   * - D1
+     - The platform's grid drops a Metal1-to-TopMetal1 via stack wherever a rail crosses a
+       TopMetal1 strap, before placement. In a 48-lane block the stacks' Via1 and Metal2
+       landed on uxel_lsup_x1's and uxel_isoand_x1's Metal2 across the VDD rail (17 places
+       at 68.8 %): VDD on hv NMOS gates (LVS 287 against 288 sg13_hv_nmos) and M2.b.
+     - high
+     - A rail band in the template: no Metal2, Via1 or Via2 within 0.355 um of a rail's
+       centre line (the stack's Metal2 is 0.29 high, via1_2_2200_440 in the routed DEF, plus
+       M2.b 0.21), no Metal3 within 0.31; ``uxel::rect`` refuses a shape in it. Nets cross
+       the VDD rail in GatPoly (``uxel::jumper``) where the tie Activ is broken: four in
+       uxel_lsup_x1, two in uxel_isoand_x1, one in uxel_lsdn_x1.
+     - ``tests/check.test`` band-1 to band-15 (a case just inside and just outside each
+       band); ``tests/magic.test`` magic-14, magic-15; signoff routed on the 48-lane block,
+       whose datasheet counts the uxel instances under a stack (``docs/block.md`` section 4)
+   * - D2
+     - The template's pSD and NWell numbers came from three kit cells. sg13g2_slgcp_1
+       beside uxel_lsup_x1's K edge broke pSD.b (kit pSD 0.16 past its edge against the
+       cell's at 0.38), uxel_filldh between sg13g2_fill_1 and sg13g2_decap_4 left 0.25 um
+       of pSD space, and kit NWell reaching 0.30 past an edge left 1.74 um to an island
+       drawn 2.04 from an H edge (NW.b1 1.80).
+     - high
+     - ``tech/edge_survey.py`` reads every kit cell's layers past each side edge by height
+       band into ``tech/kit_edges.txt``. The template takes its reach: island 2.10 from an
+       edge, device pSD 0.47 (P+ Activ 0.65, turned PMOS gates 0.77 and 0.87), N+ by an H
+       edge 0.61 and 0.92. uxel_filldh carries the kit's PMOS-band pSD across its width;
+       uxel_isoand_x1 grew to 6 sites to keep its 1.04 um PMOS. ``library.abuts`` names
+       the kit cells that reach furthest.
+     - ``tests/survey.test`` (the survey on hand-made layouts, the template against the
+       committed table, each number 5 nm short fails, ``library.abuts`` against it);
+       signoff rebuilt (``tech/kit_edges.txt``); signoff abutment with the surveyed kit
+       cells; signoff routed
    * - D3
      - With uxel_tapdh every 33.6 um in the uxel_dh rows, detailed placement fails
        (DPL-0036) above about 66 to 70 %, where a kit-only block of the same lanes

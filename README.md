@@ -13,7 +13,7 @@ row template (`tech/uxel_template.tcl`). No kit cell is copied.
 ## 1. Cells
 
 The library holds the cells below. Sizes are from the committed LEF; edges are K (the VDD
-NWell band reaches the edge, as in the kit's cells) or H (no NWell within 2.04 um).
+NWell band reaches the edge, as in the kit's cells) or H (no NWell within 2.10 um).
 
 | cell | function | supplies | size (um) | area (um2) | edges |
 |---|---|---|---|---|---|
@@ -44,6 +44,24 @@ Signal pins are Metal1. Each holds a Via1 cut on a crossing of the block's track
 orientation (N, FN, FS, S). The block uses `block/make_tracks.tcl`, which lays Metal1 to
 Metal5 at the technology LEF's pitches (0.42 up, 0.48 across) aligned with the rows.
 
+The platform's power grid drops a Metal1-to-TopMetal1 via stack wherever a rail crosses a
+TopMetal1 strap, before any cell is placed, so a cell can land under one anywhere along
+its three rails. The stack's Metal2 is 0.29 um high, so no cell draws Metal2, Via1 or Via2
+within 0.355 um of a rail's centre line, nor Metal3 within 0.31 um, and `uxel::rect` stops
+the build on such a shape. Nets cross the VDD rail in GatPoly (`uxel::jumper`), where the
+rail's tie Activ is broken.
+
+The side edges are drawn for any kit neighbour. `tech/edge_survey.py` reads every cell of
+the kit's standard-cell GDS and writes how far each layer reaches past a side edge, by
+height band, to `tech/kit_edges.txt` (`make survey`, committed by `make survey-view`, held
+equal to a fresh one by signoff). The kit's NWell reaches 0.30 um past an edge and its pSD
+0.16 um in the PMOS band, so a VDDH island keeps 2.10 um from an edge and device pSD
+0.47 um. uxel_filldh, too narrow to keep pSD back, carries the kit's PMOS-band pSD across
+its width as the kit's fillers do; Magic derives pSD from P+ Activ only, so the generator
+writes those boxes into the GDS (`uxel::psd_band`). `tests/survey.test` holds the template's
+edge numbers against the survey, and `library.abuts` in `signoff/uxel.toml` names the kit
+cells that reach furthest, so that signoff's abutment check lays them beside every cell.
+
 ## 3. Install
 
 The machine needs Magic 8.3, xschem, netgen, KLayout with its Python module, ngspice,
@@ -69,6 +87,8 @@ The targets below make one view or run each. Built files go to `build/`.
 | `make cdl` | CDL from each hand-drawn schematic (xschem) |
 | `make extract` | netlists with parasitics from `signoff extract`, in `build/extracted/` |
 | `make views` | copies the rebuilt CDL and LEF over `cdl/` and `lef/` |
+| `make survey` | the kit edge survey (`tech/edge_survey.py`) into `build/survey/kit_edges.txt` |
+| `make survey-view` | `make survey`, then copies the table over `tech/kit_edges.txt` |
 | `make libs` | characterises every cell with devices at both locked corners into `build/lib/` (`char/`) |
 | `make lib` | `make libs`, then copies both Liberty files over `lib/`, only when every cell and corner passed |
 | `make verilog` | Verilog models from the committed typical Liberty (`char/verilog.tcl`), copied over `verilog/` once all are built |
@@ -78,7 +98,9 @@ The targets below make one view or run each. Built files go to `build/`.
 | `make bench` | uxel beside the kit's cells at both locked corners (`benches/README.md`) |
 | `make performance` | `make bench`, then copies its report to `docs/performance.md` |
 | `make block` | the routed block: ORFS (platform ihp-sg13g2, `block/config.mk`) into `build/block`, then its datasheet `build/block/block.md` (`block/report.tcl`), a picture in `build/block/uxel_block.png` and `make block-guard` on the routed database |
+| `make block-netlist` | the block's netlist from `block/lanes.tcl` into `build/block-netlist/`, which `make all` builds and signoff compares with `block/uxel_block.v` |
 | `make block-doc` | `make block`, then copies its datasheet to `docs/block.md` |
+| `make density` | the highest utilisation at which the block and its kit-only twin legalise, into `block/density.txt` (not in CI) |
 | `make block-gds` | streams the routed block's GDS again from its DEF and the cells in `build/gds`, with no new placement or route |
 | `make block-guard UXEL_ODB=PATH` | fails when a 3.3 V net of the routed database reaches anything but a VDDH-level uxel pin, or a block port (`block/vddh_guard.tcl`) |
 
@@ -138,7 +160,7 @@ block-netlist`, lane count `BLOCK_LANES` in the Makefile, 48 today), and signoff
 equal to a fresh one. Each lane runs from an sg13g2_dfrbpq_1 launch flop through
 uxel_isoand_x1 and uxel_lsup_x1 onto a 3.3 V net, then through uxel_lsdn_x1 into a capture
 flop, and one more flop holds the isolation enable. The floorplan is set by
-`block/config.mk` (CORE_UTILIZATION and PLACE_DENSITY). The uxel_dh rows sit on every other
+`block/config.mk` (CORE_UTILIZATION, and PLACE_DENSITY_LB_ADDON for global placement). The uxel_dh rows sit on every other
 CoreSite row, and the block's own `block/make_tracks.tcl` lays the tracks.
 
 VDDH is a secondary power net with Metal3 straps over the VDDH pins of both row flips, a
@@ -202,13 +224,13 @@ The tree is laid out as follows.
 
 | path | contents |
 |---|---|
-| `tech/` | the row template and the site |
+| `tech/` | the row template, the site, and the kit edge survey with its table |
 | `tcl/uxel/` | package uxel: input and layout checks, layout procedures, GDS date, label and pSD box steps, the LEF pin check |
 | `cells/` | the registry and one folder a cell |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views (generated, compared with the rebuilt ones by signoff) |
 | `char/` | the characteriser, the Liberty writer, the Verilog model writer and its Liberty reader |
 | `benches/` | ngspice benches: comparison with the kit, toggle rate, core supply off |
-| `block/` | the routed block: ORFS configuration, hand netlist and SDC, power grid, taps, fill, step hooks, VDDH-net guard, datasheet generator |
+| `block/` | the routed block: ORFS configuration, lane generator and its netlist, SDC, power grid, taps, fill, step hooks, VDDH-net guard, density search, datasheet generator |
 | `verify/` | drivers of the kit's LVS and antenna decks |
 | `signoff/` | the configuration, the locked limits and the pending list |
 | `tests/` | tcltest suites, own inputs in `tests/cases/`, planted faults in `tests/faults/` |
