@@ -9,15 +9,15 @@ The table sets uxel_lsup_x1 beside the kit's sg13g2_LevelUp, both into 10 fF.
 
 | figure | typ_1p20V_3p30V_25C uxel_lsup_x1 | typ_1p20V_3p30V_25C sg13g2_LevelUp | uxel / kit | slow_1p08V_3p00V_125C uxel_lsup_x1 | slow_1p08V_3p00V_125C sg13g2_LevelUp | uxel / kit | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| delay rise, IN 50 % to OUT 50 % (ns) | 0.451 | 0.573 | 0.79 | 0.903 | 1.355 | 0.67 | R1, R2 |
-| delay fall, IN 50 % to OUT 50 % (ns) | 0.616 | 0.646 | 0.95 | 1.101 | 1.269 | 0.87 | R1, R2 |
-| slew rise, OUT 20-80 % (ns) | 0.167 | 0.111 | 1.50 | 0.322 | 0.204 | 1.58 | R1, R2 |
-| slew fall, OUT 20-80 % (ns) | 0.137 | 0.127 | 1.08 | 0.212 | 0.195 | 1.09 | R1, R2 |
-| VDDH energy per cycle (fJ) | 418.9 | 775.9 | 0.54 | 377.6 | 716.3 | 0.53 | R1, R2 |
+| delay rise, IN 50 % to OUT 50 % (ns) | 0.447 | 0.573 | 0.78 | 0.895 | 1.355 | 0.66 | R1, R2 |
+| delay fall, IN 50 % to OUT 50 % (ns) | 0.616 | 0.646 | 0.95 | 1.105 | 1.269 | 0.87 | R1, R2 |
+| slew rise, OUT 20-80 % (ns) | 0.167 | 0.111 | 1.50 | 0.320 | 0.204 | 1.57 | R1, R2 |
+| slew fall, OUT 20-80 % (ns) | 0.136 | 0.127 | 1.07 | 0.212 | 0.195 | 1.09 | R1, R2 |
+| VDDH energy per cycle (fJ) | 417.6 | 775.9 | 0.54 | 376.1 | 716.3 | 0.53 | R1, R2 |
 | of it VDDH leakage over the 10 ns cycle (fJ) | 2.3e-05 | 2.9e-05 | - | 0.0016 | 0.017 | - | R1, R2 |
-| toggle rate, last reached (MHz) | 1159.1 | 871.7 | 1.33 | 645.6 | 361.7 | 1.78 | R3, R4, R5, R6 |
-| next probe up, not reached (MHz) | 1159.8 | 872.4 | - | 646.3 | 362.4 | - | R3, R4, R5, R6 |
-| hand estimate of the toggle rate (MHz) | 706.8 | 684.2 | 1.03 | 402.6 | 335.3 | 1.20 | R1, R2 |
+| toggle rate, last reached (MHz) | 1158.4 | 871.7 | 1.33 | 652.6 | 361.7 | 1.80 | R3, R4, R5, R6 |
+| next probe up, not reached (MHz) | 1159.1 | 872.4 | - | 653.3 | 362.4 | - | R3, R4, R5, R6 |
+| hand estimate of the toggle rate (MHz) | 707.3 | 684.2 | 1.03 | 401.4 | 335.3 | 1.20 | R1, R2 |
 
 ## 2. Down-shifter
 
@@ -25,8 +25,8 @@ The kit has no core down-shifter of its own, so the table holds uxel's alone, in
 
 | figure | typ_1p20V_3p30V_25C | slow_1p08V_3p00V_125C | runs |
 | --- | --- | --- | --- |
-| uxel_lsdn_x1 toggle rate, last reached (MHz) | 1447.9 | 982.4 | R7, R8 |
-| uxel_lsdn_x1 next probe up, not reached (MHz) | 1448.6 | 983.1 | R7, R8 |
+| uxel_lsdn_x1 toggle rate, last reached (MHz) | 1405.4 | 947.6 | R7, R8 |
+| uxel_lsdn_x1 next probe up, not reached (MHz) | 1406.1 | 948.3 | R7, R8 |
 
 ## 3. Isolation AND
 
@@ -34,9 +34,9 @@ The table sets uxel_isoand_x1 (A to Y, ISO low) beside the kit's sg13g2_and2_1 (
 
 | figure | typ_1p20V_3p30V_25C uxel_isoand_x1 | typ_1p20V_3p30V_25C sg13g2_and2_1 | uxel / kit | slow_1p08V_3p00V_125C uxel_isoand_x1 | slow_1p08V_3p00V_125C sg13g2_and2_1 | uxel / kit | runs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| delay rise, A 50 % to Y 50 % (ns) | 0.156 | 0.125 | 1.25 | 0.228 | 0.178 | 1.28 | R1, R2 |
-| delay fall, A 50 % to Y 50 % (ns) | 0.110 | 0.112 | 0.98 | 0.156 | 0.158 | 0.99 | R1, R2 |
-| slew rise, Y 20-80 % (ns) | 0.109 | 0.052 | 2.10 | 0.170 | 0.081 | 2.10 | R1, R2 |
+| delay rise, A 50 % to Y 50 % (ns) | 0.154 | 0.125 | 1.23 | 0.225 | 0.178 | 1.26 | R1, R2 |
+| delay fall, A 50 % to Y 50 % (ns) | 0.109 | 0.112 | 0.97 | 0.153 | 0.158 | 0.97 | R1, R2 |
+| slew rise, Y 20-80 % (ns) | 0.109 | 0.052 | 2.10 | 0.169 | 0.081 | 2.09 | R1, R2 |
 | slew fall, Y 20-80 % (ns) | 0.042 | 0.040 | 1.05 | 0.068 | 0.065 | 1.05 | R1, R2 |
 
 ## 4. Core supply off
@@ -45,7 +45,7 @@ With VDD and IN at 0 V, VDDH ramps in 10 ns and, in a second run, in 1 us, then 
 
 | figure | typ_1p20V_3p30V_25C | slow_1p08V_3p00V_125C | runs |
 | --- | --- | --- | --- |
-| uxel_lsup_x1 VDDH current (nA) | 0.0008959 | 0.06333 | R9, R10 |
+| uxel_lsup_x1 VDDH current (nA) | 0.0004844 | 0.03851 | R9, R10 |
 | uxel_lsup_x1 OUT from the nearer rail (of VDDH) | 0.0000 | 0.0000 | R9, R10 |
 | sg13g2_LevelUp beside it, VDDH current (nA) | 0.001133 | 0.09003 | R9, R10 |
 | uxel_lsup_x1 hand value / run, 10 ns / 1 us ramp | 1.000 / 1.000 | 1.000 / 1.000 | R9, R10 |
@@ -56,14 +56,14 @@ The table compares uxel_lsup_x1 with the figures it had before the supply-off ch
 
 | corner | figure | before | after | change | runs |
 | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_3p30V_25C | delay rise (ns) | 0.419 | 0.451 | +7.6% | R1 |
+| typ_1p20V_3p30V_25C | delay rise (ns) | 0.419 | 0.447 | +6.7% | R1 |
 | typ_1p20V_3p30V_25C | delay fall (ns) | 0.523 | 0.616 | +17.8% | R1 |
-| typ_1p20V_3p30V_25C | toggle rate (MHz) | 1418.0 | 1159.1 | -18.3% | R3 |
-| typ_1p20V_3p30V_25C | VDDH energy per cycle (fJ) | 355.3 | 418.9 | +17.9% | R1 |
-| slow_1p08V_3p00V_125C | delay rise (ns) | 0.832 | 0.903 | +8.5% | R2 |
-| slow_1p08V_3p00V_125C | delay fall (ns) | 0.910 | 1.101 | +21.0% | R2 |
-| slow_1p08V_3p00V_125C | toggle rate (MHz) | 732.5 | 645.6 | -11.9% | R5 |
-| slow_1p08V_3p00V_125C | VDDH energy per cycle (fJ) | 318.9 | 377.6 | +18.4% | R2 |
+| typ_1p20V_3p30V_25C | toggle rate (MHz) | 1418.0 | 1158.4 | -18.3% | R3 |
+| typ_1p20V_3p30V_25C | VDDH energy per cycle (fJ) | 355.3 | 417.6 | +17.5% | R1 |
+| slow_1p08V_3p00V_125C | delay rise (ns) | 0.832 | 0.895 | +7.6% | R2 |
+| slow_1p08V_3p00V_125C | delay fall (ns) | 0.910 | 1.105 | +21.4% | R2 |
+| slow_1p08V_3p00V_125C | toggle rate (MHz) | 732.5 | 652.6 | -10.9% | R5 |
+| slow_1p08V_3p00V_125C | VDDH energy per cycle (fJ) | 318.9 | 376.1 | +17.9% | R2 |
 
 ## 6. Conditions
 
@@ -88,24 +88,24 @@ The netlists simulated were these:
 | --- | --- | --- |
 | sg13g2_LevelUp | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_io/spice/sg13g2_io.spi | kit |
 | sg13g2_and2_1 | $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice | kit |
-| uxel_isoand_x1 | build/extracted/uxel_isoand_x1.spice | 2026-12-19 23:48:56 UTC |
-| uxel_lsdn_x1 | build/extracted/uxel_lsdn_x1.spice | 2026-12-19 23:48:56 UTC |
-| uxel_lsup_x1 | build/extracted/uxel_lsup_x1.spice | 2026-12-19 23:48:56 UTC |
+| uxel_isoand_x1 | build/extracted/uxel_isoand_x1.spice | 2026-12-20 08:43:31 UTC |
+| uxel_lsdn_x1 | build/extracted/uxel_lsdn_x1.spice | 2026-12-20 08:43:31 UTC |
+| uxel_lsup_x1 | build/extracted/uxel_lsup_x1.spice | 2026-12-20 08:43:31 UTC |
 
 Each figure names its runs by the references below. Every run was started by `make bench`.
 
 | run | command | commit | date |
 | --- | --- | --- | --- |
-| R1 | `tclsh benches/compare.tcl typ_1p20V_3p30V_25C build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:49 UTC |
-| R2 | `tclsh benches/compare.tcl slow_1p08V_3p00V_125C build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:50 UTC |
-| R3 | `tclsh benches/toggle.tcl uxel_lsup_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:48 UTC |
-| R4 | `tclsh benches/toggle.tcl sg13g2_LevelUp -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:49 UTC |
-| R5 | `tclsh benches/toggle.tcl uxel_lsup_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:50 UTC |
-| R6 | `tclsh benches/toggle.tcl sg13g2_LevelUp -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:51 UTC |
-| R7 | `tclsh benches/toggle.tcl uxel_lsdn_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:49 UTC |
-| R8 | `tclsh benches/toggle.tcl uxel_lsdn_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:51 UTC |
-| R9 | `tclsh benches/vdd_off.tcl uxel_lsup_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 46fd5ba | 2026-12-19 23:49 UTC |
-| R10 | `tclsh benches/vdd_off.tcl uxel_lsup_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 46fd5ba | 2026-12-19 23:51 UTC |
+| R1 | `tclsh benches/compare.tcl typ_1p20V_3p30V_25C build/bench/typ_1p20V_3p30V_25C` | git 07a570d | 2026-12-20 08:53 UTC |
+| R2 | `tclsh benches/compare.tcl slow_1p08V_3p00V_125C build/bench/slow_1p08V_3p00V_125C` | git 07a570d | 2026-12-20 08:54 UTC |
+| R3 | `tclsh benches/toggle.tcl uxel_lsup_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 07a570d | 2026-12-20 08:52 UTC |
+| R4 | `tclsh benches/toggle.tcl sg13g2_LevelUp -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 07a570d | 2026-12-20 08:53 UTC |
+| R5 | `tclsh benches/toggle.tcl uxel_lsup_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 07a570d | 2026-12-20 08:54 UTC |
+| R6 | `tclsh benches/toggle.tcl sg13g2_LevelUp -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 07a570d | 2026-12-20 08:55 UTC |
+| R7 | `tclsh benches/toggle.tcl uxel_lsdn_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 07a570d | 2026-12-20 08:53 UTC |
+| R8 | `tclsh benches/toggle.tcl uxel_lsdn_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 07a570d | 2026-12-20 08:55 UTC |
+| R9 | `tclsh benches/vdd_off.tcl uxel_lsup_x1 -corner typ_1p20V_3p30V_25C -dir build/bench/typ_1p20V_3p30V_25C` | git 07a570d | 2026-12-20 08:53 UTC |
+| R10 | `tclsh benches/vdd_off.tcl uxel_lsup_x1 -corner slow_1p08V_3p00V_125C -dir build/bench/slow_1p08V_3p00V_125C` | git 07a570d | 2026-12-20 08:55 UTC |
 
 ## 8. Failures
 
