@@ -262,7 +262,9 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
        the legalisation limit of the block and of its kit-only twin for the datasheet.
      - signoff routed (the kit's DRC with LU.a and LU.b on the block); ``block/tapcell.tcl``
        (row ends); ``tests/block.test`` tap-1 to tap-7, density-1 to density-13,
-       result-1 to result-5, density-file-1 to density-file-4; ``make density``, not in CI
+       result-1 to result-5, density-file-1 to density-file-4; ``make density``, not in CI.
+       Open (plan:block:density_gap): the block legalises up to 75 %, its kit-only twin up
+       to 90 % (``block/density.txt``)
    * - D4
      - The CI block (8 lanes, 41.7 %) met no rail via stack over a uxel cell, so routed
        passed a library that fails at 48 lanes.
