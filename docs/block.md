@@ -24,9 +24,9 @@ VDD and VSS form the platform's grid of Metal1 rails and TopMetal rings and stra
 
 | net | type | instance pins | layers with grid shapes |
 | --- | --- | --- | --- |
-| VDD | POWER | 1069 | Metal1, Metal5, TopMetal1, TopMetal2 |
+| VDD | POWER | 1078 | Metal1, Metal5, TopMetal1, TopMetal2 |
 | VDDH | POWER | 48 | Metal3, Metal5, TopMetal1, TopMetal2 |
-| VSS | GROUND | 1069 | Metal1, Metal5, TopMetal1, TopMetal2 |
+| VSS | GROUND | 1078 | Metal1, Metal5, TopMetal1, TopMetal2 |
 
 ## 3. Area
 
@@ -34,36 +34,36 @@ The utilisation is the cell area over the core area. Fill cells (the kit's fill 
 
 | figure | value |
 | --- | --- |
-| die size | 181.19 x 181.19 um |
-| die area | 32828.0 um2 |
-| core area | 16779.6 um2 |
-| cell area | 11866.2 um2 |
-| fill area | 4913.4 um2 |
-| utilisation | 70.7 % |
+| die size | 182.28 x 182.28 um |
+| die area | 33227.8 um2 |
+| core area | 16903.0 um2 |
+| cell area | 12063.9 um2 |
+| fill area | 4839.0 um2 |
+| utilisation | 71.4 % |
 | rows of site CoreSite | 34 |
 | rows of site uxel_dh | 17 |
 
 ## 4. Cells
 
-uxel_tapdh stands at both ends of every uxel_dh row and nowhere else, because every uxel cell and kit cell ties its own wells and the kit's latch-up rules (LU.a, LU.b) pass on the block without periodic taps. uxel_filldh fills each gap of one site over a whole uxel_dh row, and the kit's fill and decap cells fill the rest. The routed block holds these instances, by master:
+uxel_tapdh stands at both ends of every uxel_dh row and nowhere else, because every uxel cell and kit cell ties its own wells and the kit's latch-up rules (LU.a, LU.b) pass on the block without periodic taps. uxel_filldh fills each gap of one site over a whole uxel_dh row, and the kit's fill and decap cells fill the rest. The platform's grid drops a Metal1-to-TopMetal1 via stack wherever a rail crosses a TopMetal1 strap, before placement, so a cell can land under one anywhere along its rails. The routed block holds these instances, by master, with the number of uxel instances under such a stack:
 
-| master | role | count |
-| --- | --- | --- |
-| uxel_lsup_x1 | up-shifter | 48 |
-| uxel_lsdn_x1 | down-shifter | 48 |
-| uxel_isoand_x1 | isolation | 48 |
-| uxel_tapdh | tap | 34 |
-| uxel_filldh | fill | 19 |
-| sg13g2_buf_1 | kit | 113 |
-| sg13g2_buf_4 | kit | 1 |
-| sg13g2_buf_8 | kit | 16 |
-| sg13g2_decap_4 | kit | 109 |
-| sg13g2_decap_8 | kit | 261 |
-| sg13g2_dfrbpq_1 | kit | 97 |
-| sg13g2_fill_1 | kit | 113 |
-| sg13g2_fill_2 | kit | 147 |
-| sg13g2_inv_1 | kit | 15 |
-| total |  | 1069 |
+| master | role | count | under a rail via stack |
+| --- | --- | --- | --- |
+| uxel_lsup_x1 | up-shifter | 48 | 11 |
+| uxel_lsdn_x1 | down-shifter | 48 | 10 |
+| uxel_isoand_x1 | isolation | 48 | 5 |
+| uxel_tapdh | tap | 34 | 0 |
+| uxel_filldh | fill | 19 | 1 |
+| sg13g2_buf_1 | kit | 113 |  |
+| sg13g2_buf_4 | kit | 1 |  |
+| sg13g2_buf_8 | kit | 17 |  |
+| sg13g2_decap_4 | kit | 121 |  |
+| sg13g2_decap_8 | kit | 249 |  |
+| sg13g2_dfrbpq_1 | kit | 97 |  |
+| sg13g2_fill_1 | kit | 134 |  |
+| sg13g2_fill_2 | kit | 134 |  |
+| sg13g2_inv_1 | kit | 15 |  |
+| total |  | 1078 |  |
 
 ## 5. Wiring
 
@@ -71,8 +71,8 @@ The detailed router's wires (report_wire_length) add up as follows:
 
 | figure | value |
 | --- | --- |
-| routed signal nets | 422 |
-| wirelength | 12035.4 um |
+| routed signal nets | 423 |
+| wirelength | 11703.0 um |
 
 ## 6. Timing
 
@@ -80,8 +80,8 @@ OpenSTA (sta) times the final netlist (6_final.v) with the flow's SDC (6_final.s
 
 | corner | Liberty | setup slack through shifters | setup path | hold slack through shifters | hold path | block setup slack | block hold slack |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_3p30V_25C | sg13g2_stdcell_typ_1p20V_25C.lib, uxel_typ_1p20V_3p30V_25C.lib | 2.804 ns | iso_flop/Q to lane45_capture/D | 0.623 ns | lane43_launch/Q to lane43_capture/D | 2.804 ns | 0.623 ns |
-| slow_1p08V_3p00V_125C | sg13g2_stdcell_slow_1p08V_125C.lib, uxel_slow_1p08V_3p00V_125C.lib | 1.399 ns | iso_flop/Q to lane45_capture/D | 1.244 ns | lane43_launch/Q to lane43_capture/D | 1.399 ns | 0.520 ns |
+| typ_1p20V_3p30V_25C | sg13g2_stdcell_typ_1p20V_25C.lib, uxel_typ_1p20V_3p30V_25C.lib | 3.360 ns | iso_flop/Q to lane29_capture/D | 0.620 ns | lane31_launch/Q to lane31_capture/D | 2.928 ns | 0.620 ns |
+| slow_1p08V_3p00V_125C | sg13g2_stdcell_slow_1p08V_125C.lib, uxel_slow_1p08V_3p00V_125C.lib | 2.277 ns | iso_flop/Q to lane29_capture/D | 1.236 ns | lane31_launch/Q to lane31_capture/D | 2.277 ns | 0.520 ns |
 
 ## 7. Run
 
@@ -90,9 +90,9 @@ The figures come from this run:
 | item | value |
 | --- | --- |
 | command | `make block` |
-| commit | 8e3ccb3 |
+| commit | 33ab5cb |
 | date | 2026-12-20 |
-| flow wall time (synthesis to final GDS) | 118 s |
+| flow wall time (synthesis to final GDS) | 121 s |
 | flow threads (NUM_CORES) | 2 |
 | machine cores | 8 |
 
@@ -102,16 +102,16 @@ The figures come from this run:
 
 | block | CORE_UTILIZATION limit | range searched | runs |
 | --- | --- | --- | --- |
-| uxel_block, 48 lanes | 72 % | 40 to 80 % | 7 |
+| uxel_block, 48 lanes | 75 % | 40 to 80 % | 7 |
 | kit-only twin, 48 lanes | 90 % | 40 to 98 % | 8 |
-| gap | 18 points |  |  |
+| gap | 15 points |  |  |
 
 The limits come from this run:
 
 | item | value |
 | --- | --- |
 | command | `make density` |
-| commit | 73f3f39 |
+| commit | 5773f11 |
 | date | 2026-12-20 |
-| wall time of both searches | 331 s |
+| wall time of both searches | 283 s |
 | threads a flow (NUM_CORES) | 1 |
