@@ -2,6 +2,8 @@
 # density.tcl: highest utilisation at which the block legalises
 # ============================================================================
 
+source [file join [file dirname [file dirname [file normalize [info script]]]] benches common.tcl]
+
 namespace eval uxel::density {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -12,21 +14,6 @@ namespace eval uxel::density {
     # Keys of one variant's search result
     variable result_keys {variant low high limit runs}
     variable variants {uxel kit}
-}
-
-proc uxel::density::read_file {path} {
-    set f [open $path r]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc uxel::density::write_file {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path.tmp w]
-    puts -nonewline $f $text
-    close $f
-    file rename -force $path.tmp $path
 }
 
 # ---- Search ----------------------------------------------------------------
@@ -97,11 +84,11 @@ proc uxel::density::search {probe low high} {
 # The first tool error in the step logs of WORK, or the end of LOG.
 proc uxel::density::first_error {work log} {
     foreach path [lsort [glob -nocomplain -directory [file join $work logs ihp-sg13g2 uxel_block base] *.log]] {
-        if {[regexp -line {\[ERROR [A-Z]+-[0-9]+\].*$} [read_file $path] line]} {
+        if {[regexp -line {\[ERROR [A-Z]+-[0-9]+\].*$} [uxel::bench::read_file $path] line]} {
             return "[file tail $path]: $line"
         }
     }
-    return [join [lrange [split [string trim [read_file $log]] \n] end-2 end] { / }]
+    return [join [lrange [split [string trim [uxel::bench::read_file $log]] \n] end-2 end] { / }]
 }
 
 # Runs COMMAND (the flow's make command, less its work folder, utilisation and
@@ -119,7 +106,7 @@ proc uxel::density::flow_probe {command dir percent} {
     set placed [file join $work {*}$place_odb]
     set dpl [file join $work {*}$place_log]
     if {!$rc && [file isfile $placed]} { return pass }
-    if {$rc && [file readable $dpl] && [regexp {DPL-0036} [read_file $dpl]]} { return fail }
+    if {$rc && [file readable $dpl] && [regexp {DPL-0036} [uxel::bench::read_file $dpl]]} { return fail }
     if {!$rc} { error "the flow ended with no placed database, see $log" }
     error "the flow stopped outside detailed placement, see $log: [first_error $work $log]"
 }
@@ -197,15 +184,15 @@ proc uxel::density::main {argv} {
         if {$variant ni $variants} { error "unknown variant '$variant' (known: [join $variants {, }])" }
         set command [lrange $argv 5 end]
         set found [search [list uxel::density::flow_probe $command $dir] $low $high]
-        write_file [file join $dir result.txt] [format_result $variant $low $high $found]
+        uxel::bench::write_file [file join $dir result.txt] [format_result $variant $low $high $found]
         puts "density $variant: legalises up to [dict get $found limit] % ([llength [dict get $found runs]] runs: [join [lmap r [dict get $found runs] {join $r { }}] {, }])"
     } elseif {$mode eq "summary" && [llength $argv] == 9} {
         lassign $argv - uxel_file kit_file lanes addon threads seconds out command
-        set uxel [parse_result [read_file $uxel_file] $uxel_file]
-        set kit  [parse_result [read_file $kit_file] $kit_file]
+        set uxel [parse_result [uxel::bench::read_file $uxel_file] $uxel_file]
+        set kit  [parse_result [uxel::bench::read_file $kit_file] $kit_file]
         set commit [exec git -C $root describe --always --dirty --abbrev=7]
         set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
-        write_file $out [summary $uxel $kit $lanes $addon $threads $seconds $command $commit $date]
+        uxel::bench::write_file $out [summary $uxel $kit $lanes $addon $threads $seconds $command $commit $date]
         puts "density: uxel [dict get $uxel limit] %, kit only [dict get $kit limit] %, gap [expr {[dict get $kit limit] - [dict get $uxel limit]}] points; $out"
     } else {
         error "usage: tclsh block/density.tcl search VARIANT LOW HIGH DIR COMMAND...\n   or: tclsh block/density.tcl summary UXEL KIT LANES ADDON THREADS SECONDS OUT COMMAND"
