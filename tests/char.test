@@ -663,7 +663,7 @@ test cmd-5 {an ngspice error: status 1 quoting ngspice's error line, no CELL.cha
 } -result {1 1 0}
 test cmd-6 {an output that never rises (its pull-up gone): status 1 naming the failed measure} -body {
     set dir [file join $rundir cmd6]
-    lassign [char_cmd uxel_lsdn_x1 $typ -dir $dir -netlist [lsdn_with nopullup {^X\d+ (VDD inb OUT|OUT inb VDD) VDD sg13_lv_pmos .*$} {}]] rc out
+    lassign [char_cmd uxel_lsdn_x1 $typ -dir $dir -netlist [lsdn_with nopullup {^X\d+ (VDD\S* inb\S* OUT\S*|OUT\S* inb\S* VDD\S*) VDD\S* sg13_lv_pmos .*$} {}]] rc out
     list $rc [string match "ERROR: *probe.log: ngspice output: Error: measure  m0_da *failed!*" $out] [file exists [file join $dir uxel_lsdn_x1.char]]
 } -result {1 1 0}
 
