@@ -87,6 +87,10 @@ test keep-2 {Metal1 0.085 from the left edge} { fails {uxel::check_rect_edges me
 test keep-3 {Metal2 0.10 from the right edge} { fails {uxel::check_rect_edges metal2 {1.0 1.0 2.30 1.2} 2.40} "*0.1 um from the right edge*0.105*" } ok
 test keep-4 {a via area 0.105 from the right edge} { uxel::check_rect_edges via1 {2.005 1.0 2.295 1.29} 2.40 } {}
 test keep-5 {NWell has no keep-out (the band crosses the edge)} { uxel::check_rect_edges nwell {-0.24 1.75 2.64 5.81} 2.40 } {}
+test keep-6 {Metal3 0.105 from the left edge} { uxel::check_rect_edges metal3 {0.105 1.0 0.5 1.2} 2.40 } {}
+test keep-7 {Metal3 0.10 from the right edge} { fails {uxel::check_rect_edges metal3 {1.0 1.0 2.30 1.2} 2.40} "*metal3 at x 1..2.3 um is 0.1 um from the right edge; the template keeps 0.105*" } ok
+test keep-8 {a Via2 area 0.105 from the left edge} { uxel::check_rect_edges via2 {0.105 1.0 0.395 1.29} 2.40 } {}
+test keep-9 {a Via2 area 0.10 from the left edge} { fails {uxel::check_rect_edges via2 {0.10 1.0 0.39 1.29} 2.40} "*via2 at x 0.1..0.39 um is 0.1 um from the left edge; the template keeps 0.105*" } ok
 
 # ---- Rail band -------------------------------------------------------------
 
@@ -177,6 +181,82 @@ test tgo-17 {a bridge between two shapes is checked against the edges as well} {
 test tgo-18 {garbled edges} { catch {uxel::check_tgo_cell {{MH {2.0 1.0 3.0 2.0}}} {} 4.32 {left K}} } 1
 test tgo-19 {missing cell width} { catch {uxel::check_tgo_cell {{MH {2.0 1.0 3.0 2.0}}} {} "" $KK} } 1
 test tgo-20 {no hv shape: nothing to grow} { uxel::check_tgo_cell {} {{ML {0.2 1.0 1.0 2.0}}} 4.32 $KK } {}
+
+# ---- NWell width and space -------------------------------------------------
+
+# nw_min 0.62 is NW.a and NW.b; each case returns the number of shapes kept
+test nwell-1 {NWell 0.62 wide} { uxel::check_nwell {{A {1.0 1.75 1.62 5.81}}} } 1
+test nwell-2 {NWell 0.615 wide} { fails {uxel::check_nwell {{A {1.0 1.75 1.615 5.81}}}} "*NWell A is 0.615 um wide; the template needs nw_min 0.62 um (NW.a)*" } ok
+test nwell-3 {NWell 0.615 high} { fails {uxel::check_nwell {{A {1.0 1.75 3.0 2.365}}}} "*NWell A is 0.615 um wide*" } ok
+test nwell-4 {NWell 0.62 high} { uxel::check_nwell {{A {1.0 1.75 3.0 2.37}}} } 1
+test nwell-5 {two NWells 0.62 apart} { uxel::check_nwell {{A {0 1.75 1.0 5.81}} {B {1.62 1.75 2.62 5.81}}} } 2
+test nwell-6 {two NWells 0.615 apart} {
+    fails {uxel::check_nwell {{A {0 1.75 1.0 5.81}} {B {1.615 1.75 2.615 5.81}}}} "*NWell A and NWell B are 0.615 um apart; the template needs nw_min 0.62 um (NW.b)*"
+} ok
+test nwell-7 {two NWells 0.615 apart in y} {
+    fails {uxel::check_nwell {{A {0 1.75 1.0 2.75}} {B {0 3.365 1.0 4.365}}}} "*are 0.615 um apart*"
+} ok
+test nwell-8 {the near pair fails whether it comes first or last} {
+    set far  {C {4.0 1.75 5.0 5.81}}
+    set near {{A {0 1.75 1.0 5.81}} {B {1.615 1.75 2.615 5.81}}}
+    list [fails {uxel::check_nwell [list {*}$near $far]} "*NWell A and NWell B are 0.615 um apart*"] \
+         [fails {uxel::check_nwell [list $far {*}[lreverse $near]]} "*NWell B and NWell A are 0.615 um apart*"]
+} {ok ok}
+test nwell-9 {corners 0.64 apart diagonally, under 0.62 in x and in y} {
+    uxel::check_nwell {{A {0 0 1.0 1.0}} {B {1.5 1.4 2.5 2.4}}}
+} 2
+test nwell-10 {corners 0.602 apart diagonally} {
+    fails {uxel::check_nwell {{A {0 0 1.0 1.0}} {B {1.45 1.4 2.45 2.4}}}} "*are 0.6021 um apart*"
+} ok
+
+# Shapes that touch or overlap merge
+test nwell-11 {two NWells that touch along a side} { uxel::check_nwell {{A {0 1.75 1.0 5.81}} {B {1.0 1.75 2.0 5.81}}} } 2
+test nwell-12 {two NWells that overlap} { uxel::check_nwell {{A {0 1.75 1.0 5.81}} {B {0.8 1.95 2.0 5.0}}} } 2
+test nwell-13 {the lsdn band with its notch, three shapes touching} {
+    uxel::check_nwell {{L {-0.24 1.75 1.425 5.81}} {M {1.425 1.95 3.795 5.81}} {R {3.795 1.75 4.56 5.81}}}
+} 3
+test nwell-14 {two NWells that touch over 0.615 only} {
+    fails {uxel::check_nwell {{A {0 0 1.0 1.0}} {B {1.0 0.385 2.0 1.385}}}} "*NWell A and NWell B meet over 0.615 um; the template needs nw_min 0.62 um across the joint*"
+} ok
+test nwell-15 {two NWells that touch over 0.62} { uxel::check_nwell {{A {0 0 1.0 1.0}} {B {1.0 0.38 2.0 1.38}}} } 2
+test nwell-16 {two NWells that touch at a corner} {
+    fails {uxel::check_nwell {{A {0 0 1.0 1.0}} {B {1.0 1.0 2.0 2.0}}}} "*meet over 0 um*"
+} ok
+test nwell-17 {two NWells that overlap at a corner, 0.1 by 0.1} {
+    fails {uxel::check_nwell {{A {0 0 1.0 1.0}} {B {0.9 0.9 1.9 1.9}}}} "*meet over 0.1414 um*"
+} ok
+
+# A gap that a third shape fills is no space; one it fills in part is
+test nwell-18 {a gap of 0.3 filled by a third shape} {
+    uxel::check_nwell {{A {0 0 1.0 1.0}} {B {1.3 0 2.3 1.0}} {C {0.5 0 1.8 1.0}}}
+} 3
+test nwell-19 {a gap of 0.3 filled over half its length} {
+    fails {uxel::check_nwell {{A {0 0 1.0 1.0}} {B {1.3 0 2.3 1.0}} {C {0.5 0.5 1.8 1.5}}}} "*NWell A and NWell B are 0.3 um apart*"
+} ok
+
+# A shape inside another adds nothing: a device well in the band
+test nwell-20 {a narrow NWell inside a wide one is left out} { uxel::check_nwell {{A {0 1.75 2.0 5.81}} {B {0.5 2.0 0.8 3.0}}} } 1
+test nwell-21 {two equal NWells count once, in either order} {
+    list [uxel::check_nwell {{A {0 1.75 2.0 5.81}} {B {0 1.75 2.0 5.81}}}] \
+         [uxel::check_nwell {{B {0 1.75 2.0 5.81}} {A {0 1.75 2.0 5.81}}}]
+} {1 1}
+test nwell-22 {two device wells 0.34 apart inside the band} {
+    uxel::check_nwell {{band {-0.24 1.75 1.77 5.81}} {P1 {0.34 1.79 1.77 3.61}} {P2 {0.34 3.95 1.77 5.32}}}
+} 1
+test nwell-23 {a device well 0.615 below the band} {
+    fails {uxel::check_nwell {{band {-0.24 1.75 3.12 5.81}} {P {0.725 0.015 2.155 1.135}}}} "*NWell band and NWell P are 0.615 um apart*"
+} ok
+test nwell-24 {no NWell} { uxel::check_nwell {} } 0
+
+# Bad input
+test nwell-25 {a garbled coordinate} { fails {uxel::check_nwell {{A {1.0 1.75 1,6 5.81}}}} "*NWell A coordinate '1,6' is not a number*" } ok
+test nwell-26 {three numbers} { fails {uxel::check_nwell {{A {1.0 1.75 1.62}}}} "*NWell A rectangle '1.0 1.75 1.62' is not four numbers*" } ok
+test nwell-27 {a reversed rectangle} { fails {uxel::check_nwell {{A {1.62 1.75 1.0 5.81}}}} "*NWell A rectangle '1.62 1.75 1.0 5.81' is empty or reversed*" } ok
+test nwell-28 {an entry without a name} { fails {uxel::check_nwell {{1.0 1.75 1.62 5.81}}} "*is not a name and a rectangle*" } ok
+test nwell-29 {an unbalanced list} {
+    set bad "\{A \{1.0 1.75 1.62 5.81\}"
+    fails {uxel::check_nwell $bad} "*NWell list*is not a list*"
+} ok
 
 # ---- Cell registry ---------------------------------------------------------
 

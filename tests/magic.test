@@ -70,6 +70,13 @@ test magic-14 {Metal2 5 nm into the VDD rail's band stops the build} {
     fails_with magic_rail_band "*metal2 at y 2..3.43 um reaches into the band of the VDD rail*"
 } ok
 
+test magic-18 {an NWell 0.615 um wide stops the build} {
+    fails_with magic_nwell_narrow "*NWell rectangle 0.6 1.75 1.215 5.81 is 0.615 um wide; the template needs nw_min 0.62 um (NW.a)*"
+} ok
+test magic-19 {a PMOS whose generated NWell is 0.615 um from the band stops the build} {
+    fails_with magic_nwell_device "*NWell rectangle -0.24 1.75 3.12 5.81 and NWell of MP are 0.615 um apart*"
+} ok
+
 # ---- Valid cells -----------------------------------------------------------
 
 test magic-7 {a valid cell builds, and the computed places are the generator's} {
@@ -171,6 +178,37 @@ for p in r.each():
     }
     list [llength $hv] [llength $klay] [expr {[lsort $klay] eq [lsort $model]}] [lsort $klay]
 } {7 5 1 {{0.73 0.33 4.665 1.37} {0.73 2.33 4.67 3.37} {0.73 4.33 2.27 5.37} {3.135 4.33 4.675 5.37} {4.72 6.32 5.58 7.18}}}
+
+# ---- Generated NWell against Magic -----------------------------------------
+
+# The NWell check counts each PMOS generator's well as Activ + 0.31 (lv) or
+# + 0.62 (hv); KLayout's merged NWell (31/0) of Magic's GDS must be exactly those.
+test magic-20 {the generators' NWell is where the NWell check puts it} {
+    lassign [magic_case magic_nwell_probe] status text
+    if {$status != 0} { return "status $status: [string range $text end-300 end]" }
+    if {![info exists ::env(PYTHON_EXE)]} { return "PYTHON_EXE is not set: KLayout cannot read the GDS" }
+    set model {}
+    foreach line [split $text \n] {
+        if {[lindex $line 0] eq "NW"} { lappend model [lrange $line 1 4] }
+    }
+    set py {
+import sys, klayout.db as db
+ly = db.Layout(); ly.read(sys.argv[1])
+r = db.Region(ly.top_cell().begin_shapes_rec(ly.layer(31, 0))).merged()
+for p in r.each():
+    b = p.bbox()
+    print("NW", p.is_box(), *("%.3f" % (v * ly.dbu) for v in (b.left, b.bottom, b.right, b.top)))
+}
+    lappend ::auto_path [file join $root tcl]
+    package require uxel
+    set klay {}
+    foreach line [split [exec $::env(PYTHON_EXE) -c $py [file join $out gds t_nwell_probe.gds]] \n] {
+        if {[lindex $line 0] ne "NW"} continue
+        if {[lindex $line 1] ne "True"} { return "NWell is not a rectangle: $line" }
+        lappend klay [lmap v [lrange $line 2 5] {uxel::fmt $v}]
+    }
+    list [expr {[lsort $klay] eq [lsort $model]}] [lsort $klay]
+} {1 {{0.485 1.44 1.915 2.56} {2.58 3.4 4.42 6.6}}}
 
 # ---- pSD bands in the GDS --------------------------------------------------
 

@@ -190,7 +190,7 @@ print(" ".join(f"{key} {rules[key]}" for key in sys.argv[2:]))
     if {[catch {exec python3 -c $script $path {*}$args 2>@1} out]} { error "kit rules from $path: $out" }
     return $out
 }
-set rule [kit_rules NW_b1 NW_d NW_d1 pSD_b M1_b Gat_b Act_b Cnt_b Mn_b V1_b]
+set rule [kit_rules NW_a NW_b NW_b1 NW_d NW_d1 pSD_b M1_b Gat_b Act_b Cnt_b Mn_b V1_b Vn_b]
 
 # Bands of the committed table: layer -> {y_from y_to reach}
 proc table_bands {path} {
@@ -404,6 +404,21 @@ test template-16 {a table without NWell or pSD fails} -body {
 } -result ok
 
 test template-17 {a missing rule fails} { fails {kit_rules M1_b NoSuchRule} "*NoSuchRule*" } ok
+
+# The kit's cells draw no Metal3 or Via2, so these two keeps answer to a uxel
+# neighbour (any flip) only. Magic's via2 area is the cut's Metal2 and Metal3 pad.
+test template-18 {Metal3 keep holds M3.b} { edge_keep Metal3 [keep metal3] [dict get $rule Mn_b] [dict get $rule Mn_b] } {}
+test template-18a {Metal3 keep 0.005 smaller fails} {
+    expr {[edge_keep Metal3 [expr {[keep metal3] - $lower}] [dict get $rule Mn_b] [dict get $rule Mn_b]] ne ""}
+} 1
+test template-19 {Via2 keep holds V2.b} { edge_keep Via2 [keep via2] [dict get $rule Vn_b] [dict get $rule Mn_b] } {}
+test template-19a {Via2 keep 0.005 smaller fails} {
+    expr {[edge_keep Via2 [expr {[keep via2] - $lower}] [dict get $rule Vn_b] [dict get $rule Mn_b]] ne ""}
+} 1
+
+test template-20 {nw_min is the deck's NW.a and NW.b} {
+    list [expr {abs($uxel::t::nw_min - [dict get $rule NW_a]) < 1e-9}] [expr {abs($uxel::t::nw_min - [dict get $rule NW_b]) < 1e-9}]
+} {1 1}
 
 # ---- library.abuts ---------------------------------------------------------
 

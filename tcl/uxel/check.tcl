@@ -6,7 +6,7 @@
 namespace eval uxel {
     namespace export fail on_grid check_kit check_device check_width \
         check_coord check_edges check_rail_band check_tgo check_tgo_cell activ_rect \
-        check_registry_edges check_registry_ports
+        check_nwell check_registry_edges check_registry_ports
 }
 
 # ---- Messages and numbers --------------------------------------------------
@@ -298,4 +298,119 @@ proc uxel::check_tgo_cell {hv lv cw edges} {
         uxel::check_edges tgo $r $cw $edges $name
     }
     return $grown
+}
+
+# ---- NWell width and space -------------------------------------------------
+
+# Rectangle a holds b, edges included
+proc uxel::contains {a b} {
+    lassign $a ax1 ay1 ax2 ay2
+    lassign $b bx1 by1 bx2 by2
+    return [expr {$bx1 >= $ax1 - 1e-9 && $by1 >= $ay1 - 1e-9 && $bx2 <= $ax2 + 1e-9 && $by2 <= $ay2 + 1e-9}]
+}
+
+# Middle of each interval between sorted cuts; a single cut is its own middle
+proc uxel::middles {cuts} {
+    set cuts [lsort -real -unique $cuts]
+    if {[llength $cuts] == 1} { return $cuts }
+    return [lmap a [lrange $cuts 0 end-1] b [lrange $cuts 1 end] { expr {($a + $b) / 2.0} }]
+}
+
+# Rectangle r, which may be a line, lies inside the union of rects: every
+# piece of r that the rects' edges cut it into has its middle in one of them
+proc uxel::covered {r rects} {
+    lassign $r x1 y1 x2 y2
+    set xs [list $x1 $x2]
+    set ys [list $y1 $y2]
+    foreach c $rects {
+        lassign $c cx1 cy1 cx2 cy2
+        foreach v [list $cx1 $cx2] { if {$v > $x1 && $v < $x2} { lappend xs $v } }
+        foreach v [list $cy1 $cy2] { if {$v > $y1 && $v < $y2} { lappend ys $v } }
+    }
+    foreach x [uxel::middles $xs] {
+        foreach y [uxel::middles $ys] {
+            set in 0
+            foreach c $rects {
+                if {[uxel::contains $c [list $x $y $x $y]]} { set in 1; break }
+            }
+            if {!$in} { return 0 }
+        }
+    }
+    return 1
+}
+
+# shapes: {name rect} of every NWell in the cell, drawn or a device's. All are
+# held to nw_min (NW.a, NW.b), which every pair needs whatever its nets, since
+# NW.b1 between nets is larger. A shape inside another adds nothing and is left
+# out. Shapes that touch or overlap merge, and must meet over nw_min (the
+# diagonal of their overlap) even where a third shape widens the joint.
+proc uxel::check_nwell {shapes} {
+    set min $uxel::t::nw_min
+    if {[catch {llength $shapes}]} { uxel::fail "NWell list '$shapes' is not a list" }
+    set rects {}
+    foreach item $shapes {
+        if {[catch {llength $item} n] || $n != 2} { uxel::fail "NWell entry '$item' is not a name and a rectangle" }
+        lassign $item name r
+        if {[catch {llength $r} n] || $n != 4} { uxel::fail "NWell $name rectangle '$r' is not four numbers" }
+        foreach v $r { uxel::check_number "NWell $name coordinate" $v }
+        # Device wells come from sums of floats: round to 0.1 nm, so that shapes
+        # on one line of the grid compare equal.
+        set r [lmap v $r { expr {round($v * 1e4) / 1e4} }]
+        lassign $r x1 y1 x2 y2
+        if {$x2 <= $x1 || $y2 <= $y1} { uxel::fail "NWell $name rectangle '$r' is empty or reversed" }
+        lappend rects $r
+    }
+
+    # drop shapes inside another; of two equal shapes the later one
+    set n [llength $shapes]
+    set kept {}
+    for {set i 0} {$i < $n} {incr i} {
+        set inside 0
+        for {set j 0} {$j < $n} {incr j} {
+            if {$j == $i} continue
+            set a [lindex $rects $j]
+            set b [lindex $rects $i]
+            if {[uxel::contains $a $b] && (![uxel::contains $b $a] || $j < $i)} { set inside 1; break }
+        }
+        if {!$inside} { lappend kept $i }
+    }
+
+    # width
+    foreach i $kept {
+        set name [lindex $shapes $i 0]
+        lassign [lindex $rects $i] x1 y1 x2 y2
+        set w [expr {min($x2 - $x1, $y2 - $y1)}]
+        if {$w < $min - 1e-9} {
+            uxel::fail "NWell $name is [uxel::fmt $w] um wide; the template needs nw_min $min um (NW.a)"
+        }
+    }
+
+    # space and joints, pair by pair
+    foreach i $kept {
+        foreach j $kept {
+            if {$j <= $i} continue
+            set an [lindex $shapes $i 0]
+            set bn [lindex $shapes $j 0]
+            set a [lindex $rects $i]
+            set b [lindex $rects $j]
+            lassign $a ax1 ay1 ax2 ay2
+            lassign $b bx1 by1 bx2 by2
+            set ox [expr {min($ax2, $bx2) - max($ax1, $bx1)}]
+            set oy [expr {min($ay2, $by2) - max($ay1, $by1)}]
+            set gap [uxel::rect_gap $a $b]
+            if {$gap > 1e-9} {
+                if {$gap >= $min - 1e-9} continue
+                # the strip between them, filled by other shapes, joins them
+                set strip [list [expr {min(max($ax1, $bx1), min($ax2, $bx2))}] [expr {min(max($ay1, $by1), min($ay2, $by2))}] \
+                                [expr {max(max($ax1, $bx1), min($ax2, $bx2))}] [expr {max(max($ay1, $by1), min($ay2, $by2))}]]
+                if {[uxel::covered $strip $rects]} continue
+                uxel::fail "NWell $an and NWell $bn are [uxel::fmt $gap] um apart; the template needs nw_min $min um (NW.b), or the two must touch"
+            }
+            set join [expr {hypot(max(0.0, $ox), max(0.0, $oy))}]
+            if {$join < $min - 1e-9} {
+                uxel::fail "NWell $an and NWell $bn meet over [uxel::fmt $join] um; the template needs nw_min $min um across the joint (NW.a)"
+            }
+        }
+    }
+    return [llength $kept]
 }

@@ -12,6 +12,7 @@ namespace eval uxel {
     array set devs {}
     variable hvact {}      ;# {name rect} of hv Activ, for the ThickGateOx check
     variable lvact {}      ;# {name rect} of lv Activ
+    variable nwell {}      ;# {name rect} of NWell, drawn and the generators'
     variable psd   {}      ;# pSD boxes for the GDS
 }
 
@@ -29,7 +30,7 @@ proc uxel::rect {layer x1 y1 x2 y2} {
 # Rails, rail ties, the VDDH stripe and the NWell band cross the side edges on
 # purpose: no edge keep-out
 proc uxel::rect_across {layer x1 y1 x2 y2} {
-    variable hvact; variable lvact
+    variable hvact; variable lvact; variable nwell
     foreach {what v} [list x1 $x1 y1 $y1 x2 $x2 y2 $y2] { uxel::check_coord "$layer $what" $v }
     if {$x2 <= $x1 || $y2 <= $y1} {
         uxel::fail "empty $layer rectangle $x1 $y1 $x2 $y2"
@@ -39,6 +40,9 @@ proc uxel::rect_across {layer x1 y1 x2 y2} {
         lappend hvact [list "$layer at $x1 $y1" [list $x1 $y1 $x2 $y2]]
     } elseif {$layer in {nsd psd ndiff pdiff}} {
         lappend lvact [list "$layer at $x1 $y1" [list $x1 $y1 $x2 $y2]]
+    } elseif {$layer in {nwell nw}} {
+        set r [list $x1 $y1 $x2 $y2]
+        lappend nwell [list "rectangle [lmap v $r {uxel::fmt $v}]" $r]
     }
     box values [uxel::um $x1] [uxel::um $y1] [uxel::um $x2] [uxel::um $y2]
     magic::paint $layer
@@ -49,7 +53,7 @@ proc uxel::rect_across {layer x1 y1 x2 y2} {
 # width a whole number of sites; side edges K or H, as the registry has them
 proc uxel::cell_begin {name width left right} {
     variable cell; variable cw; variable edges; variable devs
-    variable hvact; variable lvact; variable psd
+    variable hvact; variable lvact; variable psd; variable nwell
     uxel::check_kit [tech name]
     uxel::check_width $width
     foreach e [list $left $right] {
@@ -64,6 +68,7 @@ proc uxel::cell_begin {name width left right} {
     set hvact {}
     set lvact {}
     set psd {}
+    set nwell {}
     random seed 1
     load $name -silent
     box values 0 0 0 0
@@ -125,7 +130,7 @@ proc uxel::psd_band {x1 x2} {
 # -rot 0|90, -reason TEXT (hv PMOS L under 0.45).
 proc uxel::dev {name type w l x y args} {
     variable devs; variable cell; variable cw; variable edges
-    variable hvact; variable lvact
+    variable hvact; variable lvact; variable nwell
     set opt [dict merge {-nf 1 -gate top -reason "" -rot 0} $args]
     set rot [dict get $opt -rot]
     if {$rot ni {0 90}} { uxel::fail "rotation '$rot' of $name is not 0 or 90" }
@@ -160,6 +165,13 @@ proc uxel::dev {name type w l x y args} {
             [uxel::channel_rect $w $l $nf $x $y $rot] $cw $edges
     }
     if {$hv} { lappend hvact [list $name $act] } else { lappend lvact [list $name $act] }
+
+    # The generator paints its own NWell around PMOS Activ, by its sub_surround
+    # (0.31 lv, 0.62 hv), so that well counts in the NWell check as drawn.
+    if {!$nch} {
+        set enc [expr {$hv ? $uxel::t::nw_enc_p_hv : $uxel::t::nw_enc_p}]
+        lappend nwell [list "of $name" [uxel::bloat $act $enc]]
+    }
 
     # kit generator
     box values 0 0 0 0
@@ -347,10 +359,12 @@ proc uxel::rail_pins {} {
 
 # ---- Finish ----------------------------------------------------------------
 
-# ThickGateOx as grown, over every device and hv shape placed so far
+# ThickGateOx as grown, and NWell width and space, over every device and shape
+# placed so far
 proc uxel::check_devices {} {
-    variable hvact; variable lvact; variable cw; variable edges
+    variable hvact; variable lvact; variable cw; variable edges; variable nwell
     uxel::check_tgo_cell $hvact $lvact $cw $edges
+    uxel::check_nwell $nwell
 }
 
 # Abutment box, LEF properties, ports in the registry's order; .mag, GDS, LEF

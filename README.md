@@ -51,6 +51,12 @@ within 0.355 um of a rail's centre line, nor Metal3 within 0.31 um, and `uxel::r
 the build on such a shape. Nets cross the VDD rail in GatPoly (`uxel::jumper`), where the
 rail's tie Activ is broken.
 
+Every NWell of a cell, drawn or painted by a PMOS generator (Activ plus 0.31 um, or 0.62 um
+for hv), must be at least 0.62 um wide and keep 0.62 um from every NWell that it does not
+touch (NW.a, NW.b), and `uxel::cell_end` stops the build otherwise. The check does not
+know nets, so the 1.80 um between the VDD band and a VDDH island (NW.b1) is held by the
+cell's own numbers and by the kit's DRC.
+
 The side edges are drawn for any kit neighbour. `tech/edge_survey.py` reads every cell of
 the kit's standard-cell GDS and writes how far each layer reaches past a side edge, by
 height band, to `tech/kit_edges.txt` (`make survey`, committed by `make survey-view`, held
