@@ -119,8 +119,14 @@ device generators' own labels (D, S, G) never merge into port names.
 ## 5. Characterisation
 
 `char/char.tcl` characterises one cell at one corner in ngspice, on the netlist with
-parasitics that `signoff extract` writes (`build/extracted/CELL.spice`). The corners are
-read from `signoff/uxel.limits.toml`. Each cell and corner is one process in its own
+parasitics that `signoff extract` writes (`build/extracted/CELL.spice`), the one that
+signoff simulates again. It carries wire resistance as well as capacitance (`parasitics =
+"rc"`), with two exceptions that `signoff/pending` lists. Magic's extraction deck has no
+sheet resistance for GatPoly, so a rail crossing carries only its Conts (15 Ohm each;
+`tests/rc.test` sets the ISO crossing of uxel_isoand_x1 against the kit's ITF and shows
+what the rest would move). uxel_lsup_x1 is extracted with capacitance only, because in
+its rc netlist the lower VSS rail reaches the VSS port only through 4.1 kOhm of
+substrate, and OUT never rises. The corners are read from `signoff/uxel.limits.toml`. Each cell and corner is one process in its own
 folder under `build/char/`, with one ngspice thread. `char/liberty.tcl` writes
 `lib/uxel_typ_1p20V_3p30V_25C.lib` and `lib/uxel_slow_1p08V_3p00V_125C.lib` from the results.
 
