@@ -325,8 +325,9 @@ block-gds: cells
 # The highest CORE_UTILIZATION at which detailed placement legalises the block
 # and its kit-only twin, each found by its own search of flows run one after
 # another to detailed placement, each in its own folder. The two searches run
-# side by side. Ports are left unbuffered in both, because the same port buffers
-# would weigh more in the smaller twin. Not in CI.
+# side by side. Both run the flow as make block does, port buffers in, so that
+# each run's final utilisation (report_design_area after detailed placement)
+# is the measure of the routed block's datasheet. Not in CI.
 DENSITY_WORK      := $(B)/density
 DENSITY_CORES     ?= 1
 DENSITY_ADDON     := $(shell sed -n 's/^export PLACE_DENSITY_LB_ADDON *= *//p' block/config.mk)
@@ -334,8 +335,7 @@ DENSITY_UXEL      := 40 80
 DENSITY_KIT       := 40 98
 DENSITY_KIT_NET   := $(CURDIR)/$(DENSITY_WORK)/kit/uxel_block.v
 DENSITY_ORFS      := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C $(FLOW_HOME) \
-                       UXEL_ROOT=$(CURDIR) NUM_CORES=$(DENSITY_CORES) PLACE_DENSITY_LB_ADDON=$(DENSITY_ADDON) \
-                       DONT_BUFFER_PORTS=1
+                       UXEL_ROOT=$(CURDIR) NUM_CORES=$(DENSITY_CORES) PLACE_DENSITY_LB_ADDON=$(DENSITY_ADDON)
 
 .PHONY: density density-uxel density-kit
 

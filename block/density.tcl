@@ -12,7 +12,7 @@ namespace eval uxel::density {
     variable place_odb {results ihp-sg13g2 uxel_block base 3_place.odb}
 
     # Keys of one variant's search result
-    variable result_keys {variant low high limit runs}
+    variable result_keys {variant low high limit final runs}
     variable variants {uxel kit}
 }
 
@@ -33,26 +33,49 @@ proc uxel::density::run_bound {low high} {
     return $bound
 }
 
-# One run of PROBE at PERCENT, appended to the list RUNS names. Anything but
-# pass or fail is an error, and so is a run past BOUND.
+# A final utilisation: a whole percent from 1 to 100, or none after a failed
+# run that reached no report.
+proc uxel::density::check_final {value outcome} {
+    if {$outcome eq "fail" && $value eq "none"} { return }
+    if {![regexp {^([1-9][0-9]?|100)$} $value]} {
+        error "final utilisation '$value' is not a whole percent from 1 to 100"
+    }
+}
+
+# One run of PROBE at PERCENT, appended as {percent outcome final} to the list
+# RUNS names. Anything but pass or fail with a final utilisation is an error,
+# and so is a run past BOUND.
 proc uxel::density::ask {probe percent runs_name bound} {
     upvar 1 $runs_name runs
     if {[llength $runs] >= $bound} { error "the search needs more than $bound runs" }
-    if {[catch {{*}$probe $percent} outcome]} {
-        error "flow error at $percent %: $outcome"
+    if {[catch {{*}$probe $percent} answer]} {
+        error "flow error at $percent %: $answer"
     }
-    if {$outcome ni {pass fail}} {
-        error "flow error at $percent %: the probe answered '$outcome', not pass or fail"
+    if {[catch {llength $answer} count] || $count != 2 || [lindex $answer 0] ni {pass fail}} {
+        error "flow error at $percent %: the probe answered '$answer', not pass or fail and a final utilisation"
     }
-    lappend runs [list $percent $outcome]
+    lassign $answer outcome final
+    if {[catch {check_final $final $outcome} message]} {
+        error "flow error at $percent %: $message"
+    }
+    lappend runs [list $percent $outcome $final]
     return $outcome
 }
 
+# The final utilisation of the one run at SETTING, which must have passed
+proc uxel::density::final_at {runs setting} {
+    set found [lsearch -all -inline -exact -index 0 $runs $setting]
+    if {[llength $found] != 1} { error "[llength $found] runs at $setting %, not one" }
+    lassign [lindex $found 0] - outcome final
+    if {$outcome ne "pass"} { error "the run at $setting % did not pass" }
+    return $final
+}
+
 # PROBE is a command prefix, called with one utilisation, that answers pass
-# or fail. Both ends are tried first: the low end must pass and the high end
-# fail, so that the limit lies inside the range. Returns a dict with limit
-# (the highest utilisation that passed) and runs ({percent outcome} in the
-# order run).
+# or fail and the final utilisation. Both ends are tried first: the low end
+# must pass and the high end fail, so that the limit lies inside the range.
+# Returns a dict with limit (the highest setting that passed), final (its
+# final utilisation) and runs ({percent outcome final} in the order run).
 proc uxel::density::search {probe low high} {
     check_percent $low
     check_percent $high
@@ -76,7 +99,7 @@ proc uxel::density::search {probe low high} {
             set fail $middle
         }
     }
-    return [dict create limit $pass runs $runs]
+    return [dict create limit $pass final [final_at $runs $pass] runs $runs]
 }
 
 # ---- Flow probe ------------------------------------------------------------
@@ -91,9 +114,31 @@ proc uxel::density::first_error {work log} {
     return [join [lrange [split [string trim [uxel::bench::read_file $log]] \n] end-2 end] { / }]
 }
 
+# Final utilisation of report_design_area in a detailed placement log. Every
+# line that names the design area must read exactly as OpenROAD writes it, and
+# there must be one.
+proc uxel::density::final_utilisation {text what} {
+    set found {}
+    foreach line [split $text \n] {
+        set line [string trimright $line]
+        if {[string first "Design area" $line] < 0} { continue }
+        if {![regexp {^Design area ([1-9][0-9]*) um\^2 ([0-9]+)% utilization\.$} $line -> area percent]} {
+            error "$what: unread design area line '$line'"
+        }
+        lappend found $percent
+    }
+    if {[llength $found] == 0} { error "$what: no 'Design area' line" }
+    if {[llength $found] > 1} { error "$what: [llength $found] 'Design area' lines, not one" }
+    set percent [lindex $found 0]
+    if {[catch {check_final $percent pass} message]} { error "$what: $message" }
+    return $percent
+}
+
 # Runs COMMAND (the flow's make command, less its work folder, utilisation and
 # target) to detailed placement in DIR/uPERCENT, a new folder each run. A
 # placed database is a pass, and DPL-0036 in the detailed placement log a fail.
+# Answers the outcome and the final utilisation from that log. A failed run
+# stops before the report, so its figure is none unless the log holds one.
 proc uxel::density::flow_probe {command dir percent} {
     variable place_log
     variable place_odb
@@ -105,8 +150,17 @@ proc uxel::density::flow_probe {command dir percent} {
 
     set placed [file join $work {*}$place_odb]
     set dpl [file join $work {*}$place_log]
-    if {!$rc && [file isfile $placed]} { return pass }
-    if {$rc && [file readable $dpl] && [regexp {DPL-0036} [uxel::bench::read_file $dpl]]} { return fail }
+    if {!$rc && [file isfile $placed]} {
+        if {![file readable $dpl]} { error "the placed run left no detailed placement log $dpl" }
+        return [list pass [final_utilisation [uxel::bench::read_file $dpl] $dpl]]
+    }
+    if {$rc && [file readable $dpl]} {
+        set text [uxel::bench::read_file $dpl]
+        if {[regexp {DPL-0036} $text]} {
+            if {[string first "Design area" $text] < 0} { return {fail none} }
+            return [list fail [final_utilisation $text $dpl]]
+        }
+    }
     if {!$rc} { error "the flow ended with no placed database, see $log" }
     error "the flow stopped outside detailed placement, see $log: [first_error $work $log]"
 }
@@ -119,6 +173,7 @@ proc uxel::density::format_result {variant low high found} {
     lappend out "low $low"
     lappend out "high $high"
     lappend out "limit [dict get $found limit]"
+    lappend out "final [dict get $found final]"
     lappend out "runs [list [dict get $found runs]]"
     return "[join $out \n]\n"
 }
@@ -144,10 +199,31 @@ proc uxel::density::parse_result {text what} {
     if {[dict get $out limit] < [dict get $out low] || [dict get $out limit] >= [dict get $out high]} {
         error "$what: limit [dict get $out limit] lies outside [dict get $out low] to [dict get $out high] %"
     }
+
+    # Runs, and the final utilisation at the limit
+    if {[catch {llength [dict get $out runs]} count] || $count == 0} { error "$what: no runs" }
+    foreach run [dict get $out runs] {
+        if {[catch {llength $run} count] || $count != 3 || [lindex $run 1] ni {pass fail}} {
+            error "$what: run '$run' is not {percent pass|fail final}"
+        }
+        lassign $run percent outcome final
+        if {[catch {check_percent $percent; check_final $final $outcome} message]} { error "$what: run '$run': $message" }
+    }
+    if {[catch {final_at [dict get $out runs] [dict get $out limit]} final]} { error "$what: $final" }
+    if {[dict get $out final] ne $final} {
+        error "$what: final [dict get $out final] is not $final, the final utilisation of the run at the limit"
+    }
     return $out
 }
 
-# The file that report.tcl reads: both limits, the gap and the run.
+# Kit-only less uxel: {setting_gap final_gap}
+proc uxel::density::gaps {uxel kit} {
+    return [list [expr {[dict get $kit limit] - [dict get $uxel limit]}] \
+                 [expr {[dict get $kit final] - [dict get $uxel final]}]]
+}
+
+# The file that report.tcl reads: both limits in both measures, the gaps, the
+# runs of each search and the run of make density.
 proc uxel::density::summary {uxel kit lanes addon threads seconds command commit date} {
     if {[dict get $uxel variant] ne "uxel" || [dict get $kit variant] ne "kit"} {
         error "results of variants [dict get $uxel variant] and [dict get $kit variant], not uxel and kit"
@@ -157,11 +233,15 @@ proc uxel::density::summary {uxel kit lanes addon threads seconds command commit
     lappend out "lanes $lanes"
     foreach {name result} [list uxel $uxel kit $kit] {
         lappend out "${name}_limit [dict get $result limit]"
+        lappend out "${name}_final [dict get $result final]"
         lappend out "${name}_low [dict get $result low]"
         lappend out "${name}_high [dict get $result high]"
         lappend out "${name}_runs [llength [dict get $result runs]]"
+        lappend out "${name}_probes [list [dict get $result runs]]"
     }
-    lappend out "gap [expr {[dict get $kit limit] - [dict get $uxel limit]}]"
+    lassign [gaps $uxel $kit] gap final_gap
+    lappend out "gap $gap"
+    lappend out "final_gap $final_gap"
     lappend out "addon $addon"
     lappend out "threads $threads"
     lappend out "density_s $seconds"
@@ -185,7 +265,7 @@ proc uxel::density::main {argv} {
         set command [lrange $argv 5 end]
         set found [search [list uxel::density::flow_probe $command $dir] $low $high]
         uxel::bench::write_file [file join $dir result.txt] [format_result $variant $low $high $found]
-        puts "density $variant: legalises up to [dict get $found limit] % ([llength [dict get $found runs]] runs: [join [lmap r [dict get $found runs] {join $r { }}] {, }])"
+        puts "density $variant: legalises up to CORE_UTILIZATION [dict get $found limit] %, final utilisation [dict get $found final] % ([llength [dict get $found runs]] runs: [join [lmap r [dict get $found runs] {join $r { }}] {, }])"
     } elseif {$mode eq "summary" && [llength $argv] == 9} {
         lassign $argv - uxel_file kit_file lanes addon threads seconds out command
         set uxel [parse_result [uxel::bench::read_file $uxel_file] $uxel_file]
@@ -193,7 +273,8 @@ proc uxel::density::main {argv} {
         set commit [exec git -C $root describe --always --dirty --abbrev=7]
         set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
         uxel::bench::write_file $out [summary $uxel $kit $lanes $addon $threads $seconds $command $commit $date]
-        puts "density: uxel [dict get $uxel limit] %, kit only [dict get $kit limit] %, gap [expr {[dict get $kit limit] - [dict get $uxel limit]}] points; $out"
+        lassign [gaps $uxel $kit] gap final_gap
+        puts "density: CORE_UTILIZATION uxel [dict get $uxel limit] %, kit only [dict get $kit limit] %, gap $gap points; final utilisation uxel [dict get $uxel final] %, kit only [dict get $kit final] %, gap $final_gap points; $out"
     } else {
         error "usage: tclsh block/density.tcl search VARIANT LOW HIGH DIR COMMAND...\n   or: tclsh block/density.tcl summary UXEL KIT LANES ADDON THREADS SECONDS OUT COMMAND"
     }

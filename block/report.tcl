@@ -41,22 +41,27 @@ namespace eval uxel::blockreport {
 
     # block/density.txt of make density
     variable density_keys {
-        lanes      {once number}
-        uxel_limit {once number}
-        uxel_low   {once number}
-        uxel_high  {once number}
-        uxel_runs  {once number}
-        kit_limit  {once number}
-        kit_low    {once number}
-        kit_high   {once number}
-        kit_runs   {once number}
-        gap        {once number}
-        addon      {once number}
-        threads    {once number}
-        density_s  {once number}
-        command    {once word}
-        commit     {once word}
-        date       {once word}
+        lanes       {once number}
+        uxel_limit  {once number}
+        uxel_final  {once number}
+        uxel_low    {once number}
+        uxel_high   {once number}
+        uxel_runs   {once number}
+        uxel_probes {once word}
+        kit_limit   {once number}
+        kit_final   {once number}
+        kit_low     {once number}
+        kit_high    {once number}
+        kit_runs    {once number}
+        kit_probes  {once word}
+        gap         {once number}
+        final_gap   {once number}
+        addon       {once number}
+        threads     {once number}
+        density_s   {once number}
+        command     {once word}
+        commit      {once word}
+        date        {once word}
     }
     variable density_file [file join $uxel::block::root block density.txt]
 }
@@ -144,8 +149,9 @@ proc uxel::blockreport::parse_run {text} {
     return $out
 }
 
-# The density record after its comment lines. The gap must be the kit-only
-# limit less the uxel one.
+# The density record after its comment lines. Both gaps must be the kit-only
+# figure less the uxel one, and each final utilisation that of the one passing
+# run at its limit.
 proc uxel::blockreport::parse_density {text what} {
     variable density_keys
     set lines [lmap line [split $text \n] { if {[string match "#*" $line]} continue; set line }]
@@ -153,7 +159,41 @@ proc uxel::blockreport::parse_density {text what} {
     if {[dict get $out gap] != [dict get $out kit_limit] - [dict get $out uxel_limit]} {
         error "$what: gap [dict get $out gap] is not [dict get $out kit_limit] - [dict get $out uxel_limit]"
     }
+    if {[dict get $out final_gap] != [dict get $out kit_final] - [dict get $out uxel_final]} {
+        error "$what: final_gap [dict get $out final_gap] is not [dict get $out kit_final] - [dict get $out uxel_final]"
+    }
+    foreach block {uxel kit} {
+        check_probes $out $block $what
+    }
     return $out
+}
+
+# The runs of one search: {setting pass|fail final} each, final a whole
+# percent or none after a failed run.
+proc uxel::blockreport::check_probes {density block what} {
+    set probes [dict get $density ${block}_probes]
+    set runs   [dict get $density ${block}_runs]
+    if {[catch {llength $probes} count] || $count != $runs} {
+        error "$what: ${block}_probes does not hold ${block}_runs ($runs) runs"
+    }
+    set at_limit {}
+    foreach probe $probes {
+        if {[catch {llength $probe} count] || $count != 3} {
+            error "$what: ${block}_probes: run '$probe' is not {setting outcome final}"
+        }
+        lassign $probe setting outcome final
+        set whole {^([1-9][0-9]?|100)$}
+        if {![regexp $whole $setting] || $outcome ni {pass fail}
+            || !([regexp $whole $final] || ($outcome eq "fail" && $final eq "none"))} {
+            error "$what: ${block}_probes: run '$probe' is not {setting pass|fail final}"
+        }
+        if {$setting == [dict get $density ${block}_limit]} { lappend at_limit $probe }
+    }
+    set limit [dict get $density ${block}_limit]
+    set final [dict get $density ${block}_final]
+    if {[llength $at_limit] != 1 || [lindex $at_limit 0 1] ne "pass" || [lindex $at_limit 0 2] != $final} {
+        error "$what: ${block}_final $final is not the final utilisation of one passing run at ${block}_limit $limit"
+    }
 }
 
 # ---- Corners ---------------------------------------------------------------
@@ -363,12 +403,21 @@ proc uxel::blockreport::build {db wires timing run density results} {
     }
     lappend out "## 8. Placement density"
     lappend out ""
-    lappend out "`make density` finds the highest CORE_UTILIZATION, in whole percent, at which detailed placement legalises the block (no DPL-0036), and the same for a kit-only twin of $lanes lanes. The twin has a kit core cell of the same function in place of each uxel cell: [join $swaps {, }]. It keeps its buffers and their nets dont_touch, as the block keeps its shifters, and uses the platform's own tracks, tapcell step and power grid. Each search runs both ends of its range first and then halves the range, so it assumes that the outcome changes once within it. Every run goes only as far as detailed placement, in its own folder under build/density. The ports are not buffered in these runs, because the flow's port buffers are the same for both and would weigh more in the smaller twin. Global placement aims at the density lower bound plus [dict get $density addon] of the remaining space (PLACE_DENSITY_LB_ADDON). No step up to detailed placement draws on a random seed. The limits are:"
+    lappend out "`make density` finds the highest CORE_UTILIZATION, in whole percent, at which detailed placement legalises the block (no DPL-0036), and the same for a kit-only twin of $lanes lanes. The twin has a kit core cell of the same function in place of each uxel cell: [join $swaps {, }]. It keeps its buffers and their nets dont_touch, as the block keeps its shifters, and uses the platform's own tracks, tapcell step and power grid. Each search runs both ends of its range first and then halves the range, so it assumes that the outcome changes once within it. Every run goes only as far as detailed placement, in its own folder under build/density, and runs the flow as `make block` does, with the flow's port buffers. Global placement aims at the density lower bound plus [dict get $density addon] of the remaining space (PLACE_DENSITY_LB_ADDON). No step up to detailed placement draws on a random seed."
+    lappend out ""
+    lappend out "Each limit is given in two measures. The CORE_UTILIZATION setting is the floorplan's input, from which it sizes the core for the cell area of the netlist as read. The final utilisation is the cell area over the core area after detailed placement, before fill. It counts the taps and every buffer that the flow has inserted by then, port buffers included, and OpenROAD reports it in whole percent (report_design_area in the detailed placement log). It is the measure of section 3, although the routed block also carries the cells that later steps add. The limits as CORE_UTILIZATION settings are:"
     lappend out ""
     lappend out [head {block "CORE_UTILIZATION limit" "range searched" runs}]
     lappend out [row [list "uxel_block, $lanes lanes" "[dict get $density uxel_limit] %" "[dict get $density uxel_low] to [dict get $density uxel_high] %" [dict get $density uxel_runs]]]
     lappend out [row [list "kit-only twin, $lanes lanes" "[dict get $density kit_limit] %" "[dict get $density kit_low] to [dict get $density kit_high] %" [dict get $density kit_runs]]]
     lappend out [row [list "gap" "[dict get $density gap] points" "" ""]]
+    lappend out ""
+    lappend out "The final utilisation of the run at each limit is:"
+    lappend out ""
+    lappend out [head {block "final utilisation at the limit"}]
+    lappend out [row [list "uxel_block, $lanes lanes" "[dict get $density uxel_final] %"]]
+    lappend out [row [list "kit-only twin, $lanes lanes" "[dict get $density kit_final] %"]]
+    lappend out [row [list "gap" "[dict get $density final_gap] points"]]
     lappend out ""
     lappend out "The limits come from this run:"
     lappend out ""

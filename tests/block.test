@@ -196,10 +196,11 @@ test lanes-7 {the command line writes the file it is given} {
 } 1
 
 # ---- Density search ----------------------------------------------------------
-# A stand-in probe that legalises up to LIMIT and logs each call
+# A stand-in probe that legalises up to LIMIT, 3 points above the setting, and
+# logs each call
 proc stand_in {limit percent} {
     lappend ::asked $percent
-    expr {$percent <= $limit ? "pass" : "fail"}
+    expr {$percent <= $limit ? [list pass [expr {$percent + 3}]] : {fail none}}
 }
 test density-1 {the limit is found exactly, both ends first, within the bound} {
     set ::asked {}
@@ -262,8 +263,78 @@ test density-12 {a flow that ends with no placed database fails the search} {
 test density-13 {the low end failing through the flow's files} {
     fails {flow_search density13 30 none} "*does not legalise at the low end*"
 } ok
+test density-14 {through the flow's files: each run's final utilisation, none after a failed one} {
+    set found [flow_search density14 73 none]
+    list [dict get $found final] [lrange [dict get $found runs] 0 2]
+} {76 {{40 pass 43} {95 fail none} {67 pass 70}}}
+test density-15 {a placed run whose log holds no design area line fails the search} {
+    fails {flow_search density15 73 noarea} "flow error at 40 %: */3_5_place_dp.log: no 'Design area' line"
+} ok
+test density-16 {a placed run whose design area line is garbled fails the search} {
+    fails {flow_search density16 73 garbled} "flow error at 40 %: */3_5_place_dp.log: unread design area line 'Design area 6536 um^2 43.0% utilization.'"
+} ok
+test density-17 {a probe answer with no usable final utilisation fails the search} {
+    list [fails {uxel::density::search {apply {{p} {return pass}}} 40 95} "flow error at 40 %: the probe answered 'pass', not pass or fail and a final utilisation"] \
+         [fails {uxel::density::search {apply {{p} {return {pass none}}}} 40 95} "flow error at 40 %: final utilisation 'none' is not a whole percent*"] \
+         [fails {uxel::density::search {apply {{p} {return {pass 101}}}} 40 95} "flow error at 40 %: final utilisation '101'*"] \
+         [fails {uxel::density::search {apply {{p} {expr {$p > 60 ? {fail 0} : {pass 50}}}}} 40 95} "flow error at 95 %: final utilisation '0'*"]
+} {ok ok ok ok}
 
-set result_text "variant uxel\nlow 40\nhigh 95\nlimit 73\nruns {{40 pass} {95 fail}}\n"
+# ---- Final utilisation -----------------------------------------------------
+# The end of a detailed placement log as the flow writes it (ORFS report_metrics)
+set place_text {[INFO DPL-0023] HPWL delta               -0.7 %
+[INFO FLW-0012] Placement violations .
+estimate_parasitics -placement
+Report metrics stage 3, detailed place...
+
+==========================================================================
+detailed place report_design_area
+--------------------------------------------------------------------------
+Design area 11552 um^2 76% utilization.
+source /work/block/place_post.tcl
+}
+test final-1 {the final utilisation is read from the design area line} {
+    uxel::density::final_utilisation $place_text t
+} 76
+test final-2 {a log with no design area line fails} {
+    fails {uxel::density::final_utilisation [string map {"Design area 11552 um^2 76% utilization.\n" ""} $place_text] t} "t: no 'Design area' line"
+} ok
+test final-3 {garbled design area lines fail} {
+    lmap bad {
+        "Design area 11552 um^2 76.2% utilization."
+        "Design area 11552 um^2 % utilization."
+        "Design area 11552 um^2 76 % utilization."
+        "Design area 11552 u^2 76% utilization."
+        "  Design area 11552 um^2 76% utilization."
+        "Design area 11552 um^2 76% utilization"
+    } {
+        fails {uxel::density::final_utilisation [string map [list "Design area 11552 um^2 76% utilization." $bad] $place_text] t} "t: unread design area line*"
+    }
+} {ok ok ok ok ok ok}
+test final-4 {two design area lines fail} {
+    fails {uxel::density::final_utilisation "$place_text\nDesign area 11552 um^2 76% utilization." t} "t: 2 'Design area' lines, not one"
+} ok
+test final-5 {1 and 100 % read; 0 and 101 % fail} {
+    set at {}
+    foreach percent {1 100 0 101} {
+        set text [string map [list "76%" "$percent%"] $place_text]
+        if {[catch {uxel::density::final_utilisation $text t} result]} { set result [string match "t: final utilisation '$percent' is not*" $result] }
+        lappend at $result
+    }
+    set at
+} {1 100 1 1}
+test final-6 {the final utilisation of the run at the limit, runs in either order} {
+    set runs {{40 pass 43} {95 fail none} {67 pass 70} {81 fail none} {74 fail none} {70 pass 74} {72 pass 75} {73 pass 76}}
+    list [uxel::density::final_at $runs 73] [uxel::density::final_at [lreverse $runs] 73] \
+         [uxel::density::final_at $runs 72] [uxel::density::final_at [lreverse $runs] 72]
+} {76 76 75 75}
+test final-7 {no run, two runs or a failed run at the limit fail} {
+    list [fails {uxel::density::final_at {{40 pass 43}} 73} "0 runs at 73 %, not one"] \
+         [fails {uxel::density::final_at {{73 pass 76} {73 pass 77}} 73} "2 runs at 73 %, not one"] \
+         [fails {uxel::density::final_at {{73 fail none}} 73} "the run at 73 % did not pass"]
+} {ok ok ok}
+
+set result_text "variant uxel\nlow 40\nhigh 95\nlimit 73\nfinal 76\nruns {{40 pass 43} {95 fail none} {73 pass 76} {74 fail none}}\n"
 test result-1 {a search result reads back} {
     dict get [uxel::density::parse_result $result_text t] limit
 } 73
@@ -282,6 +353,41 @@ test result-5 {the summary gives the gap and needs the uxel and the kit result} 
     list [lindex [regexp -line -inline {^gap .*$} [uxel::density::summary $uxel $kit 48 0.2 1 600 {make density} abc 2026-12-20]] 0] \
          [fails {uxel::density::summary $kit $uxel 48 0.2 1 600 {make density} abc 2026-12-20} "results of variants kit and uxel*"]
 } {{gap 12} ok}
+test result-6 {a final utilisation that is not the one of the run at the limit fails} {
+    list [fails {uxel::density::parse_result [string map {"final 76" "final 77"} $result_text] t} "t: final 77 is not 76, *"] \
+         [fails {uxel::density::parse_result [string map {"{73 pass 76}" "{73 fail none}"} $result_text] t} "t: the run at 73 % did not pass"] \
+         [fails {uxel::density::parse_result [string map {"final 76\n" ""} $result_text] t} "t: no 'final'"]
+} {ok ok ok}
+test result-7 {a garbled run fails} {
+    list [fails {uxel::density::parse_result [string map {"{95 fail none}" "{95 fail}"} $result_text] t} "t: run '95 fail' is not*"] \
+         [fails {uxel::density::parse_result [string map {"{40 pass 43}" "{40 pass none}"} $result_text] t} "t: run '40 pass none': final utilisation 'none'*"] \
+         [fails {uxel::density::parse_result [string map {"{40 pass 43}" "{40 placed 43}"} $result_text] t} "t: run '40 placed 43' is not*"] \
+         [fails {uxel::density::parse_result [string map [list "runs \{\{40" "runs \{\{\{40"] $result_text] t} "t: unread line*"]
+} {ok ok ok ok}
+
+# uxel and kit results with given settings and final utilisations
+proc result_pair {uxel_limit uxel_final kit_limit kit_final} {
+    set uxel [uxel::density::parse_result $::result_text t]
+    dict set uxel limit $uxel_limit
+    dict set uxel final $uxel_final
+    dict set uxel runs [list [list $uxel_limit pass $uxel_final]]
+    set kit [dict merge $uxel [list variant kit limit $kit_limit final $kit_final runs [list [list $kit_limit pass $kit_final]]]]
+    list $uxel $kit
+}
+test result-8 {the summary gives both measures for both blocks and both gaps} {
+    set text [uxel::density::summary {*}[result_pair 66 76 85 90] 48 0.2 1 600 {make density} abc 2026-12-20]
+    lmap key {uxel_limit uxel_final kit_limit kit_final gap final_gap uxel_probes} {
+        lindex [regexp -line -inline "^$key .*\$" $text] 0
+    }
+} {{uxel_limit 66} {uxel_final 76} {kit_limit 85} {kit_final 90} {gap 19} {final_gap 14} {uxel_probes {{66 pass 76}}}}
+test result-9 {the gaps are kit-only less uxel, in both orders} {
+    list [uxel::density::gaps {*}[result_pair 66 76 85 90]] [uxel::density::gaps {*}[result_pair 85 90 66 76]]
+} {{19 14} {-19 -14}}
+test result-10 {the summary reads back in the datasheet's parser} {
+    set text [uxel::density::summary {*}[result_pair 66 76 85 90] 48 0.2 1 600 {make density} abc 2026-12-20]
+    set density [uxel::blockreport::parse_density $text t]
+    list [dict get $density uxel_final] [dict get $density kit_final] [dict get $density final_gap] [dict get $density kit_probes]
+} {76 90 14 {{85 pass 90}}}
 
 # ---- Report parsing --------------------------------------------------------
 set sta_text {
@@ -397,14 +503,19 @@ wires none
 set density_text {# Generated by 'make density' (block/density.tcl); do not edit.
 lanes 48
 uxel_limit 74
+uxel_final 78
 uxel_low 40
 uxel_high 95
 uxel_runs 8
+uxel_probes {{40 pass 43} {95 fail none} {67 pass 71} {81 fail none} {74 pass 78} {77 fail none} {75 fail none} {76 fail none}}
 kit_limit 86
+kit_final 91
 kit_low 40
 kit_high 98
 kit_runs 8
+kit_probes {{40 pass 44} {98 fail none} {69 pass 73} {83 pass 88} {90 fail none} {86 pass 91} {88 fail none} {87 fail 93}}
 gap 12
+final_gap 13
 addon 0.2
 threads 1
 density_s 640
@@ -424,6 +535,42 @@ test density-file-3 {a missing limit fails} {
 test density-file-4 {a limit that is no number fails} {
     fails {uxel::blockreport::parse_density [string map {"kit_limit 86" "kit_limit none"} $density_text] t} "*'kit_limit' is 'none', not a number*"
 } ok
+test density-file-5 {both final utilisations and their gap read} {
+    set density [uxel::blockreport::parse_density $density_text t]
+    list [dict get $density uxel_final] [dict get $density kit_final] [dict get $density final_gap]
+} {78 91 13}
+test density-file-6 {a missing final utilisation or final gap fails} {
+    list [fails {uxel::blockreport::parse_density [string map {"uxel_final 78\n" ""} $density_text] t} "t: no 'uxel_final'"] \
+         [fails {uxel::blockreport::parse_density [string map {"final_gap 13\n" ""} $density_text] t} "t: no 'final_gap'"] \
+         [fails {uxel::blockreport::parse_density [string map {"kit_probes " "kit_runs_list "} $density_text] t} "*unknown figure 'kit_runs_list'"]
+} {ok ok ok}
+test density-file-7 {a garbled final utilisation fails} {
+    list [fails {uxel::blockreport::parse_density [string map {"kit_final 91" "kit_final 91%"} $density_text] t} "*'kit_final' is '91%', not a number*"] \
+         [fails {uxel::blockreport::parse_density [string map {"uxel_final 78" "uxel_final 78 %"} $density_text] t} "*'uxel_final' needs one value*"]
+} {ok ok}
+test density-file-8 {a final gap that is not the kit final less the uxel final fails, in both orders} {
+    list [fails {uxel::blockreport::parse_density [string map {"final_gap 13" "final_gap -13"} $density_text] t} "t: final_gap -13 is not 91 - 78"] \
+         [fails {uxel::blockreport::parse_density [string map {"final_gap 13" "final_gap 12"} $density_text] t} "t: final_gap 12 is not 91 - 78"]
+} {ok ok}
+test density-file-9 {a uxel block above its twin gives negative gaps} {
+    set swapped [string map {uxel_ kit_ kit_ uxel_ "gap 12" "gap -12" "final_gap 13" "final_gap -13"} $density_text]
+    set density [uxel::blockreport::parse_density $swapped t]
+    list [dict get $density uxel_limit] [dict get $density kit_final] [dict get $density gap] [dict get $density final_gap]
+} {86 78 -12 -13}
+test density-file-10 {a final utilisation that is not the one of the run at the limit fails} {
+    list [fails {uxel::blockreport::parse_density [string map {"uxel_final 78" "uxel_final 79" "final_gap 13" "final_gap 12"} $density_text] t} "t: uxel_final 79 is not the final utilisation of one passing run at uxel_limit 74"] \
+         [fails {uxel::blockreport::parse_density [string map {"{86 pass 91}" "{86 fail none}"} $density_text] t} "t: kit_final 91 is not the final utilisation of one passing run at kit_limit 86"] \
+         [fails {uxel::blockreport::parse_density [string map {"{40 pass 44}" "{86 pass 91} {40 pass 44}" "kit_runs 8" "kit_runs 9"} $density_text] t} "t: kit_final 91 is not*"]
+} {ok ok ok}
+test density-file-11 {garbled runs fail} {
+    list [fails {uxel::blockreport::parse_density [string map {"{95 fail none}" "{95 fail}"} $density_text] t} "t: uxel_probes: run '95 fail' is not*"] \
+         [fails {uxel::blockreport::parse_density [string map {"{40 pass 44}" "{40 pass none}"} $density_text] t} "t: kit_probes: run '40 pass none' is not*"] \
+         [fails {uxel::blockreport::parse_density [string map {"{67 pass 71}" "{67 pass 7.1}"} $density_text] t} "t: uxel_probes: run '67 pass 7.1' is not*"] \
+         [fails {uxel::blockreport::parse_density [string map {"kit_runs 8" "kit_runs 7"} $density_text] t} "t: kit_probes does not hold kit_runs (7) runs"] \
+         [fails {uxel::blockreport::parse_density [join [lmap line [split $density_text \n] {
+             expr {[string match "uxel_probes *" $line] ? [list uxel_probes "\{40"] : $line}
+         }] \n] t} "t: uxel_probes does not hold*"]
+} {ok ok ok ok ok}
 
 proc sheet {{db ""}} {
     if {$db eq ""} { set db [uxel::blockreport::parse_figures $::db_text $uxel::blockreport::db_keys t] }
@@ -478,6 +625,14 @@ test sheet-5 {the density section gives both limits, the gap and the kit stand-i
          [regexp -line {^\| gap \| 12 points \|  \|  \|$} $text] \
          [regexp {sg13g2_nor2b_1 for uxel_isoand_x1, sg13g2_buf_1 for uxel_lsup_x1, sg13g2_buf_1 for uxel_lsdn_x1} $text]
 } {1 1 1 1}
+test sheet-8 {the density section gives both final utilisations and their gap, each table after a sentence} {
+    set text [sheet]
+    list [regexp -line {^\| uxel_block, 48 lanes \| 78 % \|$} $text] \
+         [regexp -line {^\| kit-only twin, 48 lanes \| 91 % \|$} $text] \
+         [regexp -line {^\| gap \| 13 points \|$} $text] \
+         [regexp {The final utilisation of the run at each limit is:\n\n\| block \| final utilisation at the limit \|} $text] \
+         [regexp {port buffers} $text] [regexp {not buffered} $text]
+} {1 1 1 1 1 0}
 test main-1 {a results folder without the parasitics fails} {
     set dir [file join $rundir main1]
     file mkdir $dir

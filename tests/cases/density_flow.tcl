@@ -3,9 +3,11 @@
 # ============================================================================
 
 # tclsh density_flow.tcl LIMIT ERROR_AT WORK_HOME=DIR CORE_UTILIZATION=N place
-# Up to LIMIT the block places; above it detailed placement fails (DPL-0036).
-# At ERROR_AT global placement stops, and at SILENT the flow ends with no
-# database and no error.
+# Up to LIMIT the block places, at a final utilisation 3 points above the
+# setting; above it detailed placement fails (DPL-0036). At ERROR_AT global
+# placement stops, and at silent the flow ends with no database and no error.
+# With noarea a placed run's log holds no design area line, with garbled one
+# that OpenROAD would not write.
 lassign $argv limit error_at
 set work ""
 set percent ""
@@ -35,7 +37,17 @@ if {$percent == $error_at} {
 }
 if {$error_at eq "silent"} { exit 0 }
 if {$percent <= $limit} {
-    write [file join $logs 3_5_place_dp.log] "Placement violations 0."
+    set final [expr {$percent + 3}]
+    set area [expr {$final * 152}]
+    set report [join [list "\[INFO FLW-0012\] Placement violations ." \
+        "Report metrics stage 3, detailed place..." "" [string repeat = 74] \
+        "detailed place report_design_area" [string repeat - 74]] \n]
+    switch -- $error_at {
+        noarea  { }
+        garbled { append report "\nDesign area $area um^2 $final.0% utilization." }
+        default { append report "\nDesign area $area um^2 $final% utilization." }
+    }
+    write [file join $logs 3_5_place_dp.log] $report
     write [file join $results 3_place.odb] "placed"
     exit 0
 }

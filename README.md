@@ -177,8 +177,10 @@ has none. uxel_filldh fills one-site gaps. The block's area, cells, wiring and s
 both corners are in `docs/block.md`.
 
 `make density` (not in CI) finds the highest CORE_UTILIZATION at which detailed
-placement legalises the block and a kit-only twin of the same lanes, and writes both to
-`block/density.txt`, which the datasheet quotes.
+placement legalises the block and a kit-only twin of the same lanes, each run as `make
+block` runs it, port buffers in. It writes each limit to `block/density.txt` both as the
+setting and as the final utilisation of the run at that setting (cell area over core area
+after detailed placement, from report_design_area), and the datasheet quotes both.
 
 ## 7. Adding a cell
 
