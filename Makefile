@@ -328,11 +328,14 @@ block-gds: cells
 # side by side. Both run the flow as make block does, port buffers in, so that
 # each run's final utilisation (report_design_area after detailed placement)
 # is the measure of the routed block's datasheet. Not in CI.
+# The twin's range ends at 84 %, because from 88 % on its port buffers lift the
+# target density of global placement past 1.0 (FLW-0024) before detailed
+# placement runs.
 DENSITY_WORK      := $(B)/density
 DENSITY_CORES     ?= 1
 DENSITY_ADDON     := $(shell sed -n 's/^export PLACE_DENSITY_LB_ADDON *= *//p' block/config.mk)
 DENSITY_UXEL      := 40 80
-DENSITY_KIT       := 40 98
+DENSITY_KIT       := 40 84
 DENSITY_KIT_NET   := $(CURDIR)/$(DENSITY_WORK)/kit/uxel_block.v
 DENSITY_ORFS      := env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make --no-print-directory -C $(FLOW_HOME) \
                        UXEL_ROOT=$(CURDIR) NUM_CORES=$(DENSITY_CORES) PLACE_DENSITY_LB_ADDON=$(DENSITY_ADDON)
