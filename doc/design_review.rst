@@ -263,8 +263,9 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
      - signoff routed (the kit's DRC with LU.a and LU.b on the block); ``block/tapcell.tcl``
        (row ends); ``tests/block.test`` tap-1 to tap-7, density-1 to density-13,
        result-1 to result-5, density-file-1 to density-file-4; ``make density``, not in CI.
-       Open (plan:block:density_gap): the block legalises up to 75 %, its kit-only twin up
-       to 90 % (``block/density.txt``)
+       Open (plan:block:density_gap): with port buffers in, the block legalises up to a
+       setting of 75 % (final 86 %), its kit-only twin up to 77 % (93 %), see D5
+       (``block/density.txt``)
    * - D4
      - The CI block (8 lanes, 41.7 %) met no rail via stack over a uxel cell, so routed
        passed a library that fails at 48 lanes.
@@ -273,12 +274,64 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
        CORE_UTILIZATION 60.
      - signoff rebuilt (``block/uxel_block.v``); signoff routed on the 48-lane block;
        ``tests/block.test`` lanes-1 to lanes-7, hook-4
+   * - D5
+     - ``make density`` searched CORE_UTILIZATION with the ports unbuffered and reported
+       75 % against the twin's 90 %, while the shipped netlist, port buffers in, routed
+       clean at 79.4 % final utilisation: the figure did not say what it measured.
+     - low
+     - Both searches run as ``make block`` runs the block, port buffers in. Each run
+       records its final utilisation (cell area over core area after detailed placement,
+       OpenROAD's "Design area" line), and ``block/density.txt`` and the block datasheet
+       give the setting and the final utilisation at each limit, and the gap in both.
+     - ``tests/block.test`` density-14 to density-17, final-1 to final-7, result-6 to
+       result-10, density-file-5 to density-file-11, sheet-8; ``make density`` at git
+       b521b64, not in CI: 75 % (86 %) against 77 % (93 %). Open (plan:block:density_gap):
+       the final gap is 7 points
+   * - J1
+     - The GatPoly rail crossings were missing from the capacitance-only netlists that
+       the Liberty is made from.
+     - low
+     - ``parasitics = "rc"``: the cells are characterised, benched and signed off on
+       signoff's rc netlist. Two limits of that netlist remain. Magic's deck has no
+       GatPoly sheet resistance, so a crossing carries only its Conts (ISO pin to MN12's
+       gate in uxel_isoand_x1: 46.4 Ohm against 93.0 Ohm by the kit's ITF). In
+       uxel_lsup_x1's rc netlist the lower VSS rail reaches the VSS port only through
+       4.1 kOhm of substrate and OUT never rises, so that cell stays on capacitance only.
+     - ``tests/rc.test`` jumper-1 (the netlist against Magic's deck by hand), jumper-2
+       (against the ITF, a listed miss), share-1 (the ITF's GatPoly share moves ISO to Y
+       by 0.2 %); the change table of ``docs/performance.md``; signoff logic, arcs and
+       spec on the rc netlists. Open (plan:rc:gatpoly_sheet, plan:rc:uxel_lsup_x1)
+   * - F1
+     - A fault draw raised the template's ``nw_min`` (NWell width and same-net space,
+       0.62) to 0.68: no file changed and nothing failed, because no code read it.
+     - medium
+     - ``uxel::check_nwell`` holds every NWell of a cell, drawn or painted by a PMOS
+       generator (Activ plus 0.31, or 0.62 in ThickGateOx), to ``nw_min`` in width,
+       space and joint; ``uxel::cell_end`` stops the build otherwise.
+     - ``tests/check.test`` nwell-1 to nwell-29 (5 nm under and at each limit);
+       ``tests/magic.test`` magic-18 to magic-20; ``tests/survey.test`` template-20
+       (``nw_min`` against the deck's NW.a and NW.b). With ``nw_min`` at 0.68 on a copy,
+       ten cases fail
+   * - F2
+     - A fault draw lowered the template's Metal3 edge keep from 0.105 to 0.095 and no
+       test failed: the keeps of Metal3 and Via2 had no case.
+     - low
+     - A case for each, as the other layers have.
+     - ``tests/check.test`` keep-6 to keep-9; ``tests/survey.test`` template-18, 18a, 19
+       and 19a
 
 2. Known limits
 ===============
 
-Two weaknesses of the layout checks are known and have no fix yet. ``uxel::check_tgo``
+The layout checks have known weaknesses that have no fix yet. ``uxel::check_tgo``
 models ThickGateOx as each hv Activ plus 0.27 um, but Magic grows a narrow device's
 "dogbone" Activ (wider at its contacts) to a wider shape, and the bridge model is
 pairwise, so a chain of three hv shapes could hide a filled notch. The kit's DRC in
 signoff catches both, as it did on a 0.15 um keeper of uxel_lsup_x1.
+
+``uxel::check_nwell`` knows no nets, so it holds every pair of NWells to 0.62 um and
+leaves NW.b1 (1.80 um between nets) to each cell's own numbers and the kit's DRC. It
+works pair by pair: two shapes that meet over less than 0.62 um fail even where a third
+widens the joint, and a neck formed by three or more shapes could pass. Its model of a
+generator's well (Activ plus 0.31 or 0.62 um) was held against Magic's GDS for one lv and
+one turned hv PMOS and for the built cells only.
