@@ -565,6 +565,93 @@ proc uxel::bench::run_ngspice {dir name deck} {
     return [read_file $log]
 }
 
+# Several ngspice runs, at most JOBS at once: RUNS is a list of {dir name deck},
+# each run as run_ngspice makes it, in its own folder. Every started run is waited
+# for. Returns the outputs in the order of RUNS; a missing tool or a run that
+# exits non-zero fails, naming the first such run.
+proc uxel::bench::run_ngspice_jobs {jobs runs} {
+    variable job
+    if {![string is integer -strict $jobs] || $jobs < 1} { error "ngspice jobs: '$jobs' is not a count" }
+    if {[auto_execok ngspice] eq ""} { error "ngspice not found on PATH" }
+    set init [kit_file libs.tech/ngspice/.spiceinit]
+    if {![file isfile $init]} { error "kit file $init missing" }
+    set dirs {}
+    foreach r $runs {
+        lassign $r dir name deck
+        set dir [file normalize $dir]
+        if {$dir in $dirs} { error "ngspice jobs: two runs in $dir" }
+        lappend dirs $dir
+        file mkdir $dir
+        file copy -force $init [file join $dir .spiceinit]
+        write_file [file join $dir $name.cir] $deck
+        file delete -force [file join $dir $name.log]
+    }
+
+    array unset job
+    set job(running) 0
+    set job(ended) 0
+    set next 0
+    set count [llength $runs]
+    set env [list env PDK_ROOT=[pdk_root] PDK=ihp-sg13g2 OMP_NUM_THREADS=1]
+    while {$job(ended) < $count} {
+        while {$next < $count && $job(running) < $jobs} {
+            lassign [lindex $runs $next] - name
+            set dir [lindex $dirs $next]
+            set here [pwd]
+            cd $dir
+            try {
+                set rc [catch {open |[list {*}$env ngspice -b $name.cir < /dev/null 2>@1] r} chan]
+            } finally {
+                cd $here
+            }
+            if {$rc} {
+                set job($next) [list 1 "ngspice did not run: $chan" ""]
+                incr job(ended)
+            } else {
+                set job(buffer,$next) ""
+                fconfigure $chan -blocking 0
+                fileevent $chan readable [list uxel::bench::job_output $chan $next [file join $dir $name.log]]
+                incr job(running)
+            }
+            incr next
+        }
+        if {$job(running) > 0} { vwait [namespace current]::job(ended) }
+    }
+
+    set out {}
+    for {set k 0} {$k < $count} {incr k} {
+        lassign $job($k) failed msg text
+        if {$failed} { error $msg }
+        lappend out $text
+    }
+    array unset job
+    return $out
+}
+
+# A run's output as it comes; at its end the log is written and the exit status
+# kept in job(INDEX) as {failed message output}
+proc uxel::bench::job_output {chan index log} {
+    variable job
+    append job(buffer,$index) [read $chan]
+    if {![eof $chan]} { return }
+    fconfigure $chan -blocking 1
+    set failed [catch {close $chan} msg opts]
+    set text $job(buffer,$index)
+    unset job(buffer,$index)
+    write_file $log $text
+    if {$failed} {
+        set code [dict get $opts -errorcode]
+        if {[lindex $code 0] eq "CHILDSTATUS"} {
+            set msg "ngspice exited with status [lindex $code 2] (see $log)"
+        } else {
+            set msg "ngspice did not finish: $msg"
+        }
+    }
+    set job($index) [list $failed $msg $text]
+    incr job(running) -1
+    incr job(ended)
+}
+
 # The control block every deck ends with: one thread, a fixed seed, one run.
 proc uxel::bench::control {{extra {}}} {
     set lines [list .control "set num_threads=1" "set rndseed=1" run]
