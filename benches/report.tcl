@@ -93,29 +93,42 @@ proc uxel::report::toggle_fig {tg key} {
     return [format %.1f [expr {[dict get $tg $key] / 1e6}]]
 }
 
+# A worst figure of a supply-off result ({value state ramp}), scaled; with
+# fmt "run", the latch state and ramp that gave it
 proc uxel::report::vdd_off_fig {vo key scale fmt} {
     if {[dict get $vo status] ne "ok" || ![dict exists $vo $key]} { return error }
-    set x [expr {[lindex [dict get $vo $key] 0] * $scale}]
+    lassign [dict get $vo $key] value state ramp
+    if {$fmt eq "run"} { return "$state, [uxel::vdd_off::ramp_label $ramp] ramp" }
+    set x [expr {$value * $scale}]
     if {$fmt eq "nA"} { return [nanoamps $x] }
     return [format $fmt $x]
 }
 
-# The control's worst VDDH current over the ramps of a supply-off result
+# The control's worst VDDH current over the runs of a supply-off result
 proc uxel::report::control_fig {vo} {
     if {[dict get $vo status] ne "ok" || ![dict exists $vo runs]} { return error }
     set worst 0.0
-    foreach r [dict get $vo runs] { set worst [expr {max($worst, [dict get [lindex $r 1] control_ivddh])}] }
+    foreach r [dict get $vo runs] { set worst [expr {max($worst, [dict get [lindex $r 2] control_ivddh])}] }
     return [nanoamps [expr {$worst * 1e9}]]
 }
 
-proc uxel::report::hand_fig {vo} {
+# One figure of the run of STATE and RAMP in a supply-off result, or "error"
+# when the result failed or holds no such run
+proc uxel::report::state_fig {vo state ramp key} {
     if {[dict get $vo status] ne "ok" || ![dict exists $vo runs]} { return error }
-    set out {}
+    set found {}
     foreach r [dict get $vo runs] {
-        lassign $r ramp f
-        lappend out [format "%.3f" [dict get $f hand_ratio]]
+        lassign $r s p f
+        if {$s eq $state && $p == $ramp} { lappend found $f }
     }
-    return [join $out " / "]
+    if {[llength $found] != 1 || ![dict exists [lindex $found 0] $key]} { return error }
+    set x [dict get [lindex $found 0] $key]
+    switch -- $key {
+        ivddh - control_ivddh { return [nanoamps [expr {$x * 1e9}]] }
+        rail_dist             { return [format %.4f $x] }
+        hand_ratio            { return [format %.3f $x] }
+    }
+    error "state_fig: figure '$key' is not known"
 }
 
 proc uxel::report::estimate_fig {cmp cellname} {
@@ -299,12 +312,16 @@ into 10 fF, with IN driven from 0 V to VDDH." "" {*}[head $columns]
     # supply off
     set columns $corners
     lappend L "" "## 4. Core supply off" "" "With VDD and IN at 0 V, VDDH ramps in 10 ns and, in a second run, in 1 us, then holds\
-for 1 ms. Each figure is the worse of the two runs. The specification allows 1 nA and 0.1 of VDDH." \
+for 1 ms. Each latch state (node A high, node A low) is set on purpose in a run of its own, so\
+a corner has four runs. Each figure below is the worst of the four, named by the state and ramp\
+that gave it. The specification allows 1 nA and 0.1 of VDDH." \
         "" {*}[head $columns]
     foreach cell $ups {
         foreach {label key scale fmt} [list \
-            "$cell VDDH current (nA)"                       ivddh     1e9 nA \
-            "$cell OUT from the nearer rail (of VDDH)"      rail_dist 1   %.4f] {
+            "$cell VDDH current (nA)"                        ivddh     1e9 nA \
+            "$cell VDDH current, latch state and ramp"       ivddh     1   run \
+            "$cell OUT from the nearer rail (of VDDH)"       rail_dist 1   %.4f \
+            "$cell OUT from the nearer rail, latch state and ramp" rail_dist 1 run] {
             set vals [list $label]
             set rs {}
             foreach ck $corners {
@@ -314,16 +331,36 @@ for 1 ms. Each figure is the worse of the two runs. The specification allows 1 n
             lappend vals [join $rs ", "]
             lappend L [row $vals]
         }
-        foreach {label proc} [list "$kit_up beside it, VDDH current (nA)" control_fig \
-            "$cell hand value / run, 10 ns / 1 us ramp" hand_fig] {
-            set vals [list $label]
-            set rs {}
-            foreach ck $corners {
-                lappend vals [$proc [dict get $vo $ck $cell]]
-                lappend rs [apply $ref [dict get $vo $ck $cell]]
+        set vals [list "$kit_up beside it, VDDH current (nA)"]
+        set rs {}
+        foreach ck $corners {
+            lappend vals [control_fig [dict get $vo $ck $cell]]
+            lappend rs [apply $ref [dict get $vo $ck $cell]]
+        }
+        lappend vals [join $rs ", "]
+        lappend L [row $vals]
+    }
+
+    set names {cell "latch state" "VDDH ramp"}
+    foreach ck $corners {
+        lappend names "$ck VDDH current (nA)" "$ck OUT from the nearer rail (of VDDH)" "$ck hand value / run"
+    }
+    lappend names runs
+    lappend L "" "The table gives every run, one row a latch state and ramp:" "" [row $names] \
+        [row [lrepeat [llength $names] ---]]
+    foreach cell $ups {
+        foreach ramp $uxel::vdd_off::ramps {
+            foreach state $uxel::vdd_off::states {
+                set vals [list $cell $state [uxel::vdd_off::ramp_label $ramp]]
+                set rs {}
+                foreach ck $corners {
+                    set v [dict get $vo $ck $cell]
+                    foreach key {ivddh rail_dist hand_ratio} { lappend vals [state_fig $v $state $ramp $key] }
+                    lappend rs [apply $ref $v]
+                }
+                lappend vals [join $rs ", "]
+                lappend L [row $vals]
             }
-            lappend vals [join $rs ", "]
-            lappend L [row $vals]
         }
     }
 
@@ -380,11 +417,14 @@ not reached. The hand estimate takes the half period as the slower edge's delay 
 10-90 % transition." "" \
         "The supply-off bench caps the step at [format %g [expr {$uxel::vdd_off::tmax * 1e9}]] ns and\
 integrates with gear. Its figures are the greatest VDDH current and OUT's greatest distance\
-from the nearer rail over the last [format %g [expr {$uxel::vdd_off::window * 1e6}]] us. The kit's\
-sg13g2_LevelUp in the same decks must draw below 1 nA. The hand value sums the currents of the\
-devices that span the settled state's cut between high and low nodes, each from a DC run of\
-the device alone at its end voltages, and must lie within\
-[join $uxel::vdd_off::hand_band { to }] of the run."
+from the nearer rail over the last [format %g [expr {$uxel::vdd_off::window * 1e6}]] us. A current\
+source of [format %g [expr {$uxel::vdd_off::force * 1e6}]] uA between the latch nodes sets the state\
+and falls to 0 within [format %g [expr {($uxel::vdd_off::force_hold + $uxel::vdd_off::force_fall) * 1e6}]] us\
+after the ramp. Node A must lie on the side of VDDH / 2 that the state names once the source is\
+at 0 and at the end, or the bench fails. The kit's sg13g2_LevelUp in the same decks must draw\
+below 1 nA. The hand value sums the currents of the devices that span the settled state's cut\
+between high and low nodes, each from a DC run of the device alone at its end voltages, and\
+must lie within [join $uxel::vdd_off::hand_band { to }] of the run."
 
     # netlists and runs
     lappend L "" "## 7. Runs" "" "The netlists simulated were these:" "" [row {cell netlist written}] [row {--- --- ---}]

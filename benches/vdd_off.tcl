@@ -36,15 +36,16 @@ namespace eval uxel::vdd_off {
     variable abstol 1e-15
 
     # Latch states, each set on purpose in a run of its own: a ramp alone picks
-    # one, and at slow the state it leaves out draws 1.6x more (review V1)
+    # one, and at slow the state it leaves out draws 1.6x more
     variable states {{A high} {A low}}
     variable latch {a b}
 
     # The state is set by a current source between the latch nodes, 1 uA out of
     # the node that goes low and into the one that goes high. It holds until 1 us
     # after the ramp and falls to exactly 0 over the next 1 us, long before the
-    # window. In probes 1 nA already set either state at both corners and ramps;
-    # 1 uA lifts the high node only 12 mV (typical) to 39 mV (slow) above VDDH.
+    # window. In 30 us probe runs 1 nA already set either state at both corners
+    # and ramps; 1 uA lifts the high node only 12 mV (typical) to 39 mV (slow)
+    # above VDDH.
     variable force      1e-6
     variable force_hold 1e-6
     variable force_fall 1e-6
@@ -174,11 +175,11 @@ proc uxel::vdd_off::figures {m vddh} {
     dict for {k v} $m {
         if {[string match n_* $k]} { dict set nodes [string range $k 2 end] $v }
     }
-    set set [dict create]
-    foreach n $latch { dict set set $n [dict get $m ${n}_set] }
+    set at_release [dict create]
+    foreach n $latch { dict set at_release $n [dict get $m ${n}_set] }
     return [dict create ivddh $i(u) rail_dist $d(u) out_low [dict get $m vu_min] out_high [dict get $m vu_max] \
         control_ivddh $i(k) control_rail_dist $d(k) iend [expr {-[dict get $m iu_end]}] \
-        out_end [dict get $m vu_end] latch_set $set nodes $nodes]
+        out_end [dict get $m vu_end] latch_set $at_release nodes $nodes]
 }
 
 # Node A of the latch on the side of VDDH / 2 that STATE names

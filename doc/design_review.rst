@@ -273,6 +273,18 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
        CORE_UTILIZATION 60.
      - signoff rebuilt (``block/uxel_block.v``); signoff routed on the 48-lane block;
        ``tests/block.test`` lanes-1 to lanes-7, hook-4
+   * - V1
+     - The supply-off bench read the latch in whichever state the ramp gave it. At slow the
+       10 ns ramp from t = 0 left node A low at 38.5 pA, the same ramp from 0.1 us left A
+       high at 63.3 pA, so the published worst case was not the worst.
+     - medium
+     - Each latch state is set in a run of its own by a 1 uA source between the latch
+       nodes, released to 0 within 2 us of the ramp's end. Node A must hold the state at
+       release and at the end, or the bench fails. The worst over both states and ramps is
+       published with its state and ramp.
+     - bench vdd_off_lsup_x1; ``tests/vdd_off.test`` state-1 to state-7, deck-4 to deck-7,
+       worst-5 to worst-8, real-1 to real-6, fault-2; ``tests/bench.test`` report-9 to
+       report-12
 
 2. Known limits
 ===============

@@ -48,7 +48,7 @@ file delete -force $rundir
 # window, all at one value each, with changes from ARGS
 proc ramp_measures {iu vu ik args} {
     set m [dict create iu_max $iu iu_min $iu vu_max $vu vu_min $vu ik_max $ik ik_min $ik vk_max 0.0 vk_min 0.0 \
-        iu_end $iu vu_end $vu n_a 3.3 n_b 0.0 n_x2 0.0 n_y1 0.0]
+        iu_end $iu vu_end $vu a_set 3.3 b_set 0.0 n_a 3.3 n_b 0.0 n_x2 0.0 n_y1 0.0]
     foreach {k v} $args { dict set m $k $v }
     return $m
 }
@@ -74,21 +74,45 @@ test fig-6 {OUT swinging from rail to rail over the window is a whole VDDH from 
     format %.4f [dict get [uxel::vdd_off::figures [ramp_measures 0 0.0 0 vu_max 3.3] 3.3] rail_dist]
 } 1.0000
 
-# The worse of two ramps, both orders and a tie
-proc two_ramps {f1 f2} { return [list [list 1e-08 $f1] [list 1e-06 $f2]] }
+# The worst of the runs: over ramps and over states, both orders and a tie
+proc two_ramps {f1 f2} { return [list [list {A high} 1e-08 $f1] [list {A high} 1e-06 $f2]] }
+proc two_states {f1 f2} { return [list [list {A high} 1e-08 $f1] [list {A low} 1e-08 $f2]] }
 test worst-1 {the 10 ns ramp's current greater} {
     uxel::vdd_off::worst [two_ramps {ivddh 3e-12 rail_dist 0.01} {ivddh 2e-12 rail_dist 0.02}] ivddh
-} {3e-12 1e-08}
+} {3e-12 {A high} 1e-08}
 test worst-2 {the 1 us ramp's current greater} {
     uxel::vdd_off::worst [two_ramps {ivddh 2e-12 rail_dist 0.01} {ivddh 3e-12 rail_dist 0.02}] ivddh
-} {3e-12 1e-06}
+} {3e-12 {A high} 1e-06}
 test worst-3 {the rail distance of each ramp in both orders} {
     list [uxel::vdd_off::worst [two_ramps {rail_dist 0.05} {rail_dist 0.02}] rail_dist] \
         [uxel::vdd_off::worst [two_ramps {rail_dist 0.02} {rail_dist 0.05}] rail_dist]
-} {{0.05 1e-08} {0.05 1e-06}}
+} {{0.05 {A high} 1e-08} {0.05 {A high} 1e-06}}
 test worst-4 {a tie goes to the first ramp} {
     uxel::vdd_off::worst [two_ramps {ivddh 2e-12} {ivddh 2e-12}] ivddh
-} {2e-12 1e-08}
+} {2e-12 {A high} 1e-08}
+test worst-5 {the current of each state in both orders (the held-out slow figures)} {
+    list [uxel::vdd_off::worst [two_states {ivddh 63.3e-12} {ivddh 38.5e-12}] ivddh] \
+        [uxel::vdd_off::worst [two_states {ivddh 38.5e-12} {ivddh 63.3e-12}] ivddh]
+} {{63.3e-12 {A high} 1e-08} {63.3e-12 {A low} 1e-08}}
+test worst-6 {the rail distance of each state in both orders} {
+    list [uxel::vdd_off::worst [two_states {rail_dist 0.03} {rail_dist 0.01}] rail_dist] \
+        [uxel::vdd_off::worst [two_states {rail_dist 0.01} {rail_dist 0.03}] rail_dist]
+} {{0.03 {A high} 1e-08} {0.03 {A low} 1e-08}}
+test worst-7 {a tie between the states goes to the first run} {
+    uxel::vdd_off::worst [two_states {ivddh 2e-12} {ivddh 2e-12}] ivddh
+} {2e-12 {A high} 1e-08}
+test worst-8 {four runs: the worst is found in any place, its state and ramp named} {
+    set out {}
+    foreach k {0 1 2 3} {
+        set runs {}
+        foreach ramp {1e-08 1e-06} {
+            foreach state {{A high} {A low}} { lappend runs [list $state $ramp {ivddh 1e-12}] }
+        }
+        lset runs $k 2 {ivddh 5e-12}
+        lappend out [lrange [uxel::vdd_off::worst $runs ivddh] 1 2]
+    }
+    set out
+} {{{A high} 1e-08} {{A low} 1e-08} {{A high} 1e-06} {{A low} 1e-06}}
 
 # ---- The control ----------------------------------------------------------------------
 test control-1 {the kit's LevelUp at 0.99 nA in both ramps passes} {
@@ -103,6 +127,44 @@ test control-3 {1.01 nA after the 1 us ramp fails} {
 } ok
 test control-4 {a control reading that is no number fails} {
     fails {uxel::vdd_off::check_control [two_ramps {control_ivddh nan} {control_ivddh 1e-12}]} "*control sg13g2_LevelUp: 'nan' is not a number after the 1e-08 s ramp*"
+} ok
+test control-5 {1.01 nA in the A low run fails, naming the state} {
+    fails {uxel::vdd_off::check_control [two_states {control_ivddh 0.99e-9} {control_ivddh 1.01e-9}]} \
+        "*draws 1.01 nA from VDDH after the 1e-08 s ramp, A low (limit 1 nA)*"
+} ok
+
+# ---- The latch state ------------------------------------------------------------------
+test state-1 {A high: node A a hair over VDDH / 2 holds it, a hair under does not} {
+    list [uxel::vdd_off::state_holds {A high} 1.651 3.3] [uxel::vdd_off::state_holds {A high} 1.649 3.3] \
+        [uxel::vdd_off::state_holds {A high} 1.65 3.3]
+} {1 0 0}
+test state-2 {A low: a hair under holds it, a hair over does not} {
+    list [uxel::vdd_off::state_holds {A low} 1.649 3.3] [uxel::vdd_off::state_holds {A low} 1.651 3.3] \
+        [uxel::vdd_off::state_holds {A low} 1.65 3.3]
+} {1 0 0}
+test state-3 {a state the bench does not know fails} {
+    fails {uxel::vdd_off::state_holds {B high} 3.3 3.3} "*unknown latch state 'B high' (known: A high, A low)*"
+} ok
+
+# Figures of a run with node A at release and at the end, B opposite
+proc latch_run {a_set a_end {vddh 3.3}} {
+    return [dict create latch_set [dict create a $a_set b [expr {$vddh - $a_set}]] \
+        nodes [dict create a $a_end b [expr {$vddh - $a_end}]]]
+}
+test state-4 {a state held at release and at the end passes} {
+    list [uxel::vdd_off::check_state {A high} 1e-08 [latch_run 3.3 3.3] 3.3] \
+        [uxel::vdd_off::check_state {A low} 1e-06 [latch_run 0.0 0.0] 3.3]
+} {{} {}}
+test state-5 {A high lost by the end fails, naming the state, the ramp and the node voltages} {
+    fails {uxel::vdd_off::check_state {A high} 1e-08 [latch_run 3.3 1.649] 3.3} \
+        "latch state A high not held at the end after the 1e-08 s ramp: node A 3.3 V, B 0 V at release, A 1.649 V, B 1.651 V at the end (VDDH 3.3 V)"
+} ok
+test state-6 {A low not reached at release fails, even when the end is right} {
+    fails {uxel::vdd_off::check_state {A low} 1e-06 [latch_run 1.501 0.0 3.0] 3.0} \
+        "latch state A low not held at release after the 1e-06 s ramp: node A 1.501 V, B 1.499 V at release*"
+} ok
+test state-7 {a run without its latch voltages fails} {
+    fails {uxel::vdd_off::check_state {A high} 1e-08 [dict create nodes {a 3.3 b 0.0}] 3.3} "*latch_set*"
 } ok
 
 # ---- The hand value ---------------------------------------------------------------------
@@ -120,9 +182,9 @@ test dev-1 {the extracted uxel_lsup_x1: its ports, its MOS devices, the latch no
     list $ports [expr {[llength $devs] >= 11}] [expr {"a" in $inner && "b" in $inner}] \
         [lsort -unique [lmap d $devs {regexp -inline {^sg13_(?:lv|hv)_(?:n|p)mos$} [dict get $d model]}]]
 } -result {{IN OUT VDD VDDH VSS} 1 1 {sg13_hv_nmos sg13_hv_pmos sg13_lv_nmos sg13_lv_pmos}}
-test dev-2 {a resistor in the netlist fails: the hand value would leave out its current} {
-    fails {uxel::vdd_off::devices [netlist_with {^(Cw0 .*)$} "R0 IN VDD 1k\n\\1"] uxel_lsup_x1} \
-        "*element 'R0 IN VDD 1k' is not handled by the hand value*"
+test dev-2 {an element that is no MOS device, wire resistor or capacitor fails: the hand value would leave out its current} {
+    fails {uxel::vdd_off::devices [netlist_with {^(Cw0 .*)$} "L0 IN VDD 1e-9\n\\1"] uxel_lsup_x1} \
+        "*element 'L0 IN VDD 1e-9' is not handled by the hand value*"
 } ok
 test dev-3 {a subcircuit call that is no sg13 MOS device fails} {
     fails {uxel::vdd_off::devices [netlist_with {sg13_lv_pmos} sg13g2_inv_1] uxel_lsup_x1} "*is no sg13 MOS device*"
@@ -136,6 +198,22 @@ test dev-5 {a parameter that does not parse fails} {
 test dev-6 {a cut netlist fails} {
     fails {uxel::vdd_off::devices [netlist_with {^\.ends.*$} ""] uxel_lsup_x1} "*not found whole*"
 } ok
+test dev-7 {the RC netlist: every wire resistor read with its two nodes, resistor-only nodes among the inner ones} -body {
+    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
+    set want [regexp -all -line {^Rw\d+ } $lsup_text]
+    set dev_nodes [uxel::vdd_off::inner_nodes $devs $ports]
+    set all_nodes [uxel::vdd_off::inner_nodes [concat $devs $res] $ports]
+    set only [lmap n $all_nodes { expr {$n in $dev_nodes ? [continue] : $n} }]
+    list [expr {$want > 0 && [llength $res] == $want}] \
+        [expr {[lsort -unique [lmap r $res { llength [dict get $r nodes] }]] == 2}] \
+        [expr {[llength $only] > 0}] [expr {"a" in $all_nodes && "b" in $all_nodes}]
+} -result {1 1 1 1}
+test dev-8 {a resistor that is not R NODE NODE VALUE fails} {
+    list [fails {uxel::vdd_off::devices [netlist_with {^(Rw0 \S+ \S+) (\S+)$} {\1 \2 w=1u}] uxel_lsup_x1} \
+            "*resistor 'Rw0 * w=1u' is not R NODE NODE VALUE*"] \
+        [fails {uxel::vdd_off::devices [netlist_with {^(Rw0 \S+ \S+) (\S+)$} {\1 58k}] uxel_lsup_x1} \
+            "*resistor Rw0: '58k' is not a number*"]
+} {ok ok}
 
 # A latch of four devices as the extraction writes them (a known answer for the
 # cut, not a cell): pull-downs MN1 (A) and MN2 (B), cross-coupled MP1 (A) and MP2 (B)
@@ -179,6 +257,66 @@ test cut-6 {node voltages from a run's figures: ports from the sources and OUT's
     set v [uxel::vdd_off::node_volts uxel_lsup_x1 $ports $f 3.3]
     list [dict get $v out] [dict get $v vddh] [dict get $v vdd] [dict get $v in] [dict get $v a]
 } -result {0.01 3.3 0.0 0.0 3.3}
+
+# Wire resistors of the hand-made latch: pieces of A and of B, and a VSS strap
+set wires {
+    {name Rw1 nodes {A A__t1} value 15.0}
+    {name Rw2 nodes {B__t1 B} value 17.0}
+    {name Rw3 nodes {VSS VSS__t1} value 2.0e7}
+}
+set pieces {a__t1 3.3 b__t1 0.0 vss__t1 0.0}
+test res-1 {wires with both ends on one side carry no cut current: A high and A low pass} {
+    list [uxel::vdd_off::check_resistors $wires [dict merge $state_a_high $pieces] 3.3] \
+        [uxel::vdd_off::check_resistors $wires [dict merge $state_a_low {a__t1 0.0 b__t1 3.3 vss__t1 0.0}] 3.3]
+} {{} {}}
+test res-2 {a wire across the cut fails, with its low end first or second} {
+    list [fails {uxel::vdd_off::check_resistors $wires [dict merge $state_a_high $pieces {a__t1 1.649}] 3.3} \
+            "hand value: wire resistor Rw1 spans the cut (A at 3.3 V, A__t1 at 1.649 V, VDDH 3.3 V)"] \
+        [fails {uxel::vdd_off::check_resistors $wires [dict merge $state_a_high $pieces {b__t1 1.651}] 3.3} \
+            "hand value: wire resistor Rw2 spans the cut (B__t1 at 1.651 V, B at 0 V, VDDH 3.3 V)"]
+} {ok ok}
+test res-3 {a resistor-only node without its voltage fails} {
+    fails {uxel::vdd_off::check_resistors $wires [dict merge $state_a_high {a__t1 3.3 b__t1 0.0}] 3.3} "*no voltage of node vss__t1*"
+} ok
+
+# Every node of the real RC netlist at the level of its net (a piece NET__* at
+# NET's), node A at VA and B opposite, VDDH at 3.3 V
+proc rc_volts {va} {
+    lassign [uxel::vdd_off::devices $::lsup_text uxel_lsup_x1] ports devs res
+    set level [dict create vddh 3.3 a $va b [expr {3.3 - $va}] out [expr {3.3 - $va}]]
+    set v [dict create]
+    foreach n [concat [lmap p $ports {string tolower $p}] [uxel::vdd_off::inner_nodes [concat $devs $res] $ports]] {
+        set net [lindex [split [string map {__ \x01} $n] \x01] 0]
+        dict set v $n [expr {[dict exists $level $net] ? [dict get $level $net] : 0.0}]
+    }
+    return $v
+}
+test res-4 {the real RC netlist in either state: no wire spans the cut, and its cut devices are MOS devices} -body {
+    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
+    set out {}
+    foreach va {3.3 0.0} {
+        set v [rc_volts $va]
+        lappend out [uxel::vdd_off::check_resistors $res $v 3.3] [expr {[llength [uxel::vdd_off::cut_devices $devs $v 3.3]] > 0}]
+    }
+    set out
+} -result {{} 1 {} 1}
+test res-5 {the real RC netlist with a resistor-only piece of A at the other level fails, naming a wire on it} -body {
+    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
+    set dev_nodes [uxel::vdd_off::inner_nodes $devs $ports]
+    set piece [lsearch -inline -all -glob [uxel::vdd_off::inner_nodes $res $ports] a__*]
+    set piece [lindex [lmap n $piece { expr {$n in $dev_nodes ? [continue] : $n} }] 0]
+    set wires [lmap r $res { expr {$piece in [lmap n [dict get $r nodes] {string tolower $n}] ? [dict get $r name] : [continue]} }]
+    set failed [catch {uxel::vdd_off::check_resistors $res [dict replace [rc_volts 3.3] $piece 0.0] 3.3} e]
+    set name ""
+    regexp {^hand value: wire resistor (\S+) spans the cut} $e -> name
+    list [expr {$piece ne ""}] $failed [expr {$name in $wires}]
+} -result {1 1 1}
+test res-6 {the real RC netlist without the voltage of a resistor-only node fails} -body {
+    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
+    set dev_nodes [uxel::vdd_off::inner_nodes $devs $ports]
+    set only [lmap n [uxel::vdd_off::inner_nodes $res $ports] { expr {$n in $dev_nodes ? [continue] : $n} }]
+    fails {uxel::vdd_off::check_resistors $res [dict remove [rc_volts 3.3] [lindex $only 0]] 3.3} "*no voltage of node [lindex $only 0]"
+} -result ok
 
 # The printed currents of a hand deck: every source of the cut devices at VALUE
 proc hand_log {cut value {drop {}} {twice {}}} {
@@ -237,7 +375,7 @@ test band-4 {a run current not above 0 fails} {
 
 # ---- The deck ----------------------------------------------------------------------
 test deck-1 {the deck: gear, a 10 ns step cap for the whole run, the ramp, 1 ms hold, the control beside the cell} -body {
-    set d [uxel::vdd_off::deck uxel_lsup_x1 $typ /x/cell.spice /kit/io.spi 1e-6 {a b}]
+    set d [uxel::vdd_off::deck uxel_lsup_x1 $typ /x/cell.spice /kit/io.spi 1e-6 {A high} {a b}]
     list [regexp -line {^\.options method=gear abstol=1e-15$} $d] \
         [regexp -line {^\.tran 1\.0+e-08 1\.0010+e-03 0 1\.0+e-08$} $d] \
         [regexp -all -line {^VH[UK] vh[uk] 0 PWL\(0 0 1\.0+e-06 3\.3\)$} $d] \
@@ -246,56 +384,115 @@ test deck-1 {the deck: gear, a 10 ns step cap for the whole run, the ramp, 1 ms 
         [regexp -line {^\.meas tran iu_max MAX i\(VHU\) FROM=9\.910+e-04 TO=1\.0010+e-03$} $d] [regexp -nocase {WHEN} $d]
 } -result {1 1 2 1 1 3 1 1 0}
 test deck-2 {the slow corner: mos_ss and VDDH 3.0 V} -body {
-    set d [uxel::vdd_off::deck uxel_lsup_x1 $slow /x/cell.spice /kit/io.spi 1e-8 {}]
+    set d [uxel::vdd_off::deck uxel_lsup_x1 $slow /x/cell.spice /kit/io.spi 1e-8 {A low} {}]
     list [regexp {cornerMOShv\.lib mos_ss} $d] [regexp -all {PWL\(0 0 1\.0+e-08 3\.0\)} $d]
 } -result {1 2}
-test deck-3 {measure names: the window's extremes of both cells, the end state, each inner node} {
+test deck-3 {measure names: the window's extremes of both cells, the end state, the latch at release, each inner node} {
     uxel::vdd_off::measure_names {a b}
-} {iu_max iu_min vu_max vu_min ik_max ik_min vk_max vk_min iu_end vu_end n_a n_b}
+} {iu_max iu_min vu_max vu_min ik_max ik_min vk_max vk_min iu_end vu_end a_set b_set n_a n_b}
+
+# The elements of deck D that name a latch node
+proc latch_lines {d} {
+    return [regexp -all -inline -line {^[^.*\n].*\mxu\.[ab]\M.*$} $d]
+}
+test deck-4 {A high at the 10 ns ramp: one source, 1 uA out of b into a until 1.01 us, exactly 0 from 2.01 us} -body {
+    set d [uxel::vdd_off::deck uxel_lsup_x1 $typ /x/cell.spice /kit/io.spi 1e-8 {A high} {a b}]
+    list [latch_lines $d] [regexp -line {^\* latch state A high: 1e-06 A out of xu\.b into xu\.a, falling to 0 from 1\.01e-06 s to 2\.01e-06 s$} $d] \
+        [regexp -line {^\.meas tran a_set FIND v\(xu\.a\) AT=2\.010+e-06$} $d] [regexp -line {^\.meas tran b_set FIND v\(xu\.b\) AT=2\.010+e-06$} $d]
+} -result {{{ISET xu.b xu.a PWL(0 1.000000000e-06 1.010000000e-06 1.000000000e-06 2.010000000e-06 0)}} 1 1 1}
+test deck-5 {A low at the 1 us ramp: the source turned round, exactly 0 from 3 us} -body {
+    set d [uxel::vdd_off::deck uxel_lsup_x1 $slow /x/cell.spice /kit/io.spi 1e-6 {A low} {a b}]
+    list [latch_lines $d] [regexp -line {^\.meas tran a_set FIND v\(xu\.a\) AT=3\.0+e-06$} $d]
+} -result {{{ISET xu.a xu.b PWL(0 1.000000000e-06 2.000000000e-06 1.000000000e-06 3.000000000e-06 0)}} 1}
+test deck-6 {every state and ramp: the source ends at exactly 0 more than 900 us before the window opens} -body {
+    set out {}
+    foreach ramp $uxel::vdd_off::ramps {
+        foreach state $uxel::vdd_off::states {
+            set d [uxel::vdd_off::deck uxel_lsup_x1 $typ /x/cell.spice /kit/io.spi $ramp $state {a b}]
+            regexp -line {^ISET \S+ \S+ PWL\(([^)]*)\)$} $d -> points
+            regexp -line {^\.meas tran iu_max MAX i\(VHU\) FROM=(\S+) } $d -> from
+            lassign [lrange $points end-1 end] t v
+            lappend out [expr {$v eq "0" && $from - $t > 900e-6}]
+        }
+    }
+    set out
+} -result {1 1 1 1}
+test deck-7 {a state the bench does not know fails} {
+    fails {uxel::vdd_off::deck uxel_lsup_x1 $typ /x/cell.spice /kit/io.spi 1e-8 {B high} {a b}} "*unknown latch state 'B high'*"
+} ok
 
 # ---- A real run: the extracted uxel_lsup_x1 at typical --------------------------------
-# The whole bench (both ramps, 1 ms hold) on the build's netlist, once. Its
-# figures are the cell's, which these tests do not judge; they judge the bench.
+# Both latch states at the 10 ns ramp (1 ms hold) on the build's netlist, once, as
+# two ngspice runs at once. Its figures are the cell's, which these tests do not
+# judge; they judge the bench.
 proc real_run {} {
     global real_result rundir typ
     if {![info exists real_result]} {
         uxel::bench::set_netlist uxel_lsup_x1 [extracted_netlist]
         try {
-            set real_result [uxel::vdd_off::run uxel_lsup_x1 $typ [file join $rundir real]]
+            set real_result [uxel::vdd_off::run uxel_lsup_x1 $typ [file join $rundir real] 2 {1e-08}]
         } finally {
             uxel::bench::clear_netlists
         }
     }
     return $real_result
 }
-test real-1 {both ramps ran; the control draws below 1 nA; the hand value lies within its band} -body {
+test real-1 {both states ran at the 10 ns ramp; the control draws below 1 nA; the hand value lies within its band} -body {
     set r [real_run]
     set out {}
     foreach run [dict get $r runs] {
-        lassign $run ramp f
-        lappend out [format %g $ramp] [expr {[dict get $f control_ivddh] < 1e-9}] [dict get $f hand_verdict] [expr {[dict get $f ivddh] > 0}]
+        lassign $run state ramp f
+        lappend out $state [format %g $ramp] [expr {[dict get $f control_ivddh] < 1e-9}] [dict get $f hand_verdict] [expr {[dict get $f ivddh] > 0}]
     }
     uxel::vdd_off::check_control [dict get $r runs]
     set out
-} -result {1e-08 1 ok 1 1e-06 1 ok 1}
-test real-2 {the worst figures are those of a ramp} -body {
+} -result {{A high} 1e-08 1 ok 1 {A low} 1e-08 1 ok 1}
+test real-2 {the worst figures are those of a run, named by its state and ramp} -body {
     set r [real_run]
-    set ramps [lmap x [dict get $r runs] {lindex $x 0}]
-    list [expr {[lindex [dict get $r ivddh] 1] in $ramps}] [expr {[lindex [dict get $r rail_dist] 1] in $ramps}]
+    set named [lmap x [dict get $r runs] {lrange $x 0 1}]
+    list [expr {[lrange [dict get $r ivddh] 1 2] in $named}] [expr {[lrange [dict get $r rail_dist] 1 2] in $named}]
 } -result {1 1}
 test real-3 {the run's current doubled leaves the hand value's band} -body {
-    set f [lindex [dict get [real_run] runs] 0 1]
+    set f [lindex [dict get [real_run] runs] 0 2]
     lindex [uxel::vdd_off::hand_verdict [dict get $f hand] [expr {2 * [dict get $f iend]}]] 0
 } -result fail
+test real-4 {each state is the one set: node A on its side of VDDH / 2 at release and at the end, OUT opposite} -body {
+    set out {}
+    foreach run [dict get [real_run] runs] {
+        lassign $run state ramp f
+        set high [expr {$state eq "A high"}]
+        lappend out $state [expr {([dict get $f latch_set a] > 1.65) == $high}] [expr {([dict get $f nodes a] > 1.65) == $high}] \
+            [expr {([dict get $f out_end] > 1.65) != $high}]
+    }
+    set out
+} -result {{A high} 1 1 1 {A low} 1 1 1}
+test real-5 {the hand value of each state has its own cut: A's pull-downs (1.5 um) for A high, B's (2 um) for A low} -body {
+    set out {}
+    foreach run [dict get [real_run] runs] {
+        lassign $run state ramp f
+        set widths [lmap row [dict get $f hand_rows] { expr {[lindex $row 1] eq "sg13_hv_nmos" ? [lindex $row 2] : [continue]} }]
+        lappend out $state [expr {[dict get $f hand] > 0}] [expr {"1.5u" in $widths}] [expr {"2u" in $widths}]
+    }
+    set out
+} -result {{A high} 1 1 0 {A low} 1 0 1}
+test real-6 {the real end voltages on the RC netlist: no wire spans the cut; a resistor-only piece of A moved across fails} -body {
+    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
+    set f [lindex [dict get [real_run] runs] 0 2]
+    set v [uxel::vdd_off::node_volts uxel_lsup_x1 $ports $f 3.3]
+    set dev_nodes [uxel::vdd_off::inner_nodes $devs $ports]
+    set only [lmap n [lsearch -all -inline -glob [uxel::vdd_off::inner_nodes $res $ports] a__*] { expr {$n in $dev_nodes ? [continue] : $n} }]
+    list [uxel::vdd_off::check_resistors $res $v 3.3] [expr {[llength $only] > 0}] \
+        [fails {uxel::vdd_off::check_resistors $res [dict replace $v [lindex $only 0] 0.0] 3.3} "*wire resistor * spans the cut*"]
+} -result {{} 1 ok}
 
 # The real run's output, changed: the bench's parsing must refuse it
 proc real_log {} {
     real_run
-    return [uxel::bench::read_file [file join $::rundir real ramp1e-08s.log]]
+    return [uxel::bench::read_file [file join $::rundir real a_high_ramp1e-08s run.log]]
 }
 proc real_names {} {
-    lassign [uxel::vdd_off::devices $::lsup_text uxel_lsup_x1] ports devs
-    return [uxel::vdd_off::measure_names [uxel::vdd_off::inner_nodes $devs $ports]]
+    lassign [uxel::vdd_off::devices $::lsup_text uxel_lsup_x1] ports devs res
+    return [uxel::vdd_off::measure_names [uxel::vdd_off::inner_nodes [concat $devs $res] $ports]]
 }
 test garbled-1 {the real output parses, every measure once} -body {
     expr {[dict size [uxel::bench::parse_measures [real_log] [real_names]]] == [llength [real_names]]}
@@ -355,6 +552,43 @@ test main-5 {a bad option: status 2} {
     lindex [vdd_off_cmd $bench_script uxel_lsup_x1 -corner] 0
 } 2
 
+
+# The bench's command line around a stand-in for the runs: four runs with round
+# figures, A low at the 1 us ramp the worst
+proc canned_run {args} {
+    set runs {}
+    foreach ramp {1e-08 1e-06} {
+        foreach state {{A high} {A low}} a {3.3 0.0} {
+            set i [expr {$state eq "A low" && $ramp == 1e-06 ? 4e-12 : 2e-12}]
+            lappend runs [list $state $ramp [dict create ivddh $i rail_dist 0.001 out_end [expr {3.3 - $a}] \
+                control_ivddh 1e-12 iend $i hand $i hand_ratio 1.0 hand_verdict ok latch_set [list a $a b [expr {3.3 - $a}]] \
+                nodes [list a $a b [expr {3.3 - $a}]] hand_rows [list [list X1 sg13_hv_nmos 1u 0.45u $i]]]]
+        }
+    }
+    return [dict create runs $runs netlist {/x/cell.spice {2026-12-20 10:00:00 UTC}} \
+        ivddh [uxel::vdd_off::worst $runs ivddh] rail_dist [uxel::vdd_off::worst $runs rail_dist]]
+}
+test main-6 {the printed table and the result file name the state of each run, the worst lines its state and ramp} -setup {
+    rename ::uxel::vdd_off::run ::uxel::vdd_off::run_real
+    proc ::uxel::vdd_off::run {args} { canned_run }
+    set printed {}
+    proc ::uxel::vdd_off::puts {args} { lappend ::printed [lindex $args end] }
+} -body {
+    set dir [file join $rundir m6]
+    set rc [uxel::vdd_off::main [list uxel_lsup_x1 -corner $typ -dir $dir]]
+    set text [join $printed \n]
+    set r [uxel::bench::read_result [file join $dir vdd_off_uxel_lsup_x1.result]]
+    list $rc [regexp -all -line {^\| A (high|low) \| (10 ns|1 us) \| \d} $text] \
+        [regexp -line {^\| A low \| 1 us \| 0\.004 \| 3\.3000 \| 0\.0010 \| 0\.0000 \| 0\.0000 \| 0\.004 \| 1\.000 \| 0\.001 \|$} $text] \
+        [regexp -line {^worst VDDH current: A low after the 1e-06 s ramp; worst rail distance: A high after the 1e-08 s ramp$} $text] \
+        [regexp -line {^ivddh_na = 0\.004$} $text] \
+        [lmap x [dict get $r runs] { lrange $x 0 1 }] [dict get $r ivddh] [dict get $r rail_dist] \
+        [dict exists [lindex [dict get $r runs] 0 2] nodes]
+} -cleanup {
+    rename ::uxel::vdd_off::puts {}
+    rename ::uxel::vdd_off::run {}
+    rename ::uxel::vdd_off::run_real ::uxel::vdd_off::run
+} -result {0 4 1 1 1 {{{A high} 1e-08} {{A low} 1e-08} {{A high} 1e-06} {{A low} 1e-06}} {4e-12 {A low} 1e-06} {0.001 {A high} 1e-08} 0}
 # A copy of the benches with the fault patch applied (tests/faults), run on the
 # build's netlist
 test fault-1 {trap with a 1 us step cap: the kit's LevelUp draws over 1 nA and the bench fails, naming it} -body {
@@ -370,5 +604,20 @@ test fault-1 {trap with a 1 us step cap: the kit's LevelUp draws over 1 nA and t
     list $rc [string match "*method trap*" $out] [string match "*ERROR: the bench is not sound: control sg13g2_LevelUp draws*" $out] \
         [regexp {ivddh_na\s*=} $out]
 } -result {1 1 1 0}
+
+test fault-2 {the state source left out: the A high run comes up A low and the bench fails, naming the state} -body {
+    set copy [file join $rundir fault2]
+    file delete -force $copy
+    file mkdir [file join $copy cells] [file join $copy signoff]
+    file copy [file join $root benches] [file join $copy benches]
+    file copy [file join $root cells registry.tcl] [file join $copy cells]
+    file copy [file join $root signoff uxel.limits.toml] [file join $copy signoff]
+    exec patch -d $copy -p1 -i [file join $root tests faults vdd_off_no_state_source.patch]
+    lassign [vdd_off_cmd [file join $copy benches vdd_off.tcl] uxel_lsup_x1 -corner $typ -dir [file join $copy run] \
+        -netlist [extracted_netlist]] rc out
+    set r [uxel::bench::read_result [file join $copy run vdd_off_uxel_lsup_x1.result]]
+    list $rc [string match "*ERROR: latch state A high not held at release after the 1e-08 s ramp: node A * V, B * V at release,*" $out] \
+        [regexp {ivddh_na\s*=|rail_dist_frac\s*=} $out] [dict get $r status] [dict exists $r ivddh]
+} -result {1 1 0 error 0}
 
 cleanupTests

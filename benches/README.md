@@ -13,7 +13,7 @@ The benches are made of these files:
 | common.tcl | corners, cells, deck header, ngspice runs, strict reading of ngspice's output |
 | compare.tcl | uxel_lsup_x1 beside sg13g2_LevelUp, uxel_isoand_x1 beside sg13g2_and2_1: delays, slews, VDDH energy per cycle |
 | toggle.tcl | toggle rate of a level shifter, with its second simulation and hand estimate |
-| vdd_off.tcl | core supply off: VDDH current and OUT's distance from a rail, with the kit's control and a hand value |
+| vdd_off.tcl | core supply off in each latch state: VDDH current and OUT's distance from a rail, with the kit's control and a hand value |
 | report.tcl | docs/performance.md from the results |
 | lsup_x1_before_supply_off.txt | figures of uxel_lsup_x1 before its supply-off keepers, read by the report |
 
@@ -84,28 +84,63 @@ its 10-90 % transition) stays a listed miss of tests/toggle.test, recorded at 1.
 ## 5. Core supply off
 
 VDD, IN and any EN are held at 0 V while VDDH ramps to its corner value in 10 ns and, in a
-second run, in 1 us, then holds for 1 ms. The figures are the greatest VDDH current (nA) and
-OUT's greatest distance from the nearer rail (of VDDH) over the last 10 us, each the worse of
-the two runs.
+second run, in 1 us, then holds for 1 ms. Each run sets one latch state, node A high or node A
+low, so a corner has four runs (two ramps, two states), each in a folder of its own. The figures
+are the greatest VDDH current (nA) and OUT's greatest distance from the nearer rail (of VDDH)
+over the last 10 us, each the worst of the four runs, printed with the state and ramp that gave
+it.
+
+The state is set by a current source between the latch nodes a and b of the cell (`ISET xu.b
+xu.a` for A high, `ISET xu.a xu.b` for A low), 1 uA from t = 0 to 1 us after the ramp's end,
+then falling linearly to exactly 0 at 2 us after it. A ramp alone picks one state, and at the
+slow corner the state that the ramp from t = 0 leaves out draws 1.6 times more (review V1). The
+source is 0 for the last 998 us of the run, so nothing draws or injects current during the
+window. In 30 us probe runs, 1 nA already set either state at both corners and both ramps, and 1 uA
+lifts the high node only 12 mV (typical) to 39 mV (slow) above VDDH while it is on. Node A must
+lie above VDDH / 2 for A high, and below it for A low, both when the source has reached 0 and at
+the end of the run. Otherwise the bench fails, naming the state, the ramp and the voltages of
+both latch nodes.
 
 The step is capped at 10 ns for the whole run, and the runs integrate with gear. In the planning
 runs the trapezoidal rule left the VDDH current ringing by +-1.6 uA from step to step and once
 held the kit's LevelUp at its midpoint at 111 uA. The kit's sg13g2_LevelUp runs beside the
-cell with its own VDDH source and must draw below 1 nA, or the bench fails. abstol is 1 fA,
-since the default 1 pA is the size of a sound cell's current.
+cell in every run with its own VDDH source and must draw below 1 nA, or the bench fails. abstol
+is 1 fA, since the default 1 pA is the size of a sound cell's current.
 
-The hand value takes the settled state and splits the cell's nodes into high (above VDDH / 2)
-and low ones. Every device with terminals on both sides is run alone in DC at its end voltages,
-with its sizes from the extracted netlist, and the currents out of its high terminals are
-summed. By KCL this sum is the VDDH current of a settled cell, so it must lie within 0.8 to 1.25
-of the run's; a factor of 2 either way fails the bench.
+The hand value takes each run's settled state and splits the cell's nodes into high (above
+VDDH / 2) and low ones. Every device with terminals on both sides is run alone in DC at its end
+voltages, with its sizes from the extracted netlist, and the currents out of its high terminals
+are summed. By KCL this sum is the VDDH current of a settled cell, so it must lie within 0.8 to
+1.25 of the run's in every run; a factor of 2 either way fails the bench. The voltage of every
+node of the netlist is measured at the end, including the pieces of a net that only wire
+resistors reach. A wire resistor joins two pieces of one net, so one with both ends on one side
+carries no current across the cut. A resistor that spans the cut would put a net at two levels,
+and it fails the bench, as does any element other than a MOS device, a wire resistor or a
+capacitor.
+
+On the RC netlists the VDDH current is resolved in steps of about 28 fA. In a 100 us probe at
+typical (A low) it took four values 28.4 fA apart, where the C-only netlist of the same cell gave
+a smooth figure. The step is close to one unit in the last place of 3.3 V across the 0.0165 ohm
+wire from the VDDH port (Rw9 of uxel_lsup_x1). It is 3 to 6 % of the typical figures, and the run
+and the hand value differ by one to one and a half steps at typical in this run (make
+bench-vddoff-CORNER-uxel_lsup_x1 at git ac8ce40, 2026-12-20 14:18 UTC):
+
+| corner | latch state | VDDH current (pA) | hand value (pA) | hand / run |
+|---|---|---|---|---|
+| typ_1p20V_3p30V_25C | A high | 0.9379 | 0.8957 | 0.955 |
+| typ_1p20V_3p30V_25C | A low | 0.4547 | 0.4844 | 1.065 |
+| slow_1p08V_3p00V_125C | A high | 63.41 | 63.33 | 1.000 |
+| slow_1p08V_3p00V_125C | A low | 38.48 | 38.51 | 1.001 |
+
+Both ramps gave the same figures. Four runs take about 3 minutes of one core a corner.
 
 ## 6. Failures
 
 A bench that can't decide exits non-zero, names the cause and prints no figure. That covers a
 missing netlist or tool, an ngspice error or non-zero exit, a warning, a missing, repeated or
 garbled `.meas` line, a cut or garbled waveform or raw file, a range end reached or missed, a
-second simulation that disagrees, a control at or above 1 nA and a hand value out of its band.
+second simulation that disagrees, a control at or above 1 nA, a latch state that was not held,
+a wire resistor across the hand value's cut and a hand value out of its band.
 `make bench` still writes its report, with the failures in its last section.
 
 ## 7. Tests
@@ -115,4 +150,6 @@ test` on the build's extracted netlists. A test that stays failing is a listed m
 tests/cases/toggle_listed_misses.txt or bench_listed_misses.txt, with its figure and a
 tolerance: it fails when its figure leaves the tolerance, and when it passes.
 tests/faults/vdd_off_trap_long_step.patch is a deliberate bug that vdd_off.test plants in a copy
-of benches/ to show that the control catches it.
+of benches/ to show that the control catches it. tests/faults/vdd_off_no_state_source.patch
+leaves the state's current source out, so the A high run comes up A low and the bench must
+fail.
