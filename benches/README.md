@@ -123,7 +123,7 @@ typical (A low) it took four values 28.4 fA apart, where the C-only netlist of t
 a smooth figure. The step is close to one unit in the last place of 3.3 V across the 0.0165 ohm
 wire from the VDDH port (Rw9 of uxel_lsup_x1). It is 3 to 6 % of the typical figures, and the run
 and the hand value differ by one to one and a half steps at typical in this run (make
-bench-vddoff-CORNER-uxel_lsup_x1 at git ac8ce40, 2026-12-20 14:18 UTC):
+bench-vddoff-CORNER-uxel_lsup_x1 at git 911fce6, 2026-12-20 14:30 UTC):
 
 | corner | latch state | VDDH current (pA) | hand value (pA) | hand / run |
 |---|---|---|---|---|
