@@ -180,15 +180,16 @@ BENCH_RUNS    := $(foreach c,$(BENCH_CORNERS),bench-compare-$(c) \
 .PHONY: bench bench-runs performance
 
 # Results of an earlier run are removed first, so the report reads this run's only.
-# At most two ngspice runs at once.
-bench: extract
+# At most two bench runs at once. The report also reads the char results, for
+# the change against the capacitance-only netlists.
+bench: extract $(CHARS)
 	@mkdir -p $(B)/bench
 	@rm -f $(B)/bench/*/*.result $(B)/bench/performance.md
 	@s=$$(date +%s); rc=0; \
 	  $(MAKE) --no-print-directory -j2 -k bench-runs || rc=1; \
-	  tclsh benches/report.tcl $(B)/bench $(B)/bench/performance.md > $(B)/bench/report.out || rc=1; \
+	  tclsh benches/report.tcl $(B)/bench $(B)/char $(B)/bench/performance.md > $(B)/bench/report.out || rc=1; \
 	  echo "==== bench: $$(( $$(date +%s) - s )) s wall; report in $(B)/bench/performance.md"; \
-	  if [ $$rc -ne 0 ]; then sed -n '/^## 8. Failures/,$$p' $(B)/bench/performance.md; fi; exit $$rc
+	  if [ $$rc -ne 0 ]; then sed -n '/^## 9. Failures/,$$p' $(B)/bench/performance.md; fi; exit $$rc
 
 bench-runs: $(BENCH_RUNS)
 

@@ -6,6 +6,7 @@ namespace import -force ::tcltest::*
 set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 source [file join $root benches vdd_off.tcl]
+source [file join $root tests listed_misses.tcl]
 
 set typ typ_1p20V_3p30V_25C
 set slow slow_1p08V_3p00V_125C
@@ -198,20 +199,29 @@ test dev-5 {a parameter that does not parse fails} {
 test dev-6 {a cut netlist fails} {
     fails {uxel::vdd_off::devices [netlist_with {^\.ends.*$} ""] uxel_lsup_x1} "*not found whole*"
 } ok
+# The reading of wire resistors runs on the rc netlist of uxel_isoand_x1: the
+# up-shifters are extracted with capacitance only (signoff/pending,
+# plan:rc:uxel_lsup_x1), and the reader takes any subcircuit of sg13 MOS devices.
+set rc_text [uxel::bench::read_file [extracted_netlist uxel_isoand_x1]]
+proc rc_with {re sub} {
+    set text $::rc_text
+    if {![regsub -line $re $text $sub text]} { error "rc_with: no line matches '$re'" }
+    return $text
+}
 test dev-7 {the RC netlist: every wire resistor read with its two nodes, resistor-only nodes among the inner ones} -body {
-    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
-    set want [regexp -all -line {^Rw\d+ } $lsup_text]
+    lassign [uxel::vdd_off::devices $rc_text uxel_isoand_x1] ports devs res
+    set want [regexp -all -line {^Rw\d+ } $rc_text]
     set dev_nodes [uxel::vdd_off::inner_nodes $devs $ports]
     set all_nodes [uxel::vdd_off::inner_nodes [concat $devs $res] $ports]
     set only [lmap n $all_nodes { expr {$n in $dev_nodes ? [continue] : $n} }]
     list [expr {$want > 0 && [llength $res] == $want}] \
         [expr {[lsort -unique [lmap r $res { llength [dict get $r nodes] }]] == 2}] \
-        [expr {[llength $only] > 0}] [expr {"a" in $all_nodes && "b" in $all_nodes}]
+        [expr {[llength $only] > 0}] [expr {"an" in $all_nodes && "pm" in $all_nodes}]
 } -result {1 1 1 1}
 test dev-8 {a resistor that is not R NODE NODE VALUE fails} {
-    list [fails {uxel::vdd_off::devices [netlist_with {^(Rw0 \S+ \S+) (\S+)$} {\1 \2 w=1u}] uxel_lsup_x1} \
+    list [fails {uxel::vdd_off::devices [rc_with {^(Rw0 \S+ \S+) (\S+)$} {\1 \2 w=1u}] uxel_isoand_x1} \
             "*resistor 'Rw0 * w=1u' is not R NODE NODE VALUE*"] \
-        [fails {uxel::vdd_off::devices [netlist_with {^(Rw0 \S+ \S+) (\S+)$} {\1 58k}] uxel_lsup_x1} \
+        [fails {uxel::vdd_off::devices [rc_with {^(Rw0 \S+ \S+) (\S+)$} {\1 58k}] uxel_isoand_x1} \
             "*resistor Rw0: '58k' is not a number*"]
 } {ok ok}
 
@@ -279,11 +289,11 @@ test res-3 {a resistor-only node without its voltage fails} {
     fails {uxel::vdd_off::check_resistors $wires [dict merge $state_a_high {a__t1 3.3 b__t1 0.0}] 3.3} "*no voltage of node vss__t1*"
 } ok
 
-# Every node of the real RC netlist at the level of its net (a piece NET__* at
-# NET's), node A at VA and B opposite, VDDH at 3.3 V
-proc rc_volts {va} {
-    lassign [uxel::vdd_off::devices $::lsup_text uxel_lsup_x1] ports devs res
-    set level [dict create vddh 3.3 a $va b [expr {3.3 - $va}] out [expr {3.3 - $va}]]
+# Every node of the real RC netlist of uxel_isoand_x1 at the level of its net (a
+# piece NET__* at NET's): AN at VAN, A and Y opposite, VDD at 1.2 V, the rest low
+proc rc_volts {van} {
+    lassign [uxel::vdd_off::devices $::rc_text uxel_isoand_x1] ports devs res
+    set level [dict create vdd 1.2 an $van a [expr {1.2 - $van}] y [expr {1.2 - $van}]]
     set v [dict create]
     foreach n [concat [lmap p $ports {string tolower $p}] [uxel::vdd_off::inner_nodes [concat $devs $res] $ports]] {
         set net [lindex [split [string map {__ \x01} $n] \x01] 0]
@@ -292,30 +302,30 @@ proc rc_volts {va} {
     return $v
 }
 test res-4 {the real RC netlist in either state: no wire spans the cut, and its cut devices are MOS devices} -body {
-    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
+    lassign [uxel::vdd_off::devices $rc_text uxel_isoand_x1] ports devs res
     set out {}
-    foreach va {3.3 0.0} {
-        set v [rc_volts $va]
-        lappend out [uxel::vdd_off::check_resistors $res $v 3.3] [expr {[llength [uxel::vdd_off::cut_devices $devs $v 3.3]] > 0}]
+    foreach van {1.2 0.0} {
+        set v [rc_volts $van]
+        lappend out [uxel::vdd_off::check_resistors $res $v 1.2] [expr {[llength [uxel::vdd_off::cut_devices $devs $v 1.2]] > 0}]
     }
     set out
 } -result {{} 1 {} 1}
-test res-5 {the real RC netlist with a resistor-only piece of A at the other level fails, naming a wire on it} -body {
-    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
+test res-5 {the real RC netlist with a resistor-only piece of AN at the other level fails, naming a wire on it} -body {
+    lassign [uxel::vdd_off::devices $rc_text uxel_isoand_x1] ports devs res
     set dev_nodes [uxel::vdd_off::inner_nodes $devs $ports]
-    set piece [lsearch -inline -all -glob [uxel::vdd_off::inner_nodes $res $ports] a__*]
+    set piece [lsearch -inline -all -glob [uxel::vdd_off::inner_nodes $res $ports] an__*]
     set piece [lindex [lmap n $piece { expr {$n in $dev_nodes ? [continue] : $n} }] 0]
     set wires [lmap r $res { expr {$piece in [lmap n [dict get $r nodes] {string tolower $n}] ? [dict get $r name] : [continue]} }]
-    set failed [catch {uxel::vdd_off::check_resistors $res [dict replace [rc_volts 3.3] $piece 0.0] 3.3} e]
+    set failed [catch {uxel::vdd_off::check_resistors $res [dict replace [rc_volts 1.2] $piece 0.0] 1.2} e]
     set name ""
     regexp {^hand value: wire resistor (\S+) spans the cut} $e -> name
     list [expr {$piece ne ""}] $failed [expr {$name in $wires}]
 } -result {1 1 1}
 test res-6 {the real RC netlist without the voltage of a resistor-only node fails} -body {
-    lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
+    lassign [uxel::vdd_off::devices $rc_text uxel_isoand_x1] ports devs res
     set dev_nodes [uxel::vdd_off::inner_nodes $devs $ports]
     set only [lmap n [uxel::vdd_off::inner_nodes $res $ports] { expr {$n in $dev_nodes ? [continue] : $n} }]
-    fails {uxel::vdd_off::check_resistors $res [dict remove [rc_volts 3.3] [lindex $only 0]] 3.3} "*no voltage of node [lindex $only 0]"
+    fails {uxel::vdd_off::check_resistors $res [dict remove [rc_volts 1.2] [lindex $only 0]] 1.2} "*no voltage of node [lindex $only 0]"
 } -result ok
 
 # The printed currents of a hand deck: every source of the cut devices at VALUE
@@ -475,15 +485,23 @@ test real-5 {the hand value of each state has its own cut: A's pull-downs (1.5 u
     }
     set out
 } -result {{A high} 1 1 0 {A low} 1 0 1}
+# The real run needs an up-shifter with an rc netlist. While none has one, the
+# test is a listed miss whose figure is the number of wire resistors in the
+# netlist of uxel_lsup_x1 (tests/cases/vdd_off_listed_misses.txt).
 test real-6 {the real end voltages on the RC netlist: no wire spans the cut; a resistor-only piece of A moved across fails} -body {
     lassign [uxel::vdd_off::devices $lsup_text uxel_lsup_x1] ports devs res
+    if {[llength $res] == 0} {
+        return [uxel::listed::verdict [file join $::cases vdd_off_listed_misses.txt] real-6 0 0 \
+            "the netlist of uxel_lsup_x1 holds no wire resistor"]
+    }
     set f [lindex [dict get [real_run] runs] 0 2]
     set v [uxel::vdd_off::node_volts uxel_lsup_x1 $ports $f 3.3]
     set dev_nodes [uxel::vdd_off::inner_nodes $devs $ports]
     set only [lmap n [lsearch -all -inline -glob [uxel::vdd_off::inner_nodes $res $ports] a__*] { expr {$n in $dev_nodes ? [continue] : $n} }]
-    list [uxel::vdd_off::check_resistors $res $v 3.3] [expr {[llength $only] > 0}] \
-        [fails {uxel::vdd_off::check_resistors $res [dict replace $v [lindex $only 0] 0.0] 3.3} "*wire resistor * spans the cut*"]
-} -result {{} 1 ok}
+    set got [list [uxel::vdd_off::check_resistors $res $v 3.3] [expr {[llength $only] > 0}] \
+        [fails {uxel::vdd_off::check_resistors $res [dict replace $v [lindex $only 0] 0.0] 3.3} "*wire resistor * spans the cut*"]]
+    expr {$got eq {{} 1 ok} ? "ok" : $got}
+} -result ok
 
 # The real run's output, changed: the bench's parsing must refuse it
 proc real_log {} {
