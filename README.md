@@ -101,7 +101,7 @@ The targets below make one view or run each. Built files go to `build/`.
 | `make test` | the tcltest suites (`tests/*.test`); it builds `make extract` first, so the layouts, CDL and extracted netlists are current |
 | `make kitlvs` | the kit's `run_lvs.py --combine_devices`, strict port mode, on each cell with devices against `cdl/CELL.cdl` |
 | `make antenna` | the kit's `run_drc.py --antenna_only` on every cell; fails on any marker |
-| `make bench` | uxel beside the kit's cells at both locked corners (`benches/README.md`) |
+| `make bench` | uxel beside the kit's cells at both locked corners, and every published figure against the capacitance-only netlists; it builds `make libs` first (`benches/README.md`) |
 | `make performance` | `make bench`, then copies its report to `docs/performance.md` |
 | `make block` | the routed block: ORFS (platform ihp-sg13g2, `block/config.mk`) into `build/block`, then its datasheet `build/block/block.md` (`block/report.tcl`), a picture in `build/block/uxel_block.png` and `make block-guard` on the routed database |
 | `make block-netlist` | the block's netlist from `block/lanes.tcl` into `build/block-netlist/`, which `make all` builds and signoff compares with `block/uxel_block.v` |
@@ -243,7 +243,7 @@ The tree is laid out as follows.
 | `cells/` | the registry and one folder a cell |
 | `cdl/`, `lef/`, `lib/`, `verilog/` | committed views (generated, compared with the rebuilt ones by signoff) |
 | `char/` | the characteriser, the Liberty writer, the Verilog model writer and its Liberty reader |
-| `benches/` | ngspice benches: comparison with the kit, toggle rate, core supply off |
+| `benches/` | ngspice benches: comparison with the kit, toggle rate, core supply off in each latch state; the list of published figures |
 | `block/` | the routed block: ORFS configuration, lane generator and its netlist, SDC, power grid, taps, fill, step hooks, VDDH-net guard, density search, datasheet generator |
 | `verify/` | drivers of the kit's LVS and antenna decks |
 | `signoff/` | the configuration, the locked limits and the pending list |

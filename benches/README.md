@@ -15,7 +15,9 @@ The benches are made of these files:
 | toggle.tcl | toggle rate of a level shifter, with its second simulation and hand estimate |
 | vdd_off.tcl | core supply off in each latch state: VDDH current and OUT's distance from a rail, with the kit's control and a hand value |
 | report.tcl | docs/performance.md from the results |
+| figures.tcl | every figure of the uxel cells that the two datasheets publish, as a list, and the change between two lists |
 | lsup_x1_before_supply_off.txt | figures of uxel_lsup_x1 before its supply-off keepers, read by the report |
+| figures_c_only.txt | the published figures from capacitance-only netlists (written by figures.tcl), read by the report |
 
 ## 2. Running
 
@@ -34,8 +36,10 @@ NAME -dir DIR`, and `-netlist PATH` in place of the build's netlist.
 
 `make bench` runs the comparison, the toggle rate of every shifter and of sg13g2_LevelUp, and
 the supply-off bench of every up-shifter at every corner, at most two at once, into
-build/bench/CORNER/, and writes build/bench/performance.md. `make performance` copies that
-report to docs/performance.md. One run is `make bench-compare-CORNER`,
+build/bench/CORNER/, and writes build/bench/performance.md. The report also reads the
+characterisation results of `make libs` (build/char), whose figures it sets beside
+figures_c_only.txt in its section 6. `make performance` copies that report to
+docs/performance.md. One run is `make bench-compare-CORNER`,
 `make bench-toggle-CORNER-CELL` or `make bench-vddoff-CORNER-CELL`.
 
 ## 3. Corners, netlists and decks
@@ -145,10 +149,11 @@ a wire resistor across the hand value's cut and a hand value out of its band.
 
 ## 7. Tests
 
-tests/bench.test, tests/toggle.test and tests/vdd_off.test hold the benches' tests, run by `make
-test` on the build's extracted netlists. A test that stays failing is a listed miss in
-tests/cases/toggle_listed_misses.txt or bench_listed_misses.txt, with its figure and a
-tolerance: it fails when its figure leaves the tolerance, and when it passes.
+tests/bench.test, tests/toggle.test, tests/vdd_off.test and tests/figures.test hold the
+benches' tests, run by `make test` on the build's extracted netlists. A test that stays failing
+is a listed miss in tests/cases/toggle_listed_misses.txt, bench_listed_misses.txt or
+vdd_off_listed_misses.txt, with its figure and a tolerance: it fails when its figure leaves the
+tolerance, and when it passes.
 tests/faults/vdd_off_trap_long_step.patch is a deliberate bug that vdd_off.test plants in a copy
 of benches/ to show that the control catches it. tests/faults/vdd_off_no_state_source.patch
 leaves the state's current source out, so the A high run comes up A low and the bench must
