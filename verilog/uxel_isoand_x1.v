@@ -29,7 +29,7 @@ module uxel_isoand_x1 (
 
     specify
         // A to Y: positive_unate, slew 0.3294 ns, load 0.0648 pF
-        (A => Y) = (0.551, 0.287);
+        (A => Y) = (0.552, 0.288);
         // ISO to Y: negative_unate, slew 0.3294 ns, load 0.0648 pF
         (ISO => Y) = (0.536, 0.305);
     endspecify

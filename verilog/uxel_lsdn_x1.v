@@ -27,7 +27,7 @@ module uxel_lsdn_x1 (
 
     specify
         // IN to OUT: positive_unate, slew 0.3294 ns, load 0.0648 pF
-        (IN => OUT) = (0.290, 0.662);
+        (IN => OUT) = (0.292, 0.662);
     endspecify
 endmodule
 `endcelldefine

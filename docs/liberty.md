@@ -47,15 +47,15 @@ The table gives each arc of uxel_lsdn_x1 at an input slew of 0.3294 ns and a loa
 
 | arc | corner | delay rise (ns) | delay fall (ns) | slew rise (ns) | slew fall (ns) | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| IN to OUT | typ_1p20V_3p30V_25C | 0.2904 | 0.6618 | 0.3989 | 0.3112 | R3 |
-| IN to OUT | slow_1p08V_3p00V_125C | 0.5089 | 0.9503 | 0.6115 | 0.5205 | R4 |
+| IN to OUT | typ_1p20V_3p30V_25C | 0.2917 | 0.6623 | 0.4006 | 0.3117 | R3 |
+| IN to OUT | slow_1p08V_3p00V_125C | 0.5102 | 0.9508 | 0.6134 | 0.5210 | R4 |
 
 The input pins of uxel_lsdn_x1 present these capacitances:
 
 | pin | corner | rise (fF) | fall (fF) | run |
 | --- | --- | --- | --- | --- |
-| IN | typ_1p20V_3p30V_25C | 4.225 | 4.221 | R3 |
-| IN | slow_1p08V_3p00V_125C | 4.065 | 4.061 | R4 |
+| IN | typ_1p20V_3p30V_25C | 4.225 | 4.227 | R3 |
+| IN | slow_1p08V_3p00V_125C | 4.065 | 4.063 | R4 |
 
 Leakage of uxel_lsdn_x1 in each input state, with the mean over the states as the cell's figure:
 
@@ -74,19 +74,19 @@ The table gives each arc of uxel_isoand_x1 at an input slew of 0.3294 ns and a l
 
 | arc | corner | delay rise (ns) | delay fall (ns) | slew rise (ns) | slew fall (ns) | run |
 | --- | --- | --- | --- | --- | --- | --- |
-| A to Y | typ_1p20V_3p30V_25C | 0.5505 | 0.2872 | 0.5801 | 0.2037 | R5 |
-| ISO to Y | typ_1p20V_3p30V_25C | 0.5357 | 0.3046 | 0.5801 | 0.2167 | R5 |
-| A to Y | slow_1p08V_3p00V_125C | 0.8392 | 0.4358 | 0.9007 | 0.3359 | R6 |
-| ISO to Y | slow_1p08V_3p00V_125C | 0.7943 | 0.4119 | 0.9007 | 0.3365 | R6 |
+| A to Y | typ_1p20V_3p30V_25C | 0.5517 | 0.2878 | 0.5813 | 0.2045 | R5 |
+| ISO to Y | typ_1p20V_3p30V_25C | 0.5365 | 0.3049 | 0.5813 | 0.2175 | R5 |
+| A to Y | slow_1p08V_3p00V_125C | 0.8404 | 0.4364 | 0.9019 | 0.3367 | R6 |
+| ISO to Y | slow_1p08V_3p00V_125C | 0.7951 | 0.4122 | 0.9019 | 0.3373 | R6 |
 
 The input pins of uxel_isoand_x1 present these capacitances:
 
 | pin | corner | rise (fF) | fall (fF) | run |
 | --- | --- | --- | --- | --- |
-| A | typ_1p20V_3p30V_25C | 2.337 | 2.330 | R5 |
-| ISO | typ_1p20V_3p30V_25C | 3.514 | 3.516 | R5 |
-| A | slow_1p08V_3p00V_125C | 2.255 | 2.246 | R6 |
-| ISO | slow_1p08V_3p00V_125C | 3.402 | 3.399 | R6 |
+| A | typ_1p20V_3p30V_25C | 2.337 | 2.336 | R5 |
+| ISO | typ_1p20V_3p30V_25C | 3.514 | 3.517 | R5 |
+| A | slow_1p08V_3p00V_125C | 2.255 | 2.249 | R6 |
+| ISO | slow_1p08V_3p00V_125C | 3.402 | 3.401 | R6 |
 
 Leakage of uxel_isoand_x1 in each input state, with the mean over the states as the cell's figure:
 
@@ -109,12 +109,12 @@ The budget of one cell at one corner is one CPU-minute (60 s). Each is one proce
 
 | cell | corner | runs | wall time (s) | within budget | run |
 | --- | --- | --- | --- | --- | --- |
-| uxel_lsup_x1 | typ_1p20V_3p30V_25C | 49 | 31.4 | yes | R1 |
-| uxel_lsup_x1 | slow_1p08V_3p00V_125C | 49 | 43.7 | yes | R2 |
-| uxel_lsdn_x1 | typ_1p20V_3p30V_25C | 63 | 13.5 | yes | R3 |
-| uxel_lsdn_x1 | slow_1p08V_3p00V_125C | 72 | 16.1 | yes | R4 |
-| uxel_isoand_x1 | typ_1p20V_3p30V_25C | 105 | 25.4 | yes | R5 |
-| uxel_isoand_x1 | slow_1p08V_3p00V_125C | 105 | 31.0 | yes | R6 |
+| uxel_lsup_x1 | typ_1p20V_3p30V_25C | 49 | 21.7 | yes | R1 |
+| uxel_lsup_x1 | slow_1p08V_3p00V_125C | 49 | 33.5 | yes | R2 |
+| uxel_lsdn_x1 | typ_1p20V_3p30V_25C | 63 | 9.6 | yes | R3 |
+| uxel_lsdn_x1 | slow_1p08V_3p00V_125C | 72 | 12.9 | yes | R4 |
+| uxel_isoand_x1 | typ_1p20V_3p30V_25C | 105 | 22.9 | yes | R5 |
+| uxel_isoand_x1 | slow_1p08V_3p00V_125C | 105 | 28.6 | yes | R6 |
 
 ## 6. Runs
 
@@ -122,9 +122,11 @@ The figures above come from these runs of char/char.tcl:
 
 | run | cell | corner | command | commit | date |
 | --- | --- | --- | --- | --- | --- |
-| R1 | uxel_lsup_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsup_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsup_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
-| R2 | uxel_lsup_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsup_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsup_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
-| R3 | uxel_lsdn_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsdn_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsdn_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
-| R4 | uxel_lsdn_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsdn_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsdn_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
-| R5 | uxel_isoand_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_isoand_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_isoand_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
-| R6 | uxel_isoand_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_isoand_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_isoand_x1` | git 7cf8eb9 | 2026-12-20 08:30 UTC |
+| R1 | uxel_lsup_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsup_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsup_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:40 UTC |
+| R2 | uxel_lsup_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsup_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsup_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:41 UTC |
+| R3 | uxel_lsdn_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsdn_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsdn_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:40 UTC |
+| R4 | uxel_lsdn_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsdn_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsdn_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:41 UTC |
+| R5 | uxel_isoand_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_isoand_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_isoand_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:40 UTC |
+| R6 | uxel_isoand_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_isoand_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_isoand_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:42 UTC |
+
+A run marked (uncommitted changes) was made in a tree that held changes not yet committed, so its commit alone does not reproduce it.
