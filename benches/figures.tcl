@@ -8,6 +8,19 @@ source [file join [file dirname [file dirname [file normalize [info script]]]] c
 namespace eval uxel::figures {
     variable c_only_file [file join $uxel::bench::root benches figures_c_only.txt]
 
+    # Names of the bench figures in a table
+    variable bench_names {
+        delay_rise        "delay rise into 10 fF"
+        delay_fall        "delay fall into 10 fF"
+        slew_rise         "slew rise into 10 fF"
+        slew_fall         "slew fall into 10 fF"
+        energy            "VDDH energy per cycle"
+        leak_energy       "of it VDDH leakage"
+        toggle_rate       "toggle rate"
+        vdd_off_ivddh     "supply-off VDDH current"
+        vdd_off_rail_dist "supply-off OUT from the nearer rail"
+    }
+
     # Figures of the comparison bench: key, scale, unit
     variable compare_keys {
         delay_rise  1e9  ns
@@ -136,6 +149,7 @@ proc uxel::figures::read_list {path} {
 
 # A figure's name for a table: "IN to OUT delay rise (ns)"
 proc uxel::figures::label {figure} {
+    variable bench_names
     if {![regexp {^(lib|bench):(.*)_([A-Za-z]+)$} $figure -> kind body unit]} { error "figure '$figure' does not parse" }
     set parts [split $body :]
     set last [string map {_ " "} [lindex $parts end]]
@@ -145,7 +159,10 @@ proc uxel::figures::label {figure} {
             if {[lindex $parts 0] eq "leakage"} { return "leakage, [lindex $parts 1] (pW)" }
             set text "$where $last, Liberty"
         }
-        bench { set text "$last, bench" }
+        bench {
+            if {![dict exists $bench_names $body]} { error "figure '$figure': no name for $body" }
+            set text "[dict get $bench_names $body], bench"
+        }
     }
     if {$unit eq "frac"} { return "$text (of VDDH)" }
     return "$text ($unit)"
@@ -162,7 +179,8 @@ proc uxel::figures::change {before after} {
 
 # Rows of the change table, one a cell and figure: {cell label {corner before
 # after change} ...}, in the order of BEFORE. Every figure of BEFORE must be
-# in AFTER; figures only in AFTER are left out.
+# in AFTER; figures only in AFTER are left out. AFTER is rounded as the list
+# is written, so that a figure that did not move shows no change.
 proc uxel::figures::changes {before after} {
     set now [dict create]
     foreach f $after {
@@ -174,7 +192,7 @@ proc uxel::figures::changes {before after} {
         lassign $f corner cell figure value
         set key "$corner $cell $figure"
         if {![dict exists $now $key]} { error "$cell $figure at $corner is in the capacitance-only list but not in this run" }
-        set a [dict get $now $key]
+        set a [format %.6g [dict get $now $key]]
         dict lappend rows [list $cell $figure] [list $corner $value $a [change $value $a]]
     }
     set out {}

@@ -487,6 +487,7 @@ middle point." ""]
     foreach ck $corners { lappend names "$ck c" "$ck now" change }
     lappend L [row $names] [row [lrepeat [llength $names] ---]]
     set kinds [dict create]
+    set largest {}
     foreach r $rows {
         lassign $r cellname label values
         if {![dict exists $kinds $cellname]} { dict set kinds $cellname [netlist_kind $cellname] }
@@ -498,9 +499,22 @@ middle point." ""]
             } else {
                 lassign $hit - b a c
                 lappend vals [format %.4g $b] [format %.4g $a] $c
+                set pct [string trimright $c %]
+                if {[string is double -strict $pct] && ($largest eq "" || abs($pct) > abs([lindex $largest 0]))} {
+                    set largest [list $pct $c $cellname $label $ck]
+                }
             }
         }
         lappend L [row $vals]
+    }
+    if {$largest ne ""} {
+        lassign $largest - c cellname label ck
+        lappend L "" "The largest change is $c, of $cellname's $label at $ck."
+    }
+    set only_c [lmap {k v} $kinds { expr {$v eq "c" ? $k : [continue]} }]
+    if {[llength $only_c] > 0} {
+        lappend L "" "[join $only_c {, }] has capacitance only in both runs, so its rows show how\
+closely two runs of one netlist agree; signoff/pending gives the reason."
     }
     return $L
 }

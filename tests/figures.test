@@ -158,6 +158,12 @@ test label-1 {labels of the figure kinds} {
     lmap f {lib:IN:OUT:delay_rise_ns lib:ISO:capacitance_fall_fF lib:leakage:!A&ISO_pW bench:energy_fJ bench:vdd_off_rail_dist_frac} {
         uxel::figures::label $f
     }
-} {{IN to OUT delay rise, Liberty (ns)} {ISO capacitance fall, Liberty (fF)} {leakage, !A&ISO (pW)} {energy, bench (fJ)} {vdd off rail dist, bench (of VDDH)}}
+} {{IN to OUT delay rise, Liberty (ns)} {ISO capacitance fall, Liberty (fF)} {leakage, !A&ISO (pW)} {VDDH energy per cycle, bench (fJ)} {supply-off OUT from the nearer rail, bench (of VDDH)}}
+test label-2 {a bench figure with no name fails} {
+    fails {uxel::figures::label bench:nokit_rate_MHz} "*no name for nokit_rate*"
+} ok
+test changes-3 {this run's figure is rounded as the list is: an unmoved figure shows no change} {
+    lindex [uxel::figures::changes [list [list $typ c1 bench:toggle_rate_MHz 1158.43]] [list [list $typ c1 bench:toggle_rate_MHz 1158.4321]]] 0 2 0 3
+} 0.0%
 
 cleanupTests

@@ -122,19 +122,21 @@ carries no current across the cut. A resistor that spans the cut would put a net
 and it fails the bench, as does any element other than a MOS device, a wire resistor or a
 capacitor.
 
-On the RC netlists the VDDH current is resolved in steps of about 28 fA. In a 100 us probe at
-typical (A low) it took four values 28.4 fA apart, where the C-only netlist of the same cell gave
-a smooth figure. The step is close to one unit in the last place of 3.3 V across the 0.0165 ohm
-wire from the VDDH port (Rw9 of uxel_lsup_x1). It is 3 to 6 % of the typical figures, and the run
-and the hand value differ by one to one and a half steps at typical in this run (make
-bench-vddoff-CORNER-uxel_lsup_x1 at git 911fce6, 2026-12-20 14:30 UTC):
+The four runs of uxel_lsup_x1 (make bench, on its capacitance-only netlist, at git ce1a364,
+2026-12-20) gave these figures:
 
 | corner | latch state | VDDH current (pA) | hand value (pA) | hand / run |
 |---|---|---|---|---|
-| typ_1p20V_3p30V_25C | A high | 0.9379 | 0.8957 | 0.955 |
-| typ_1p20V_3p30V_25C | A low | 0.4547 | 0.4844 | 1.065 |
-| slow_1p08V_3p00V_125C | A high | 63.41 | 63.33 | 1.000 |
-| slow_1p08V_3p00V_125C | A low | 38.48 | 38.51 | 1.001 |
+| typ_1p20V_3p30V_25C | A high | 0.8958 | 0.8957 | 1.000 |
+| typ_1p20V_3p30V_25C | A low | 0.4844 | 0.4844 | 1.000 |
+| slow_1p08V_3p00V_125C | A high | 63.33 | 63.33 | 1.000 |
+| slow_1p08V_3p00V_125C | A low | 38.51 | 38.51 | 1.000 |
+
+On an rc netlist the VDDH current comes in steps of about 28 fA: in a probe of uxel_lsup_x1's rc
+netlist at typical it took four values 28.4 fA apart, about one unit in the last place of 3.3 V
+across the 0.0165 Ohm wire from the VDDH port, and the hand value lay one to one and a half
+steps from the run. No up-shifter is simulated on an rc netlist now (signoff/pending,
+plan:rc:uxel_lsup_x1).
 
 Both ramps gave the same figures. Four runs take about 3 minutes of one core a corner.
 
