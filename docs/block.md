@@ -24,9 +24,9 @@ VDD and VSS form the platform's grid of Metal1 rails and TopMetal rings and stra
 
 | net | type | instance pins | layers with grid shapes |
 | --- | --- | --- | --- |
-| VDD | POWER | 1078 | Metal1, Metal5, TopMetal1, TopMetal2 |
+| VDD | POWER | 1081 | Metal1, Metal5, TopMetal1, TopMetal2 |
 | VDDH | POWER | 48 | Metal3, Metal5, TopMetal1, TopMetal2 |
-| VSS | GROUND | 1078 | Metal1, Metal5, TopMetal1, TopMetal2 |
+| VSS | GROUND | 1081 | Metal1, Metal5, TopMetal1, TopMetal2 |
 
 ## 3. Area
 
@@ -37,9 +37,9 @@ The utilisation is the cell area over the core area. Fill cells (the kit's fill 
 | die size | 182.28 x 182.28 um |
 | die area | 33227.8 um2 |
 | core area | 16903.0 um2 |
-| cell area | 12063.9 um2 |
-| fill area | 4839.0 um2 |
-| utilisation | 71.4 % |
+| cell area | 12056.7 um2 |
+| fill area | 4846.3 um2 |
+| utilisation | 71.3 % |
 | rows of site CoreSite | 34 |
 | rows of site uxel_dh | 17 |
 
@@ -49,21 +49,21 @@ uxel_tapdh stands at both ends of every uxel_dh row and nowhere else, because ev
 
 | master | role | count | under a rail via stack |
 | --- | --- | --- | --- |
-| uxel_lsup_x1 | up-shifter | 48 | 11 |
-| uxel_lsdn_x1 | down-shifter | 48 | 10 |
-| uxel_isoand_x1 | isolation | 48 | 5 |
+| uxel_lsup_x1 | up-shifter | 48 | 13 |
+| uxel_lsdn_x1 | down-shifter | 48 | 9 |
+| uxel_isoand_x1 | isolation | 48 | 6 |
 | uxel_tapdh | tap | 34 | 0 |
-| uxel_filldh | fill | 19 | 1 |
-| sg13g2_buf_1 | kit | 113 |  |
+| uxel_filldh | fill | 31 | 2 |
+| sg13g2_buf_1 | kit | 112 |  |
 | sg13g2_buf_4 | kit | 1 |  |
 | sg13g2_buf_8 | kit | 17 |  |
-| sg13g2_decap_4 | kit | 121 |  |
-| sg13g2_decap_8 | kit | 249 |  |
+| sg13g2_decap_4 | kit | 125 |  |
+| sg13g2_decap_8 | kit | 245 |  |
 | sg13g2_dfrbpq_1 | kit | 97 |  |
-| sg13g2_fill_1 | kit | 134 |  |
+| sg13g2_fill_1 | kit | 126 |  |
 | sg13g2_fill_2 | kit | 134 |  |
 | sg13g2_inv_1 | kit | 15 |  |
-| total |  | 1078 |  |
+| total |  | 1081 |  |
 
 ## 5. Wiring
 
@@ -71,8 +71,8 @@ The detailed router's wires (report_wire_length) add up as follows:
 
 | figure | value |
 | --- | --- |
-| routed signal nets | 423 |
-| wirelength | 11703.0 um |
+| routed signal nets | 422 |
+| wirelength | 13112.7 um |
 
 ## 6. Timing
 
@@ -80,8 +80,8 @@ OpenSTA (sta) times the final netlist (6_final.v) with the flow's SDC (6_final.s
 
 | corner | Liberty | setup slack through shifters | setup path | hold slack through shifters | hold path | block setup slack | block hold slack |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| typ_1p20V_3p30V_25C | sg13g2_stdcell_typ_1p20V_25C.lib, uxel_typ_1p20V_3p30V_25C.lib | 3.360 ns | iso_flop/Q to lane29_capture/D | 0.620 ns | lane31_launch/Q to lane31_capture/D | 2.928 ns | 0.620 ns |
-| slow_1p08V_3p00V_125C | sg13g2_stdcell_slow_1p08V_125C.lib, uxel_slow_1p08V_3p00V_125C.lib | 2.277 ns | iso_flop/Q to lane29_capture/D | 1.236 ns | lane31_launch/Q to lane31_capture/D | 2.277 ns | 0.520 ns |
+| typ_1p20V_3p30V_25C | sg13g2_stdcell_typ_1p20V_25C.lib, uxel_typ_1p20V_3p30V_25C.lib | 3.132 ns | iso_flop/Q to lane26_capture/D | 0.620 ns | lane13_launch/Q to lane13_capture/D | 2.890 ns | 0.620 ns |
+| slow_1p08V_3p00V_125C | sg13g2_stdcell_slow_1p08V_125C.lib, uxel_slow_1p08V_3p00V_125C.lib | 1.923 ns | iso_flop/Q to lane6_capture/D | 1.236 ns | lane13_launch/Q to lane13_capture/D | 1.923 ns | 0.520 ns |
 
 ## 7. Run
 
@@ -90,28 +90,38 @@ The figures come from this run:
 | item | value |
 | --- | --- |
 | command | `make block` |
-| commit | 33ab5cb |
+| commit | e16cca9 |
 | date | 2026-12-20 |
-| flow wall time (synthesis to final GDS) | 121 s |
+| flow wall time (synthesis to final GDS) | 102 s |
 | flow threads (NUM_CORES) | 2 |
 | machine cores | 8 |
 
 ## 8. Placement density
 
-`make density` finds the highest CORE_UTILIZATION, in whole percent, at which detailed placement legalises the block (no DPL-0036), and the same for a kit-only twin of 48 lanes. The twin has a kit core cell of the same function in place of each uxel cell: sg13g2_nor2b_1 for uxel_isoand_x1, sg13g2_buf_1 for uxel_lsup_x1, sg13g2_buf_1 for uxel_lsdn_x1. It keeps its buffers and their nets dont_touch, as the block keeps its shifters, and uses the platform's own tracks, tapcell step and power grid. Each search runs both ends of its range first and then halves the range, so it assumes that the outcome changes once within it. Every run goes only as far as detailed placement, in its own folder under build/density. The ports are not buffered in these runs, because the flow's port buffers are the same for both and would weigh more in the smaller twin. Global placement aims at the density lower bound plus 0.2 of the remaining space (PLACE_DENSITY_LB_ADDON). No step up to detailed placement draws on a random seed. The limits are:
+`make density` finds the highest CORE_UTILIZATION, in whole percent, at which detailed placement legalises the block (no DPL-0036), and the same for a kit-only twin of 48 lanes. The twin has a kit core cell of the same function in place of each uxel cell: sg13g2_nor2b_1 for uxel_isoand_x1, sg13g2_buf_1 for uxel_lsup_x1, sg13g2_buf_1 for uxel_lsdn_x1. It keeps its buffers and their nets dont_touch, as the block keeps its shifters, and uses the platform's own tracks, tapcell step and power grid. Each search runs both ends of its range first and then halves the range, so it assumes that the outcome changes once within it. Every run goes only as far as detailed placement, in its own folder under build/density, and runs the flow as `make block` does, with the flow's port buffers. Global placement aims at the density lower bound plus 0.2 of the remaining space (PLACE_DENSITY_LB_ADDON). No step up to detailed placement draws on a random seed.
+
+Each limit is given in two measures. The CORE_UTILIZATION setting is the floorplan's input, from which it sizes the core for the cell area of the netlist as read. The final utilisation is the cell area over the core area after detailed placement, before fill. It counts the taps and every buffer that the flow has inserted by then, port buffers included, and OpenROAD reports it in whole percent (report_design_area in the detailed placement log). It is the measure of section 3, although the routed block also carries the cells that later steps add. The limits as CORE_UTILIZATION settings are:
 
 | block | CORE_UTILIZATION limit | range searched | runs |
 | --- | --- | --- | --- |
 | uxel_block, 48 lanes | 75 % | 40 to 80 % | 7 |
-| kit-only twin, 48 lanes | 90 % | 40 to 98 % | 8 |
-| gap | 15 points |  |  |
+| kit-only twin, 48 lanes | 77 % | 40 to 84 % | 8 |
+| gap | 2 points |  |  |
+
+The final utilisation of the run at each limit is:
+
+| block | final utilisation at the limit |
+| --- | --- |
+| uxel_block, 48 lanes | 86 % |
+| kit-only twin, 48 lanes | 93 % |
+| gap | 7 points |
 
 The limits come from this run:
 
 | item | value |
 | --- | --- |
 | command | `make density` |
-| commit | 5773f11 |
+| commit | b521b64 |
 | date | 2026-12-20 |
-| wall time of both searches | 283 s |
+| wall time of both searches | 263 s |
 | threads a flow (NUM_CORES) | 1 |
