@@ -109,12 +109,12 @@ The budget of one cell at one corner is one CPU-minute (60 s). Each is one proce
 
 | cell | corner | runs | wall time (s) | within budget | run |
 | --- | --- | --- | --- | --- | --- |
-| uxel_lsup_x1 | typ_1p20V_3p30V_25C | 49 | 21.7 | yes | R1 |
-| uxel_lsup_x1 | slow_1p08V_3p00V_125C | 49 | 33.5 | yes | R2 |
-| uxel_lsdn_x1 | typ_1p20V_3p30V_25C | 63 | 9.6 | yes | R3 |
-| uxel_lsdn_x1 | slow_1p08V_3p00V_125C | 72 | 12.9 | yes | R4 |
-| uxel_isoand_x1 | typ_1p20V_3p30V_25C | 105 | 22.9 | yes | R5 |
-| uxel_isoand_x1 | slow_1p08V_3p00V_125C | 105 | 28.6 | yes | R6 |
+| uxel_lsup_x1 | typ_1p20V_3p30V_25C | 49 | 28.1 | yes | R1 |
+| uxel_lsup_x1 | slow_1p08V_3p00V_125C | 49 | 38.7 | yes | R2 |
+| uxel_lsdn_x1 | typ_1p20V_3p30V_25C | 63 | 14.0 | yes | R3 |
+| uxel_lsdn_x1 | slow_1p08V_3p00V_125C | 72 | 15.5 | yes | R4 |
+| uxel_isoand_x1 | typ_1p20V_3p30V_25C | 105 | 25.9 | yes | R5 |
+| uxel_isoand_x1 | slow_1p08V_3p00V_125C | 105 | 32.5 | yes | R6 |
 
 ## 6. Runs
 
@@ -122,11 +122,9 @@ The figures above come from these runs of char/char.tcl:
 
 | run | cell | corner | command | commit | date |
 | --- | --- | --- | --- | --- | --- |
-| R1 | uxel_lsup_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsup_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsup_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:40 UTC |
-| R2 | uxel_lsup_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsup_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsup_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:41 UTC |
-| R3 | uxel_lsdn_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsdn_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsdn_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:40 UTC |
-| R4 | uxel_lsdn_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsdn_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsdn_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:41 UTC |
-| R5 | uxel_isoand_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_isoand_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_isoand_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:40 UTC |
-| R6 | uxel_isoand_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_isoand_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_isoand_x1` | git ce1a364 (uncommitted changes) | 2026-12-20 14:42 UTC |
-
-A run marked (uncommitted changes) was made in a tree that held changes not yet committed, so its commit alone does not reproduce it.
+| R1 | uxel_lsup_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsup_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsup_x1` | git 50a9d06 | 2026-12-20 14:50 UTC |
+| R2 | uxel_lsup_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsup_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsup_x1` | git 50a9d06 | 2026-12-20 14:50 UTC |
+| R3 | uxel_lsdn_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_lsdn_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_lsdn_x1` | git 50a9d06 | 2026-12-20 14:49 UTC |
+| R4 | uxel_lsdn_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_lsdn_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_lsdn_x1` | git 50a9d06 | 2026-12-20 14:50 UTC |
+| R5 | uxel_isoand_x1 | typ_1p20V_3p30V_25C | `tclsh char/char.tcl uxel_isoand_x1 typ_1p20V_3p30V_25C -dir build/char/typ_1p20V_3p30V_25C/uxel_isoand_x1` | git 50a9d06 | 2026-12-20 14:50 UTC |
+| R6 | uxel_isoand_x1 | slow_1p08V_3p00V_125C | `tclsh char/char.tcl uxel_isoand_x1 slow_1p08V_3p00V_125C -dir build/char/slow_1p08V_3p00V_125C/uxel_isoand_x1` | git 50a9d06 | 2026-12-20 14:50 UTC |
