@@ -664,6 +664,29 @@ proc uxel::bench::sci {x} { return [format %.9e $x] }
 
 # ---- Results ---------------------------------------------------------------
 
+# A committed figure file: comment lines, one line 'run TEXT' and rows of
+# NWORDS words. Returns {run TEXT rows {{LINE WORDS} ...}}. A second run line,
+# none, or a row of another count fails, naming the row's FORM.
+proc uxel::bench::read_records {path nwords form} {
+    set run ""
+    set rows {}
+    set n 0
+    foreach line [split [read_file $path] \n] {
+        incr n
+        if {[regexp {^\s*(#.*)?$} $line]} { continue }
+        if {[regexp {^run\s+(\S.*)$} $line -> text]} {
+            if {$run ne ""} { error "$path:$n: second run line" }
+            set run [string trim $text]
+            continue
+        }
+        set w [regexp -all -inline {\S+} $line]
+        if {[llength $w] != $nwords} { error "$path:$n: '$line' is not $form" }
+        lappend rows [list $n $w]
+    }
+    if {$run eq ""} { error "$path: no run line" }
+    return [dict create run $run rows $rows]
+}
+
 # Result files: a Tcl dict, written whole or not at all.
 proc uxel::bench::write_result {path result} {
     write_file $path "$result\n"

@@ -118,20 +118,11 @@ proc uxel::figures::format_list {figures run command} {
 # A line that does not parse, an unknown corner, a value that is no number or a
 # figure given twice fails.
 proc uxel::figures::read_list {path} {
-    set run ""
+    set r [uxel::bench::read_records $path 4 "CORNER CELL FIGURE VALUE"]
     set figures {}
     set seen [dict create]
-    set n 0
-    foreach line [split [uxel::bench::read_file $path] \n] {
-        incr n
-        if {[regexp {^\s*(#.*)?$} $line]} { continue }
-        if {[regexp {^run\s+(\S.*)$} $line -> text]} {
-            if {$run ne ""} { error "$path:$n: second run line" }
-            set run [string trim $text]
-            continue
-        }
-        set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] != 4} { error "$path:$n: '$line' is not CORNER CELL FIGURE VALUE" }
+    foreach row [dict get $r rows] {
+        lassign $row n w
         lassign $w corner cell figure value
         if {[catch {uxel::bench::corner $corner} e]} { error "$path:$n: $e" }
         if {![regexp {^(lib|bench):\S+_(ns|fF|pW|fJ|MHz|nA|frac)$} $figure]} { error "$path:$n: figure '$figure' has no known unit" }
@@ -140,9 +131,8 @@ proc uxel::figures::read_list {path} {
         dict set seen "$corner $cell $figure" 1
         lappend figures [list $corner $cell $figure $value]
     }
-    if {$run eq ""} { error "$path: no run line" }
     if {[llength $figures] == 0} { error "$path: no figure" }
-    return [dict create run $run figures $figures]
+    return [dict create run [dict get $r run] figures $figures]
 }
 
 # ---- Change table -----------------------------------------------------------

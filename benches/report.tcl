@@ -30,19 +30,10 @@ proc uxel::report::load {path} {
 # figure exactly once; anything else fails.
 proc uxel::report::read_before {path} {
     variable before_figures
-    set run ""
+    set r [uxel::bench::read_records $path 3 "CORNER FIGURE VALUE"]
     set figs [dict create]
-    set n 0
-    foreach line [split [uxel::bench::read_file $path] \n] {
-        incr n
-        if {[regexp {^\s*(#.*)?$} $line]} { continue }
-        if {[regexp {^run\s+(\S.*)$} $line -> text]} {
-            if {$run ne ""} { error "$path:$n: second run line" }
-            set run [string trim $text]
-            continue
-        }
-        set w [regexp -all -inline {\S+} $line]
-        if {[llength $w] != 3} { error "$path:$n: '$line' is not CORNER FIGURE VALUE" }
+    foreach row [dict get $r rows] {
+        lassign $row n w
         lassign $w corner fig value
         uxel::bench::corner $corner
         if {$fig ni $before_figures} { error "$path:$n: figure '$fig' (known: [join $before_figures {, }])" }
@@ -50,13 +41,12 @@ proc uxel::report::read_before {path} {
         uxel::bench::number $value "$path:$n"
         dict set figs $corner $fig $value
     }
-    if {$run eq ""} { error "$path: no run line" }
     foreach corner [uxel::bench::corner_names] {
         foreach fig $before_figures {
             if {![dict exists $figs $corner $fig]} { error "$path: $corner $fig missing" }
         }
     }
-    return [dict create run $run figures $figs]
+    return [dict create run [dict get $r run] figures $figs]
 }
 
 # ---- Cells of a table ------------------------------------------------------

@@ -122,7 +122,7 @@ carries no current across the cut. A resistor that spans the cut would put a net
 and it fails the bench, as does any element other than a MOS device, a wire resistor or a
 capacitor.
 
-The four runs of uxel_lsup_x1 (make bench, on its capacitance-only netlist, at git ce1a364,
+The four runs of uxel_lsup_x1 (make bench, on its capacitance-only netlist, at git 81e5fa0,
 2026-12-20) gave these figures:
 
 | corner | latch state | VDDH current (pA) | hand value (pA) | hand / run |
