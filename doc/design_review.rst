@@ -297,7 +297,8 @@ be wrong, medium where a check or figure would be wrong, and low for cost or upk
        give the setting and the final utilisation at each limit, and the gap in both.
      - ``tests/block.test`` density-14 to density-17, final-1 to final-7, result-6 to
        result-10, density-file-5 to density-file-11, sheet-8; ``make density`` at git
-       b521b64, not in CI: 75 % (86 %) against 77 % (93 %). Open (plan:block:density_gap):
+       b521b64, not in CI: 75 % (86 %) against 77 % (93 %); a probe at 66 % read 76.23 %
+       from the placed database against the log's 76 %. Open (plan:block:density_gap):
        the final gap is 7 points
    * - J1
      - The GatPoly rail crossings were missing from the capacitance-only netlists that
