@@ -5,6 +5,7 @@
 source [file join [file dirname [file normalize [info script]]] vddh.tcl]
 source [file join $uxel::block::root benches common.tcl]
 source [file join $uxel::block::root block lanes.tcl]
+source [file join $uxel::block::root block density.tcl]
 
 namespace eval uxel::blockreport {
     variable here [file dirname [file normalize [info script]]]
@@ -176,22 +177,18 @@ proc uxel::blockreport::check_probes {density block what} {
     if {[catch {llength $probes} count] || $count != $runs} {
         error "$what: ${block}_probes does not hold ${block}_runs ($runs) runs"
     }
-    set at_limit {}
     foreach probe $probes {
         if {[catch {llength $probe} count] || $count != 3} {
             error "$what: ${block}_probes: run '$probe' is not {setting outcome final}"
         }
         lassign $probe setting outcome final
-        set whole {^([1-9][0-9]?|100)$}
-        if {![regexp $whole $setting] || $outcome ni {pass fail}
-            || !([regexp $whole $final] || ($outcome eq "fail" && $final eq "none"))} {
+        if {$outcome ni {pass fail} || [catch {uxel::density::check_percent $setting; uxel::density::check_final $final $outcome}]} {
             error "$what: ${block}_probes: run '$probe' is not {setting pass|fail final}"
         }
-        if {$setting == [dict get $density ${block}_limit]} { lappend at_limit $probe }
     }
     set limit [dict get $density ${block}_limit]
     set final [dict get $density ${block}_final]
-    if {[llength $at_limit] != 1 || [lindex $at_limit 0 1] ne "pass" || [lindex $at_limit 0 2] != $final} {
+    if {[catch {uxel::density::final_at $probes $limit} found] || $found != $final} {
         error "$what: ${block}_final $final is not the final utilisation of one passing run at ${block}_limit $limit"
     }
 }
