@@ -534,20 +534,31 @@ proc uxel::bench::write_file {path text} {
     file rename -force $tmp $path
 }
 
-# One ngspice run: DIR/NAME.cir beside a copy of the kit's .spiceinit (ngspice
-# reads it from the current folder), one thread, output to DIR/NAME.log. Returns
-# the output. A missing ngspice or .spiceinit, or a non-zero exit, fails.
-proc uxel::bench::run_ngspice {dir name deck} {
+# A run's folder DIR: the kit's .spiceinit, the deck NAME.cir, no old NAME.log.
+# A missing ngspice or .spiceinit fails.
+proc uxel::bench::stage_run {dir name deck} {
     if {[auto_execok ngspice] eq ""} { error "ngspice not found on PATH" }
     set init [kit_file libs.tech/ngspice/.spiceinit]
     if {![file isfile $init]} { error "kit file $init missing" }
     file mkdir $dir
     file copy -force $init [file join $dir .spiceinit]
     write_file [file join $dir $name.cir] $deck
+    file delete -force [file join $dir $name.log]
+}
+
+# The environment of every ngspice run. The kit is fixed (the environment may
+# name another one), and each run has one thread.
+proc uxel::bench::ngspice_env {} {
+    return [list env PDK_ROOT=[pdk_root] PDK=ihp-sg13g2 OMP_NUM_THREADS=1]
+}
+
+# One ngspice run: DIR/NAME.cir beside a copy of the kit's .spiceinit (ngspice
+# reads it from the current folder), one thread, output to DIR/NAME.log. Returns
+# the output. A missing ngspice or .spiceinit, or a non-zero exit, fails.
+proc uxel::bench::run_ngspice {dir name deck} {
+    stage_run $dir $name $deck
     set log [file join $dir $name.log]
-    file delete -force $log
-    # The kit is fixed (the environment may name another one)
-    set env [list env PDK_ROOT=[pdk_root] PDK=ihp-sg13g2 OMP_NUM_THREADS=1]
+    set env [ngspice_env]
     set here [pwd]
     cd $dir
     try {
@@ -572,19 +583,13 @@ proc uxel::bench::run_ngspice {dir name deck} {
 proc uxel::bench::run_ngspice_jobs {jobs runs} {
     variable job
     if {![string is integer -strict $jobs] || $jobs < 1} { error "ngspice jobs: '$jobs' is not a count" }
-    if {[auto_execok ngspice] eq ""} { error "ngspice not found on PATH" }
-    set init [kit_file libs.tech/ngspice/.spiceinit]
-    if {![file isfile $init]} { error "kit file $init missing" }
     set dirs {}
     foreach r $runs {
         lassign $r dir name deck
         set dir [file normalize $dir]
         if {$dir in $dirs} { error "ngspice jobs: two runs in $dir" }
         lappend dirs $dir
-        file mkdir $dir
-        file copy -force $init [file join $dir .spiceinit]
-        write_file [file join $dir $name.cir] $deck
-        file delete -force [file join $dir $name.log]
+        stage_run $dir $name $deck
     }
 
     array unset job
@@ -592,7 +597,7 @@ proc uxel::bench::run_ngspice_jobs {jobs runs} {
     set job(ended) 0
     set next 0
     set count [llength $runs]
-    set env [list env PDK_ROOT=[pdk_root] PDK=ihp-sg13g2 OMP_NUM_THREADS=1]
+    set env [ngspice_env]
     while {$job(ended) < $count} {
         while {$next < $count && $job(running) < $jobs} {
             lassign [lindex $runs $next] - name
